@@ -52,13 +52,22 @@ xrloadn OUTN    load_return 0   rppd w=1u l=77.6u b=0
 * Each path holds a shift of (Vicm - VOCM), so the output CM stays at VOCM
 * while the inputs sweep. The n-side probe is turned round so that one
 * magnitude drives both probes in antiphase and leaves the CM loop alone.
-Vshiftp shiftp  OUTP    0
+Bshiftp shiftp  OUTP    V=V(load_return) - V(held_cm)
 Vprobep INN     shiftp  dc 0 ac 0
 Iprobep 0       shiftp  dc 0 ac 0
 
-Vshiftn shiftn  OUTN    0
+Bshiftn shiftn  OUTN    V=V(load_return) - V(held_cm)
 Vproben shiftn  INP     dc 0 ac 0
 Iproben shiftn  0       dc 0 ac 0
+
+* The shift follows the output CM only at DC, through a 1e6 s low-pass, so
+* the input CM is held at its target while the operating point is solved and
+* the loop is the plain level-shift fixture at every ac frequency.
+Bmean   output_cm_now 0     V=(V(OUTP) + V(OUTN))/2
+Rheld   output_cm_now held_cm 1meg
+Cheld   held_cm 0       1
+
+.nodeset v(OUTP)={vocm} v(OUTN)={vocm} v(xdut.ap)={vdd-0.42} v(xdut.an)={vdd-0.42} v(xdut.bp)=0.35 v(xdut.bn)=0.35 v(IBIAS)=0.86
 
 * ------------------------------------------------------------------------------
 * Sweep
@@ -89,8 +98,6 @@ while step < steps
   destroy all
   let vicm  = 0.1*step
   let shift = vicm - output_cm
-  alter Vshiftp dc = $&shift
-  alter Vshiftn dc = $&shift
   alter Vreturn dc = $&vicm
 
   * settled common modes

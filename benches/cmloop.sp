@@ -79,8 +79,17 @@ Cloadn  OUTN    load_return     2p
 xrloadp OUTP    load_return 0   rppd w=1u l=77.6u b=0
 xrloadn OUTN    load_return 0   rppd w=1u l=77.6u b=0
 
-Vshiftp INN     OUTP    0
-Vshiftn INP     OUTN    0
+Bshiftp INN     OUTP    V=V(load_return) - V(held_cm)
+Bshiftn INP     OUTN    V=V(load_return) - V(held_cm)
+
+* The shift follows the output CM only at DC, through a 1e6 s low-pass, so
+* the input CM is held at its target while the operating point is solved and
+* the loop is the plain level-shift fixture at every ac frequency.
+Bmean   output_cm_now 0     V=(V(OUTP) + V(OUTN))/2
+Rheld   output_cm_now held_cm 1meg
+Cheld   held_cm 0       1
+
+.nodeset v(OUTP)={vocm} v(OUTN)={vocm} v(ap)={vdd-0.42} v(an)={vdd-0.42} v(bp)=0.35 v(bn)=0.35 v(IBIAS)=0.86
 
 * ------------------------------------------------------------------------------
 * Sweep
@@ -110,8 +119,6 @@ while step < steps
   destroy all
   let vicm  = 0.1*step
   let shift = vicm - output_cm
-  alter Vshiftp dc = $&shift
-  alter Vshiftn dc = $&shift
   alter Vreturn dc = $&vicm
 
   op

@@ -51,8 +51,16 @@ xrloadn OUTN    load_return 0   rppd w=1u l=77.6u b=0
 * each input. Referred to a source at that point, the closed-loop output noise
 * gives exactly the open-loop input noise. No inductor or coupling capacitor is
 * used, because a transient op fallback leaves them far from DC.
-Vshiftp shiftp  OUTP    {vicm - vocm}
-Vshiftn shiftn  OUTN    {vicm - vocm}
+Bshiftp shiftp  OUTP    V=V(load_return) - V(held_cm)
+Bshiftn shiftn  OUTN    V=V(load_return) - V(held_cm)
+* The shift follows the output CM only at DC, through a 1e6 s low-pass, so
+* the input CM is held at its target while the operating point is solved and
+* the loop is the plain level-shift fixture at every ac frequency.
+Bmean   output_cm_now 0     V=(V(OUTP) + V(OUTN))/2
+Rheld   output_cm_now held_cm 1meg
+Cheld   held_cm 0       1
+
+.nodeset v(OUTP)={vocm} v(OUTN)={vocm} v(xdut.ap)={vdd-0.42} v(xdut.an)={vdd-0.42} v(xdut.bp)=0.35 v(xdut.bn)=0.35 v(IBIAS)=0.86
 Vsignal signal  0       dc 0 ac 1
 Esignalp INN    shiftp  signal  0       -0.5
 Esignaln INP    shiftn  signal  0       0.5
@@ -79,8 +87,6 @@ while index < 3
   destroy all
   let vicm  = levels[index]
   let shift = vicm - output_cm
-  alter Vshiftp dc = $&shift
-  alter Vshiftn dc = $&shift
   alter Vreturn dc = $&vicm
 
   op

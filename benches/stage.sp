@@ -53,6 +53,8 @@ xrfbn   OUTN    INP     0       rppd w=1u l=77.6u b=0
 Cloadp  OUTP    0       2p
 Cloadn  OUTN    0       2p
 
+.nodeset v(INP)={vicm} v(INN)={vicm} v(OUTP)={vocm} v(OUTN)={vocm} v(xdut.ap)={vdd-0.42} v(xdut.an)={vdd-0.42} v(xdut.bp)=0.35 v(xdut.bn)=0.35 v(IBIAS)=0.86
+
 * ------------------------------------------------------------------------------
 * Gain from three settled periods
 * ------------------------------------------------------------------------------

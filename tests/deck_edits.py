@@ -22,3 +22,8 @@ def figures(log):
         if match:
             found[match[1]] = float(match[2])
     return found
+
+
+def drop_nodesets(text):
+    """Remove the start guesses, which name nets inside the OTA that a stand-in lacks."""
+    return re.sub(r"(?mi)^\.nodeset\b.*\n", "", text)

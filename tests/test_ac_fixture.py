@@ -11,7 +11,7 @@ import pytest
 
 from garnet.ngspice import NgspiceError, run_batch
 
-from deck_edits import figures, swap_loads
+from deck_edits import drop_nodesets, figures, swap_loads
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -59,7 +59,7 @@ def hand_figures(loaded):
 
 def fixture_deck(folder, loaded=True, model_edit=None):
     """The ac deck with the macromodel in place of the OTA and ideal 20 kOhm loads."""
-    text = DECK.read_text()
+    text = drop_nodesets(DECK.read_text())
     model = MODEL.read_text()
     if model_edit:
         model = model_edit(model)

@@ -11,7 +11,7 @@ import pytest
 
 from garnet.ngspice import run_batch
 
-from deck_edits import figures, swap_loads
+from deck_edits import drop_nodesets, figures, swap_loads
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -58,7 +58,7 @@ def hand_figures(loaded):
 
 def fixture_deck(folder, loaded):
     """The cmloop deck with the model in place of the OTA blocks and ideal 20 kOhm loads."""
-    text = DECK.read_text()
+    text = drop_nodesets(DECK.read_text())
     (folder / "cm_twopole.spice").write_text(MODEL.read_text())
     text, count = re.subn(r"(?m)^\.include\s+design/garnet_rail\.spice\s*$", ".include cm_twopole.spice", text)
     assert count == 1, "the cmloop deck no longer includes design/garnet_rail.spice"
