@@ -89,7 +89,7 @@ Bmean   output_cm_now 0     V=(V(OUTP) + V(OUTN))/2
 Rheld   output_cm_now held_cm 1meg
 Cheld   held_cm 0       1
 
-.nodeset v(OUTP)={vocm} v(OUTN)={vocm} v(ap)={vdd-0.42} v(an)={vdd-0.42} v(bp)=0.35 v(bn)=0.35 v(IBIAS)=0.86
+.nodeset v(OUTP)={vocm} v(OUTN)={vocm} v(ap)={vdd-0.42} v(an)={vdd-0.42} v(bp)=0.35 v(bn)=0.35 v(IBIAS)=0.86 v(vbn)=0.88 v(vbnc)=1.25 v(vbp)={vdd-0.9} v(vbpc)={vdd-1.39} v(vswn)=1.2 v(vswp)={vdd-1.2} v(gpp)={vdd-0.85} v(gnp)=0.84 v(gpn)={vdd-0.85} v(gnn)=0.84
 
 * ------------------------------------------------------------------------------
 * Sweep

@@ -60,7 +60,7 @@ Bmean   output_cm_now 0     V=(V(OUTP) + V(OUTN))/2
 Rheld   output_cm_now held_cm 1meg
 Cheld   held_cm 0       1
 
-.nodeset v(OUTP)={vocm} v(OUTN)={vocm} v(xdut.ap)={vdd-0.42} v(xdut.an)={vdd-0.42} v(xdut.bp)=0.35 v(xdut.bn)=0.35 v(IBIAS)=0.86
+.nodeset v(OUTP)={vocm} v(OUTN)={vocm} v(xdut.ap)={vdd-0.42} v(xdut.an)={vdd-0.42} v(xdut.bp)=0.35 v(xdut.bn)=0.35 v(IBIAS)=0.86 v(xdut.vbn)=0.88 v(xdut.vbnc)=1.25 v(xdut.vbp)={vdd-0.9} v(xdut.vbpc)={vdd-1.39} v(xdut.vswn)=1.2 v(xdut.vswp)={vdd-1.2} v(xdut.gpp)={vdd-0.85} v(xdut.gnp)=0.84 v(xdut.gpn)={vdd-0.85} v(xdut.gnn)=0.84
 Vsignal signal  0       dc 0 ac 1
 Esignalp INN    shiftp  signal  0       -0.5
 Esignaln INP    shiftn  signal  0       0.5

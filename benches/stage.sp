@@ -53,7 +53,7 @@ xrfbn   OUTN    INP     0       rppd w=1u l=77.6u b=0
 Cloadp  OUTP    0       2p
 Cloadn  OUTN    0       2p
 
-.nodeset v(INP)={vicm} v(INN)={vicm} v(OUTP)={vocm} v(OUTN)={vocm} v(xdut.ap)={vdd-0.42} v(xdut.an)={vdd-0.42} v(xdut.bp)=0.35 v(xdut.bn)=0.35 v(IBIAS)=0.86
+.nodeset v(INP)={vicm} v(INN)={vicm} v(OUTP)={vocm} v(OUTN)={vocm} v(xdut.ap)={vdd-0.42} v(xdut.an)={vdd-0.42} v(xdut.bp)=0.35 v(xdut.bn)=0.35 v(IBIAS)=0.86 v(xdut.vbn)=0.88 v(xdut.vbnc)=1.25 v(xdut.vbp)={vdd-0.9} v(xdut.vbpc)={vdd-1.39} v(xdut.vswn)=1.2 v(xdut.vswp)={vdd-1.2} v(xdut.gpp)={vdd-0.85} v(xdut.gnp)=0.84 v(xdut.gpn)={vdd-0.85} v(xdut.gnn)=0.84
 
 * ------------------------------------------------------------------------------
 * Gain from three settled periods
