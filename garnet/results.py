@@ -1,0 +1,121 @@
+# ------------------------------------------------------------------------------
+# results.py    README results table from a sign-off run
+# ------------------------------------------------------------------------------
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+BEGIN = "<!-- results table: written by python3 -m garnet.results -->"
+END = "<!-- end of results table -->"
+
+
+class ResultsError(Exception):
+    pass
+
+
+def read_values(path):
+    """{row: {corner: (value, netlist)}} from a run's spec/values.csv, worst kept per corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path} not found")
+    rows = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ResultsError(f"{path} has no row, where, value and netlist columns")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise ResultsError(f"{path}: '{line['value']}' of {line['row']} is not a number") from None
+            corner = line["where"].split()[0].split("/")[0]
+            rows.setdefault(line["row"], {}).setdefault(corner, []).append((value, line["netlist"]))
+    if not rows:
+        raise ResultsError(f"{path} holds no figure")
+    return rows
+
+
+def read_status(path):
+    """{about text: status} from the run's spec/table.md."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path} not found")
+    status = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) >= 8:
+            status[cells[0]] = cells[-1]
+    return status
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"{spec['min']:g} or more")
+    if "max" in spec:
+        parts.append(f"{spec['max']:g} or less")
+    return " and ".join(parts)
+
+
+def worst(spec, values):
+    """The value that sits nearest its limit, with its netlist."""
+    if "min" in spec and "max" not in spec:
+        return min(values)
+    return max(values, key=lambda item: item[0]) if "max" in spec else values[0]
+
+
+def table(specs, values, status):
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source | Status |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for spec in specs:
+        found = values.get(spec["name"], {})
+        cells, sources = [], set()
+        for corner in CORNERS:
+            if corner in found:
+                value, netlist = worst(spec, found[corner])
+                cells.append(f"{value:.4g}")
+                sources.add(netlist)
+            else:
+                cells.append("")
+        label = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        lines.append(f"| {label} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {', '.join(sorted(sources)) or 'no figure'} | {status.get(spec.get('about', ''), 'no figure')} |")
+    return "\n".join(lines)
+
+
+def specs_of(config):
+    """Every [[spec]] of a configuration and the files it includes."""
+    config = Path(config)
+    if not config.is_file():
+        raise ResultsError(f"{config} not found")
+    data = tomllib.loads(config.read_text())
+    specs = []
+    if "include" in data:
+        specs += specs_of(config.parent.parent / data["include"])
+    return specs + data.get("spec", [])
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        raise ResultsError("usage: python3 -m garnet.results CONFIG RUN_SPEC_FOLDER README")
+    config, folder, readme = arguments
+    text = table(specs_of(config), read_values(Path(folder) / "values.csv"), read_status(Path(folder) / "table.md"))
+    readme = Path(readme)
+    document = readme.read_text()
+    if BEGIN not in document or END not in document:
+        raise ResultsError(f"{readme} has no results table markers")
+    document = re.sub(re.escape(BEGIN) + r".*?" + re.escape(END), lambda match: f"{BEGIN}\n{text}\n{END}",
+                      document, flags=re.S)
+    readme.write_text(document)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except ResultsError as error:
+        print(f"results: {error}", file=sys.stderr)
+        sys.exit(1)

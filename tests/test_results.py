@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------------
+# test_results.py    README results table from a sign-off run
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from garnet import results
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(folder, body):
+    path = folder / "values.csv"
+    path.write_text(HEADER + body)
+    return path
+
+
+@pytest.mark.parametrize("order", [("40.0", "55.0"), ("55.0", "40.0")])
+def test_worst_of_a_minimum_row_in_both_orders(tmp_path, order):
+    path = write(tmp_path, "".join(f"ugb,tt,{value},MHz,schematic\n" for value in order))
+    values = results.read_values(path)
+    assert results.worst({"min": 40}, values["ugb"]["tt"]) == (40.0, "schematic")
+
+
+@pytest.mark.parametrize("order", [("-70.0", "-90.0"), ("-90.0", "-70.0")])
+def test_worst_of_a_maximum_row_in_both_orders(tmp_path, order):
+    path = write(tmp_path, "".join(f"hd3,ss_hot,{value},dBc,extracted\n" for value in order))
+    values = results.read_values(path)
+    assert results.worst({"max": -66}, values["hd3"]["ss_hot"]) == (-70.0, "extracted")
+
+
+def test_sample_rows_fold_into_their_corner(tmp_path):
+    path = write(tmp_path, "trimmed_offset,tt/3,0.8,mV,schematic\ntrimmed_offset,tt/4,1.1,mV,schematic\n")
+    values = results.read_values(path)
+    assert sorted(values["trimmed_offset"]["tt"]) == [(0.8, "schematic"), (1.1, "schematic")]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.read_values(tmp_path / "values.csv")
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.read_values(write(tmp_path, "ugb,tt,5x.1,MHz,schematic\n"))
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\nugb,5\n")
+    with pytest.raises(results.ResultsError):
+        results.read_values(path)
