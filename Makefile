@@ -8,7 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim check deps test signoff pending clean
+empty :=
+space := $(empty) $(empty)
+
+.PHONY: all sim check deps test signoff pending crossings clean
 
 all: sim
 
@@ -43,6 +46,19 @@ signoff: deps
 		$(SIGNOFF) run $$config || exit 1; \
 		echo "$$config: signoff run took $$(( $$(date +%s) - start )) s" | tee -a build/signoff_times.txt; \
 	done
+
+# ------------------------------------------------------------------------------
+# Records too long for CI
+# ------------------------------------------------------------------------------
+CROSSINGS := tt,ss_cold_3v0,ff_hot_3v0,tt_wcs,tt_bcs,ss_bcs,ff_wcs
+CROSSING_BENCHES := stage startup
+
+crossings: deps
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)
+	$(PYTHON) -m garnet.crossings benches/crossings.toml \
+		build/signoff/crossings.sim.$(subst $(space),+,$(CROSSING_BENCHES))/spec \
+		"$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)" doc/crossings.rst
+	@echo "crossings recorded in doc/crossings.rst"
 
 pending:
 	@echo "Open items (signoff/pending):"
