@@ -31,7 +31,7 @@ sim: deps
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-check: test signoff pending
+check: layout test signoff pending
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -43,6 +43,22 @@ signoff: deps
 		$(SIGNOFF) run $$config || exit 1; \
 		echo "$$config: signoff run took $$(( $$(date +%s) - start )) s" | tee -a build/signoff_times.txt; \
 	done
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-picture
+
+layout: build/layout/input_core.gds
+
+build/layout/input_core.gds: layout/input_core.tcl layout/extblock.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_core.tcl </dev/null
+	$(PYTHON) layout/extblock.py $@
+
+layout-picture: build/layout/input_core.gds
+	$(PYTHON) layout/picture.py $< doc/input_core_layout.png
 
 pending:
 	@echo "Open items (signoff/pending):"

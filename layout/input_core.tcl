@@ -1,0 +1,451 @@
+# ------------------------------------------------------------------------------
+# input_core.tcl    layout of input_core with both trim DACs
+# ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# One line per schematic device, W total in um. Devices of xdacn and xdacp carry
+# their subcircuit prefix, and their inner nets are named after it.
+set devices {
+    mn1      n   AP     INP    tn     VSS    160   1     16
+    mn2      n   AN     INN    tn     VSS    160   1     16
+    mnt      n   tn     VBN    VSS    VSS    120   4     10
+    mp1      p   BP     INP    tp     tp     160   0.5   16
+    mp2      p   BN     INN    tp     tp     160   0.5   16
+    mpt      p   tp     VBP    VDD    VDD    100   1     10
+    mswn     n   dswn   swn    tn     VSS    160   1     16
+    mswp     p   dswp   swp    tp     tp     160   0.5   16
+    mpd1     p   dswn   dswn   VDD    VDD    100   1     10
+    mps1     p   tp     dswn   VDD    VDD    150   1     15
+    mpc1     p   dn2    dswn   VDD    VDD    50    1     5
+    mnd2     n   dn2    dn2    VSS    VSS    30    2     5
+    mnap     n   AP     dn2    VSS    VSS    30    2     5
+    mnan     n   AN     dn2    VSS    VSS    30    2     5
+    mnbp     n   BP     dn2    VSS    VSS    49    2     7
+    mnbn     n   BN     dn2    VSS    VSS    49    2     7
+    mnrn     n   refn   dn2    VSS    VSS    7.2   2     1
+    mnrp     n   refp   dn2    VSS    VSS    6     2     1
+    mnsub    n   dswp   dn2    VSS    VSS    90    2     15
+    mnd1     n   dswp   dswp   VSS    VSS    120   4     10
+    mns1     n   tn     dswp   VSS    VSS    180   4     15
+    mnc1     n   dp2    dswp   VSS    VSS    60    4     5
+    mpd2     p   dp2    dp2    VDD    VDD    50    1     5
+    mpap     p   AP     dp2    VDD    VDD    80    1     8
+    mpan     p   AN     dp2    VDD    VDD    80    1     8
+    mpbp     p   BP     dp2    VDD    VDD    50    1     5
+    mpbn     p   BN     dp2    VDD    VDD    50    1     5
+    mprn     p   refn   dp2    VDD    VDD    10    1     1
+    mpsub    p   dswn   dp2    VDD    VDD    150   1     15
+    mprp     p   refp   dp2    VDD    VDD    12    1     1
+    mtrn     p   refn   VBP    VDD    VDD    10    1     1
+    mtrp     n   refp   VBN    VSS    VSS    6     2     1
+    nref     n   refn   refn   VSS    VSS    42    4     42
+    nu4      n   ns4    refn   VSS    VSS    16    4     16
+    nu3      n   ns3    refn   VSS    VSS    8     4     8
+    nu2      n   ns2    refn   VSS    VSS    4     4     4
+    nu1      n   ns1    refn   VSS    VSS    2     4     2
+    nu0      n   ns0    refn   VSS    VSS    1     4     1
+    nsn4     n   AP     NTRIM4 ns4    VSS    2     0.5   1
+    nsp4     p   ns4    NTRIM4 AN     VDD    4     0.5   1
+    nsn3     n   AP     NTRIM3 ns3    VSS    2     0.5   1
+    nsp3     p   ns3    NTRIM3 AN     VDD    4     0.5   1
+    nsn2     n   AP     NTRIM2 ns2    VSS    2     0.5   1
+    nsp2     p   ns2    NTRIM2 AN     VDD    4     0.5   1
+    nsn1     n   AP     NTRIM1 ns1    VSS    2     0.5   1
+    nsp1     p   ns1    NTRIM1 AN     VDD    4     0.5   1
+    nsn0     n   AP     NTRIM0 ns0    VSS    2     0.5   1
+    nsp0     p   ns0    NTRIM0 AN     VDD    4     0.5   1
+    pref     p   refp   refp   VDD    VDD    54    2     54
+    pu4      p   ps4    refp   VDD    VDD    16    2     16
+    pu3      p   ps3    refp   VDD    VDD    8     2     8
+    pu2      p   ps2    refp   VDD    VDD    4     2     4
+    pu1      p   ps1    refp   VDD    VDD    2     2     2
+    pu0      p   ps0    refp   VDD    VDD    1     2     1
+    psn4     n   ps4    PTRIM4 BN     VSS    2     0.5   1
+    psp4     p   BP     PTRIM4 ps4    VDD    4     0.5   1
+    psn3     n   ps3    PTRIM3 BN     VSS    2     0.5   1
+    psp3     p   BP     PTRIM3 ps3    VDD    4     0.5   1
+    psn2     n   ps2    PTRIM2 BN     VSS    2     0.5   1
+    psp2     p   BP     PTRIM2 ps2    VDD    4     0.5   1
+    psn1     n   ps1    PTRIM1 BN     VSS    2     0.5   1
+    psp1     p   BP     PTRIM1 ps1    VDD    4     0.5   1
+    psn0     n   ps0    PTRIM0 BN     VSS    2     0.5   1
+    psp0     p   BP     PTRIM0 ps0    VDD    4     0.5   1
+}
+
+# Switch-gate filters, sizes in um
+#  name     type   plus   minus   w      l
+set passives {
+    rswn    rppd   VSWN   swn     0.5    580
+    rswp    rppd   swp    VSWP    0.5    290
+    cswn    cmim   swn    tn      36     36
+    cswp    cmim   tp     swp     36     36
+}
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+# Each row holds one or more groups, each group a common-centroid or
+# interdigitated array with one dummy at each end. The well is the n-well net
+# of a PMOS row. A DAC array is folded over several rows, so that row k and the
+# row k from the far end are mirror images and the centroid is kept in two axes.
+#  name      type   well   rows   groups
+set rows {
+    pin       p      tp     1      {{mp1 mp2 mswp}}
+    ptail     p      VDD    1      {{mpt mtrn} {mpd1 mps1 mpc1}}
+    pbal      p      VDD    1      {{mpd2 mpap mpan mpbp mpbn mprn mpsub mprp}}
+    nin       n      -      1      {{mn1 mn2 mswn}}
+    ntail     n      -      1      {{mnt}}
+    nsteer    n      -      1      {{mnd1 mns1 mnc1}}
+    nbal      n      -      1      {{mnd2 mnap mnan mnbp mnbn mnrn mnrp mnsub} {mtrp}}
+    ndac      n      -      3      {{nref nu4 nu3 nu2 nu1 nu0}}
+    ndacsn    n      -      1      {{nsn4 nsn3 nsn2 nsn1 nsn0}}
+    ndacsp    p      VDD    1      {{nsp4 nsp3 nsp2 nsp1 nsp0}}
+    pdac      p      VDD    3      {{pref pu4 pu3 pu2 pu1 pu0}}
+    pdacsn    n      -      1      {{psn4 psn3 psn2 psn1 psn0}}
+    pdacsp    p      VDD    1      {{psp4 psp3 psp2 psp1 psp0}}
+}
+
+set ports {VDD VSS INP INN AP AN BP BN VBN VBP VSWN VSWP
+    NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0}
+
+# ------------------------------------------------------------------------------
+# Geometry, um
+# ------------------------------------------------------------------------------
+set bus_width     0.5
+set bus_pitch     1.0
+set trunk_width   0.6
+set trunk_pitch   1.4
+set finger_gap    0.6
+set tap_width     1.0
+set tap_space     1.2
+set well_margin   1.0
+set row_space     3.0
+set rppd_segment  29
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+proc snap {value} { expr {round($value * 200) / 200.0} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc via {layers x y {size 0.4}} {
+    set half [expr {$size / 2.0}]
+    foreach layer $layers { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+}
+
+# Common-centroid order of a group: half of each count spread evenly, then
+# mirrored, with the odd fingers in the middle.
+proc centroid {names counts} {
+    set half {}
+    set odd {}
+    set total 0
+    foreach name $names count $counts {
+        lappend half [expr {$count / 2}]
+        if {$count % 2} { lappend odd $name }
+        incr total [expr {$count / 2}]
+    }
+    set sequence {}
+    set placed [lrepeat [llength $names] 0]
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best -1
+        set lag -1e9
+        foreach name $names share $half done $placed index [lsearch -all $names *] {
+            if {$done >= $share} continue
+            set behind [expr {($slot + 1.0) * $share / $total - $done}]
+            if {$behind > $lag} { set lag $behind; set best $index }
+        }
+        lappend sequence [lindex $names $best]
+        lset placed $best [expr {[lindex $placed $best] + 1}]
+    }
+    return [concat $sequence $odd [lreverse $sequence]]
+}
+
+# ------------------------------------------------------------------------------
+# Size check
+# ------------------------------------------------------------------------------
+set out_of_range 0
+foreach {name type drain gate source bulk width length fingers} $devices {
+    set finger [expr {double($width) / $fingers}]
+    set lmin [expr {$type eq "n" ? 0.45 : 0.40}]
+    if {$finger < 0.30 || $finger > 10.0 || $length < $lmin || $length > 10.0} {
+        puts stderr "input_core: $name finger $finger um / $length um is outside the hv model range"
+        incr out_of_range
+    }
+    dict set device $name [dict create type $type D $drain G $gate S $source B $bulk \
+        finger $finger length $length fingers $fingers]
+}
+
+# ------------------------------------------------------------------------------
+# Unit cells
+# ------------------------------------------------------------------------------
+# One single-finger cell per type and size. The gate is contacted at the bottom
+# only, so drain and source can leave upwards on Metal2.
+set unit [dict create]
+proc unit_cell {type finger length} {
+    global unit
+    set key "$type/$finger/$length"
+    if {[dict exists $unit $key]} { return [dict get $unit $key] }
+    set generator [expr {$type eq "n" ? "sg13g2::sg13_hv_nmos" : "sg13g2::sg13_hv_pmos"}]
+    set parameters [dict merge [${generator}_defaults] \
+        [list w $finger l $length nf 1 topc 0 botc 1 guard 0 viagate 100 doports 1]]
+    ${generator}_check $parameters
+    set cell [magic::gencell_makecell $generator {*}$parameters]
+    load $cell
+    select top cell
+    set bbox [box values]
+    set info [dict create cell $cell bbox $bbox]
+    foreach terminal {D S G} {
+        findlabel $terminal
+        lassign [box values] x y
+        dict set info $terminal [list $x $y]
+    }
+    dict set unit $key $info
+    load input_core
+    return $info
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+load input_core
+box values 0 0 0 0
+
+# Fingers of every row: device name, or a dummy tied to the row's rail
+set placed {}
+foreach {row type well count groups} $rows {
+    set sequence {}
+    foreach group $groups {
+        set counts {}
+        foreach name $group { lappend counts [dict get $device $name fingers] }
+        lappend sequence [concat dummy [centroid $group $counts] dummy]
+    }
+    if {$count == 1} {
+        lappend placed $row $type $well [join $sequence]
+        continue
+    }
+    set fingers [join $sequence]
+    set length [expr {int(ceil(double([llength $fingers]) / $count))}]
+    for {set index 0} {$index < $count} {incr index} {
+        set piece [lrange $fingers [expr {$index * $length}] [expr {($index + 1) * $length - 1}]]
+        if {$index > 0} { set piece [concat dummy $piece] }
+        if {$index < $count - 1} { lappend piece dummy }
+        lappend placed $row$index $type $well $piece
+    }
+}
+
+set trunk_y [dict create]
+proc use_net {net y} {
+    global trunk_y
+    if {![dict exists $trunk_y $net]} { dict set trunk_y $net [list $y $y]; return }
+    lassign [dict get $trunk_y $net] low high
+    dict set trunk_y $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+}
+
+set buses {}
+set top 0.0
+foreach {row type well fingers} $placed {
+    set rail [expr {$type eq "n" ? "VSS" : $well}]
+
+    # Terminals of each finger
+    set terminals {}
+    set drain_nets {}
+    set gate_nets {}
+    set height 0.0
+    foreach name $fingers {
+        if {$name eq "dummy"} {
+            set ref [lindex [lsearch -inline -not -all $fingers dummy] 0]
+            set nets [list $rail $rail $rail]
+        } else {
+            set ref $name
+            set nets [list [dict get $device $name D] [dict get $device $name G] [dict get $device $name S]]
+        }
+        set info [unit_cell $type [dict get $device $ref finger] [dict get $device $ref length]]
+        lappend terminals $info $nets
+        lassign $nets drain gate source
+        foreach net [list $drain $source] { if {$net ni $drain_nets} { lappend drain_nets $net } }
+        if {$gate ni $gate_nets} { lappend gate_nets $gate }
+        lassign [dict get $info bbox] x1 y1 x2 y2
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+
+    # Drain channel, devices, tap, gate channel, from top down
+    set channel_top [expr {$top - $row_space}]
+    set device_y [expr {$channel_top - [llength $drain_nets] * $bus_pitch - 1.0 - $height / 2.0}]
+    set tap_y [expr {$device_y - $height / 2.0 - $tap_space - $tap_width / 2.0}]
+    set gate_top [expr {$tap_y - $tap_width / 2.0 - 1.0}]
+    set top [expr {$gate_top - [llength $gate_nets] * $bus_pitch}]
+
+    set x 0.0
+    set ends [dict create]
+    foreach {info nets} $terminals {
+        lassign [dict get $info bbox] x1 y1 x2 y2
+        set pull [expr {$type eq "p" ? 1.24 : 0.0}]
+        set x [expr {$x - $x1 - $pull / 2.0}]
+        box values 0 0 0 0
+        getcell [dict get $info cell] child 0 0 parent [snap $x] [snap $device_y]
+        lassign $nets drain gate source
+        foreach terminal {D S} net [list $drain $source] {
+            lassign [dict get $info $terminal] tx ty
+            set bus_y [expr {$channel_top - ([lsearch $drain_nets $net] + 0.5) * $bus_pitch}]
+            rect metal2 [expr {$x + $tx - 0.1}] [expr {$device_y + $ty}] [expr {$x + $tx + 0.1}] [expr {$bus_y + 0.2}]
+            via {metal2 via2} [expr {$x + $tx}] $bus_y
+            dict set ends $net,$bus_y [expr {$x + $tx + 0.3}]
+        }
+        lassign [dict get $info G] tx ty
+        set bus_y [expr {$gate_top - ([lsearch $gate_nets $gate] + 0.5) * $bus_pitch}]
+        rect metal2 [expr {$x + $tx - 0.2}] [expr {$bus_y - 0.2}] [expr {$x + $tx + 0.2}] [expr {$device_y + $ty}]
+        via {metal2 via2} [expr {$x + $tx}] $bus_y
+        dict set ends $gate,$bus_y [expr {$x + $tx + 0.3}]
+        set x [expr {$x + $x2 - $pull / 2.0 + $finger_gap}]
+    }
+    set row_end $x
+
+    # Buses run from the trunk field to the last finger that uses them
+    dict for {key end} $ends {
+        lassign [split $key ,] net bus_y
+        lappend buses $net $bus_y $end bus
+        use_net $net $bus_y
+    }
+
+    # Tap strip and well
+    set tap_net [expr {$type eq "n" ? "VSS" : $rail}]
+    set tap_layer [expr {$type eq "n" ? "hvpsd" : "hvnsd"}]
+    set contact [expr {$type eq "n" ? "hvpsc" : "hvnsc"}]
+    rect $tap_layer 0 [expr {$tap_y - $tap_width / 2.0}] $row_end [expr {$tap_y + $tap_width / 2.0}]
+    rect $contact 0.2 [expr {$tap_y - 0.2}] [expr {$row_end - 0.2}] [expr {$tap_y + 0.2}]
+    lappend buses $tap_net $tap_y 0.5 tap
+    use_net $tap_net $tap_y
+    if {$type eq "p"} {
+        rect nwell [expr {-$well_margin}] [expr {$tap_y - $tap_width / 2.0 - $well_margin}] \
+            [expr {$row_end + $well_margin}] [expr {$device_y + $height / 2.0 + $well_margin}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Switch-gate filters
+# ------------------------------------------------------------------------------
+# A filter resistor is an even number of rppd bars in series, so both of its
+# ends are at the bottom, next to the channel below. Each MIM plate leaves
+# through a tab below the cap and reaches the channel on Metal4.
+set upper [expr {$top - $row_space}]
+set x 0.0
+set terminals {}
+foreach {name kind plus minus width length} $passives {
+    if {$kind eq "rppd"} {
+        set bars [expr {2 * int(ceil($length / (2.0 * $rppd_segment)))}]
+        set segment [expr {double($length) / $bars}]
+        set cell [magic::gencell_makecell sg13g2::rppd w $width l $segment bar 0 guard 0 doports 1]
+        load input_core
+        set center [expr {$upper - $segment / 2.0 - 0.6}]
+        set pad [expr {$segment / 2.0 + 0.24}]
+        for {set bar 0} {$bar < $bars} {incr bar} {
+            set bar_x [expr {$x + $bar * 1.6}]
+            box values 0 0 0 0
+            getcell $cell child 0 0 parent [snap $bar_x] [snap $center]
+            foreach end [list [expr {$center - $pad}] [expr {$center + $pad}]] {
+                rect metal2 [expr {$bar_x - 0.18}] [expr {$end - 0.25}] [expr {$bar_x + 0.18}] [expr {$end + 0.25}]
+            }
+            if {$bar == $bars - 1} break
+            set link_y [expr {$bar % 2 ? $center - $pad : $center + $pad}]
+            rect metal1 [expr {$bar_x - 0.23}] [expr {$link_y - 0.145}] [expr {$bar_x + 1.83}] [expr {$link_y + 0.145}]
+        }
+        lappend terminals $plus metal2 $x [expr {$center - $pad}]
+        lappend terminals $minus metal2 [expr {$x + ($bars - 1) * 1.6}] [expr {$center - $pad}]
+        set x [expr {$x + $bars * 1.6 + 2.0}]
+        set lowest [expr {$center - $segment / 2.0 - 1.0}]
+    } else {
+        set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length wmax $width lmax $length doports 1]
+        load input_core
+        set half [expr {$width / 2.0 + 0.6}]
+        set cap_x [expr {$x + $half}]
+        set cap_y [expr {$upper - $half}]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [snap $cap_x] [snap $cap_y]
+        set edge [expr {$cap_y - $half}]
+        rect metal5 [expr {$cap_x - 1.0}] [expr {$edge - 3.0}] [expr {$cap_x + 1.0}] [expr {$edge + 0.6}]
+        via {via4} $cap_x [expr {$edge - 2.4}] 0.6
+        set tab_x [expr {$cap_x + 8.0}]
+        rect metal6 [expr {$tab_x - 1.2}] [expr {$edge - 4.3}] [expr {$tab_x + 1.2}] [expr {$edge + 1.6}]
+        rect metal5 [expr {$tab_x - 1.2}] [expr {$edge - 6.2}] [expr {$tab_x + 1.2}] [expr {$edge - 1.8}]
+        via {via5} $tab_x [expr {$edge - 3.1}] 1.8
+        via {via4} $tab_x [expr {$edge - 5.6}] 0.6
+        lappend terminals $plus metal4 $tab_x [expr {$edge - 5.6}]
+        lappend terminals $minus metal4 $cap_x [expr {$edge - 2.4}]
+        set x [expr {$x + 2 * $half + 3.0}]
+        set lowest [expr {$edge - 7.0}]
+    }
+    set floor [expr {min([info exists floor] ? $floor : 0, $lowest)}]
+}
+
+set channel_nets {}
+foreach {net layer tx ty} $terminals { if {$net ni $channel_nets} { lappend channel_nets $net } }
+foreach {net layer tx ty} $terminals {
+    set bus_y [expr {$floor - ([lsearch $channel_nets $net] + 0.5) * $bus_pitch}]
+    if {$layer eq "metal2"} {
+        rect metal2 [expr {$tx - 0.18}] [expr {$bus_y - 0.2}] [expr {$tx + 0.18}] $ty
+        via {metal2 via2} $tx $bus_y
+    } else {
+        rect metal4 [expr {$tx - 0.3}] [expr {$bus_y - 0.3}] [expr {$tx + 0.3}] $ty
+        via {via3} $tx $bus_y 0.5
+    }
+    lappend buses $net $bus_y [expr {$tx + 0.3}] bus
+    use_net $net $bus_y
+}
+
+# ------------------------------------------------------------------------------
+# Trunks
+# ------------------------------------------------------------------------------
+# Every net gets one vertical Metal4 trunk left of the rows, and each bus ends on
+# its own trunk with a Via3. Tap strips reach their trunk on Metal1.
+set trunk_x [dict create]
+set index 0
+foreach net [lsort [dict keys $trunk_y]] {
+    incr index
+    dict set trunk_x $net [expr {-2.0 - $index * $trunk_pitch}]
+}
+dict for {net span} $trunk_y {
+    lassign $span low high
+    set x [dict get $trunk_x $net]
+    rect metal4 [expr {$x - $trunk_width / 2.0}] [expr {$low - 0.5}] [expr {$x + $trunk_width / 2.0}] [expr {$high + 0.5}]
+}
+# Via2 cannot share a place with Via1 or Via3, so a tap climbs in two steps.
+foreach {net bus_y end kind} $buses {
+    set x [dict get $trunk_x $net]
+    if {$kind eq "tap"} {
+        rect metal1 [expr {$x - 0.3}] [expr {$bus_y - 0.25}] $end [expr {$bus_y + 0.25}]
+        via {via1 via3} $x $bus_y 0.5
+        rect metal2 [expr {$x - 0.25}] [expr {$bus_y - 0.25}] [expr {$x + 0.95}] [expr {$bus_y + 0.25}]
+        rect metal3 [expr {$x - 0.25}] [expr {$bus_y - 0.25}] [expr {$x + 0.95}] [expr {$bus_y + 0.25}]
+        via {via2} [expr {$x + 0.7}] $bus_y 0.5
+        continue
+    }
+    rect metal3 [expr {$x - 0.3}] [expr {$bus_y - $bus_width / 2.0}] $end [expr {$bus_y + $bus_width / 2.0}]
+    via {via3} $x $bus_y 0.5
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+foreach net $ports {
+    if {![dict exists $trunk_x $net]} { puts stderr "input_core: port $net has no trunk"; continue }
+    set x [dict get $trunk_x $net]
+    lassign [dict get $trunk_y $net] low high
+    box values [snap [expr {$x - 0.3}]] [snap $high] [snap [expr {$x + 0.3}]] [snap [expr {$high + 0.5}]]
+    label $net c metal4
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+select top cell
+file mkdir build/layout
+gds write build/layout/input_core.gds
+puts "input_core: [llength [dict keys $device]] devices, $out_of_range outside the model range, bbox [box values]"
+quit -noprompt
