@@ -5,8 +5,8 @@
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# One line per schematic device, W total in um. Devices of xdacn and xdacp carry
-# their subcircuit prefix, and their inner nets are named after it.
+# One line per schematic device, W total in um. Devices and inner nets of xdacn
+# and xdacp carry the prefix n or p.
 set devices {
     mn1      n   AP     INP    tn     VSS    160   1     16
     mn2      n   AN     INN    tn     VSS    160   1     16
@@ -122,7 +122,7 @@ set tap_width     1.0
 set tap_space     1.2
 set well_margin   1.0
 set row_space     3.0
-set rppd_segment  29
+set rppd_segment  145
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -216,7 +216,8 @@ proc unit_cell {type finger length} {
 load input_core
 box values 0 0 0 0
 
-# Fingers of every row: device name, or a dummy tied to the row's rail
+# Fingers of every row: device name, or a dummy tied to the row's rail and
+# sized like its neighbour
 set placed {}
 foreach {row type well count groups} $rows {
     set sequence {}
@@ -230,9 +231,14 @@ foreach {row type well count groups} $rows {
         continue
     }
     set fingers [join $sequence]
-    set length [expr {int(ceil(double([llength $fingers]) / $count))}]
+    set length [expr {[llength $fingers] / $count}]
+    set middle [expr {$count / 2}]
+    set start 0
     for {set index 0} {$index < $count} {incr index} {
-        set piece [lrange $fingers [expr {$index * $length}] [expr {($index + 1) * $length - 1}]]
+        set end [expr {$start + $length - 1}]
+        if {$index == $middle} { incr end [expr {[llength $fingers] - $count * $length}] }
+        set piece [lrange $fingers $start $end]
+        set start [expr {$end + 1}]
         if {$index > 0} { set piece [concat dummy $piece] }
         if {$index < $count - 1} { lappend piece dummy }
         lappend placed $row$index $type $well $piece
@@ -257,12 +263,14 @@ foreach {row type well fingers} $placed {
     set drain_nets {}
     set gate_nets {}
     set height 0.0
-    foreach name $fingers {
+    foreach name $fingers next [lrange $fingers 1 end] {
         if {$name eq "dummy"} {
-            set ref [lindex [lsearch -inline -not -all $fingers dummy] 0]
+            set ref [expr {$next ne "" && $next ne "dummy" ? $next : $ref}]
             set nets [list $rail $rail $rail]
         } else {
             set ref $name
+            set bulk [dict get $device $name B]
+            if {$bulk ne $rail} { error "input_core: $name has its bulk on $bulk, but row $row on $rail" }
             set nets [list [dict get $device $name D] [dict get $device $name G] [dict get $device $name S]]
         }
         set info [unit_cell $type [dict get $device $ref finger] [dict get $device $ref length]]
@@ -330,57 +338,74 @@ foreach {row type well fingers} $placed {
 # ------------------------------------------------------------------------------
 # Switch-gate filters
 # ------------------------------------------------------------------------------
-# A filter resistor is an even number of rppd bars in series, so both of its
-# ends are at the bottom, next to the channel below. Each MIM plate leaves
-# through a tab below the cap and reaches the channel on Metal4.
+# A filter resistor is an even number of horizontal rppd bars in series, so both
+# ends are on its left. Bars are long because every rppd is one more OSDI
+# element for Newton, and the full OTA's operating point needs few of them.
+# Each end jogs left on Metal2 to its own column down to the channel, and the
+# lower resistor takes the inner columns. Each MIM plate leaves through a tab
+# below the cap and reaches the channel on Metal4.
 set upper [expr {$top - $row_space}]
-set x 0.0
+set resistors [llength [lsearch -all $passives rppd]]
+set resistor 0
+set bar_y [expr {$upper - 0.5}]
+set cap_x 0.0
 set terminals {}
+set floor $upper
 foreach {name kind plus minus width length} $passives {
     if {$kind eq "rppd"} {
         set bars [expr {2 * int(ceil($length / (2.0 * $rppd_segment)))}]
         set segment [expr {double($length) / $bars}]
         set cell [magic::gencell_makecell sg13g2::rppd w $width l $segment bar 0 guard 0 doports 1]
         load input_core
-        set center [expr {$upper - $segment / 2.0 - 0.6}]
         set pad [expr {$segment / 2.0 + 0.24}]
+        set left 5.0
+        set center [expr {$left + $pad}]
+        set right [expr {$center + $pad}]
+        set column [expr {$left - 2.0 * ($resistors - $resistor) + 0.5}]
         for {set bar 0} {$bar < $bars} {incr bar} {
-            set bar_x [expr {$x + $bar * 1.6}]
             box values 0 0 0 0
-            getcell $cell child 0 0 parent [snap $bar_x] [snap $center]
-            foreach end [list [expr {$center - $pad}] [expr {$center + $pad}]] {
-                rect metal2 [expr {$bar_x - 0.18}] [expr {$end - 0.25}] [expr {$bar_x + 0.18}] [expr {$end + 0.25}]
+            getcell $cell 90 child 0 0 parent [snap $center] [snap $bar_y]
+            foreach end [list $left $right] {
+                rect metal2 [expr {$end - 0.25}] [expr {$bar_y - 0.18}] [expr {$end + 0.25}] [expr {$bar_y + 0.18}]
             }
-            if {$bar == $bars - 1} break
-            set link_y [expr {$bar % 2 ? $center - $pad : $center + $pad}]
-            rect metal1 [expr {$bar_x - 0.23}] [expr {$link_y - 0.145}] [expr {$bar_x + 1.83}] [expr {$link_y + 0.145}]
+            if {$bar == 0 || $bar == $bars - 1} {
+                rect metal2 [expr {$column - 0.18}] [expr {$bar_y - 0.18}] $left [expr {$bar_y + 0.18}]
+                lappend terminals [expr {$bar == 0 ? $plus : $minus}] metal2 $column $bar_y
+                set column [expr {$column + 1.0}]
+            }
+            if {$bar < $bars - 1} {
+                set link_x [expr {$bar % 2 ? $left : $right}]
+                rect metal1 [expr {$link_x - 0.145}] [expr {$bar_y - 1.83}] [expr {$link_x + 0.145}] [expr {$bar_y + 0.23}]
+            }
+            set bar_y [expr {$bar_y - 1.6}]
         }
-        lappend terminals $plus metal2 $x [expr {$center - $pad}]
-        lappend terminals $minus metal2 [expr {$x + ($bars - 1) * 1.6}] [expr {$center - $pad}]
-        set x [expr {$x + $bars * 1.6 + 2.0}]
-        set lowest [expr {$center - $segment / 2.0 - 1.0}]
-    } else {
-        set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length wmax $width lmax $length doports 1]
-        load input_core
-        set half [expr {$width / 2.0 + 0.6}]
-        set cap_x [expr {$x + $half}]
-        set cap_y [expr {$upper - $half}]
-        box values 0 0 0 0
-        getcell $cell child 0 0 parent [snap $cap_x] [snap $cap_y]
-        set edge [expr {$cap_y - $half}]
-        rect metal5 [expr {$cap_x - 1.0}] [expr {$edge - 3.0}] [expr {$cap_x + 1.0}] [expr {$edge + 0.6}]
-        via {via4} $cap_x [expr {$edge - 2.4}] 0.6
-        set tab_x [expr {$cap_x + 8.0}]
-        rect metal6 [expr {$tab_x - 1.2}] [expr {$edge - 4.3}] [expr {$tab_x + 1.2}] [expr {$edge + 1.6}]
-        rect metal5 [expr {$tab_x - 1.2}] [expr {$edge - 6.2}] [expr {$tab_x + 1.2}] [expr {$edge - 1.8}]
-        via {via5} $tab_x [expr {$edge - 3.1}] 1.8
-        via {via4} $tab_x [expr {$edge - 5.6}] 0.6
-        lappend terminals $plus metal4 $tab_x [expr {$edge - 5.6}]
-        lappend terminals $minus metal4 $cap_x [expr {$edge - 2.4}]
-        set x [expr {$x + 2 * $half + 3.0}]
-        set lowest [expr {$edge - 7.0}]
+        set bar_y [expr {$bar_y - 2.0}]
+        set floor [expr {min($floor, $bar_y)}]
+        set cap_x [expr {max($cap_x, $right + 3.0)}]
+        incr resistor
     }
-    set floor [expr {min([info exists floor] ? $floor : 0, $lowest)}]
+}
+foreach {name kind plus minus width length} $passives {
+    if {$kind ne "cmim"} continue
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length wmax $width lmax $length doports 1]
+    load input_core
+    set half [expr {$width / 2.0 + 0.6}]
+    set center_x [expr {$cap_x + $half}]
+    set center_y [expr {$upper - $half}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snap $center_x] [snap $center_y]
+    set edge [expr {$center_y - $half}]
+    rect metal5 [expr {$center_x - 1.0}] [expr {$edge - 3.0}] [expr {$center_x + 1.0}] [expr {$edge + 0.6}]
+    via {via4} $center_x [expr {$edge - 2.4}] 0.6
+    set tab_x [expr {$center_x + 8.0}]
+    rect metal6 [expr {$tab_x - 1.2}] [expr {$edge - 4.3}] [expr {$tab_x + 1.2}] [expr {$edge + 1.6}]
+    rect metal5 [expr {$tab_x - 1.2}] [expr {$edge - 6.2}] [expr {$tab_x + 1.2}] [expr {$edge - 1.8}]
+    via {via5} $tab_x [expr {$edge - 3.1}] 1.8
+    via {via4} $tab_x [expr {$edge - 5.6}] 0.6
+    lappend terminals $plus metal4 $tab_x [expr {$edge - 5.6}]
+    lappend terminals $minus metal4 $center_x [expr {$edge - 2.4}]
+    set cap_x [expr {$cap_x + 2 * $half + 3.0}]
+    set floor [expr {min($floor, $edge - 7.0)}]
 }
 
 set channel_nets {}
