@@ -113,11 +113,13 @@ set ports {VDD VSS INP INN AP AN BP BN VBN VBP VSWN VSWP
 # ------------------------------------------------------------------------------
 # Geometry, um
 # ------------------------------------------------------------------------------
+# A PMOS cell carries 0.62 um of n-well on each side, which its neighbour overlaps.
 set bus_width     0.5
 set bus_pitch     1.0
 set trunk_width   0.6
 set trunk_pitch   1.4
 set finger_gap    0.6
+set well_overlap  1.24
 set tap_width     1.0
 set tap_space     1.2
 set well_margin   1.0
@@ -282,7 +284,7 @@ foreach {row type well fingers} $placed {
         set height [expr {max($height, $y2 - $y1)}]
     }
 
-    # Drain channel, devices, tap, gate channel, from top down
+    # Source and drain channel, devices, tap, gate channel, from top down
     set channel_top [expr {$top - $row_space}]
     set device_y [expr {$channel_top - [llength $drain_nets] * $bus_pitch - 1.0 - $height / 2.0}]
     set tap_y [expr {$device_y - $height / 2.0 - $tap_space - $tap_width / 2.0}]
@@ -293,7 +295,7 @@ foreach {row type well fingers} $placed {
     set ends [dict create]
     foreach {info nets} $terminals {
         lassign [dict get $info bbox] x1 y1 x2 y2
-        set pull [expr {$type eq "p" ? 1.24 : 0.0}]
+        set pull [expr {$type eq "p" ? $well_overlap : 0.0}]
         set x [expr {$x - $x1 - $pull / 2.0}]
         box values 0 0 0 0
         getcell [dict get $info cell] child 0 0 parent [snap $x] [snap $device_y]
@@ -322,13 +324,12 @@ foreach {row type well fingers} $placed {
     }
 
     # Tap strip and well
-    set tap_net [expr {$type eq "n" ? "VSS" : $rail}]
     set tap_layer [expr {$type eq "n" ? "hvpsd" : "hvnsd"}]
     set contact [expr {$type eq "n" ? "hvpsc" : "hvnsc"}]
     rect $tap_layer 0 [expr {$tap_y - $tap_width / 2.0}] $row_end [expr {$tap_y + $tap_width / 2.0}]
     rect $contact 0.2 [expr {$tap_y - 0.2}] [expr {$row_end - 0.2}] [expr {$tap_y + 0.2}]
-    lappend buses $tap_net $tap_y 0.5 tap
-    use_net $tap_net $tap_y
+    lappend buses $rail $tap_y 0.5 tap
+    use_net $rail $tap_y
     if {$type eq "p"} {
         rect nwell [expr {-$well_margin}] [expr {$tap_y - $tap_width / 2.0 - $well_margin}] \
             [expr {$row_end + $well_margin}] [expr {$device_y + $height / 2.0 + $well_margin}]
