@@ -92,13 +92,13 @@ set passives {
 # row k from the far end are mirror images and the centroid is kept in two axes.
 #  name      type   well   rows   groups
 set rows {
-    pin       p      tp     1      {{mp1 mp2 mswp}}
+    pin       p      tp     1      {{{mp1 mp2} mswp}}
     ptail     p      VDD    1      {{mpt mtrn} {mpd1 mps1 mpc1}}
-    pbal      p      VDD    1      {{mpd2 mpap mpan mpbp mpbn mprn mpsub mprp}}
-    nin       n      -      1      {{mn1 mn2 mswn}}
+    pbal      p      VDD    1      {{mpd2 {mpap mpan} {mpbp mpbn} mprn mpsub mprp}}
+    nin       n      -      1      {{{mn1 mn2} mswn}}
     ntail     n      -      1      {{mnt}}
     nsteer    n      -      1      {{mnd1 mns1 mnc1}}
-    nbal      n      -      1      {{mnd2 mnap mnan mnbp mnbn mnrn mnrp mnsub} {mtrp}}
+    nbal      n      -      1      {{mnd2 {mnap mnan} {mnbp mnbn} mnrn mnrp mnsub} {mtrp}}
     ndac      n      -      3      {{nref nu4 nu3 nu2 nu1 nu0}}
     ndacsn    n      -      1      {{nsn4 nsn3 nsn2 nsn1 nsn0}}
     ndacsp    p      VDD    1      {{nsp4 nsp3 nsp2 nsp1 nsp0}}
@@ -124,7 +124,7 @@ set tap_width     1.0
 set tap_space     1.2
 set well_margin   1.0
 set row_space     3.0
-set rppd_segment  145
+set rppd_segment  300
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -142,15 +142,33 @@ proc via {layers x y {size 0.4}} {
 }
 
 # Common-centroid order of a group: half of each count spread evenly, then
-# mirrored, with the odd fingers in the middle.
-proc centroid {names counts} {
+# mirrored. The odd fingers go in the middle, alternately left and right of the
+# centre. A matched pair (braced in the group) goes innermost, side by side, and
+# a single takes the centre when there is one.
+proc centroid {group counts} {
+    set names [join $group]
     set half {}
-    set odd {}
     set total 0
-    foreach name $names count $counts {
+    foreach name $names {
+        set count [dict get $counts $name]
         lappend half [expr {$count / 2}]
-        if {$count % 2} { lappend odd $name }
         incr total [expr {$count / 2}]
+    }
+    set pairs {}
+    set singles {}
+    foreach item $group {
+        set odd {}
+        foreach name $item { if {[dict get $counts $name] % 2} { lappend odd $name } }
+        if {[llength $item] == 2 && [llength $odd] == 2} { lappend pairs {*}$odd } else { lappend singles {*}$odd }
+    }
+    if {[llength $singles] % 2} {
+        set order [concat [lrange $singles 0 0] $pairs [lrange $singles 1 end]]
+    } else {
+        set order [concat $pairs $singles]
+    }
+    set middle {}
+    foreach name $order {
+        set middle [expr {[llength $middle] % 2 ? [linsert $middle 0 $name] : [concat $middle $name]}]
     }
     set sequence {}
     set placed [lrepeat [llength $names] 0]
@@ -165,7 +183,7 @@ proc centroid {names counts} {
         lappend sequence [lindex $names $best]
         lset placed $best [expr {[lindex $placed $best] + 1}]
     }
-    return [concat $sequence $odd [lreverse $sequence]]
+    return [concat $sequence $middle [lreverse $sequence]]
 }
 
 # ------------------------------------------------------------------------------
@@ -225,7 +243,7 @@ foreach {row type well count groups} $rows {
     set sequence {}
     foreach group $groups {
         set counts {}
-        foreach name $group { lappend counts [dict get $device $name fingers] }
+        foreach name [join $group] { dict set counts $name [dict get $device $name fingers] }
         lappend sequence [concat dummy [centroid $group $counts] dummy]
     }
     if {$count == 1} {
@@ -257,6 +275,7 @@ proc use_net {net y} {
 
 set buses {}
 set top 0.0
+set right_edge 0.0
 foreach {row type well fingers} $placed {
     set rail [expr {$type eq "n" ? "VSS" : $well}]
 
@@ -315,6 +334,7 @@ foreach {row type well fingers} $placed {
         set x [expr {$x + $x2 - $pull / 2.0 + $finger_gap}]
     }
     set row_end $x
+    set right_edge [expr {max($right_edge, $row_end)}]
 
     # Buses run from the trunk field to the last finger that uses them
     dict for {key end} $ends {
@@ -339,53 +359,47 @@ foreach {row type well fingers} $placed {
 # ------------------------------------------------------------------------------
 # Switch-gate filters
 # ------------------------------------------------------------------------------
-# A filter resistor is an even number of horizontal rppd bars in series, so both
-# ends are on its left. Bars are long because every rppd is one more OSDI
-# element for Newton, and the full OTA's operating point needs few of them.
-# Each end jogs left on Metal2 to its own column down to the channel, and the
-# lower resistor takes the inner columns. Each MIM plate leaves through a tab
-# below the cap and reaches the channel on Metal4.
+# The filter resistors stand as vertical rppd bars in series right of the rows.
+# Bars are as long as the rows allow, because every rppd is one more OSDI
+# element for Newton, and the operating point of the full OTA needs few of
+# them. Each end drops on Metal2 to the channel below the caps, a top end
+# beside its bar. Each MIM plate leaves through a tab below the cap and reaches
+# the channel on Metal4.
 set upper [expr {$top - $row_space}]
-set resistors [llength [lsearch -all $passives rppd]]
-set resistor 0
-set bar_y [expr {$upper - 0.5}]
-set cap_x 0.0
+set bar_x [expr {$right_edge + 4.0}]
 set terminals {}
-set floor $upper
 foreach {name kind plus minus width length} $passives {
-    if {$kind eq "rppd"} {
-        set bars [expr {2 * int(ceil($length / (2.0 * $rppd_segment)))}]
-        set segment [expr {double($length) / $bars}]
-        set cell [magic::gencell_makecell sg13g2::rppd w $width l $segment bar 0 guard 0 doports 1]
-        load input_core
-        set pad [expr {$segment / 2.0 + 0.24}]
-        set left 5.0
-        set center [expr {$left + $pad}]
-        set right [expr {$center + $pad}]
-        set column [expr {$left - 2.0 * ($resistors - $resistor) + 0.5}]
-        for {set bar 0} {$bar < $bars} {incr bar} {
-            box values 0 0 0 0
-            getcell $cell 90 child 0 0 parent [snap $center] [snap $bar_y]
-            foreach end [list $left $right] {
-                rect metal2 [expr {$end - 0.25}] [expr {$bar_y - 0.18}] [expr {$end + 0.25}] [expr {$bar_y + 0.18}]
-            }
-            if {$bar == 0 || $bar == $bars - 1} {
-                rect metal2 [expr {$column - 0.18}] [expr {$bar_y - 0.18}] $left [expr {$bar_y + 0.18}]
-                lappend terminals [expr {$bar == 0 ? $plus : $minus}] metal2 $column $bar_y
-                set column [expr {$column + 1.0}]
-            }
-            if {$bar < $bars - 1} {
-                set link_x [expr {$bar % 2 ? $left : $right}]
-                rect metal1 [expr {$link_x - 0.145}] [expr {$bar_y - 1.83}] [expr {$link_x + 0.145}] [expr {$bar_y + 0.23}]
-            }
-            set bar_y [expr {$bar_y - 1.6}]
+    if {$kind ne "rppd"} continue
+    set bars [expr {int(ceil(double($length) / $rppd_segment))}]
+    set segment [expr {double($length) / $bars}]
+    set cell [magic::gencell_makecell sg13g2::rppd w $width l $segment bar 0 guard 0 doports 1]
+    load input_core
+    set pad [expr {$segment / 2.0 + 0.24}]
+    set center [expr {-$row_space - $pad - 0.5}]
+    set ends [list [expr {$center - $pad}] [expr {$center + $pad}]]
+    for {set bar 0} {$bar < $bars} {incr bar} {
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [snap $bar_x] [snap $center]
+        foreach end $ends {
+            rect metal2 [expr {$bar_x - 0.18}] [expr {$end - 0.25}] [expr {$bar_x + 0.18}] [expr {$end + 0.25}]
         }
-        set bar_y [expr {$bar_y - 2.0}]
-        set floor [expr {min($floor, $bar_y)}]
-        set cap_x [expr {max($cap_x, $right + 3.0)}]
-        incr resistor
+        if {$bar == 0} { lappend terminals $plus metal2 $bar_x [lindex $ends 0] }
+        if {$bar == $bars - 1} {
+            set end [lindex $ends [expr {$bar % 2 ? 0 : 1}]]
+            set column [expr {$bar_x + ($bar % 2 ? 0.0 : 1.2)}]
+            rect metal2 [expr {$bar_x - 0.18}] [expr {$end - 0.18}] [expr {$column + 0.18}] [expr {$end + 0.18}]
+            lappend terminals $minus metal2 $column $end
+            set bar_x [expr {$column + 3.0}]
+            break
+        }
+        set link_y [lindex $ends [expr {$bar % 2 ? 0 : 1}]]
+        rect metal1 [expr {$bar_x - 0.23}] [expr {$link_y - 0.145}] [expr {$bar_x + 1.83}] [expr {$link_y + 0.145}]
+        set bar_x [expr {$bar_x + 1.6}]
     }
 }
+
+set cap_x 0.0
+set floor $upper
 foreach {name kind plus minus width length} $passives {
     if {$kind ne "cmim"} continue
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length wmax $width lmax $length doports 1]
