@@ -398,6 +398,7 @@ foreach {name kind plus minus width length} $passives {
     }
 }
 
+# MIM caps below the rows
 set cap_x 0.0
 set floor $upper
 foreach {name kind plus minus width length} $passives {
@@ -423,6 +424,7 @@ foreach {name kind plus minus width length} $passives {
     set floor [expr {min($floor, $edge - 7.0)}]
 }
 
+# Channel below the caps
 set channel_nets {}
 foreach {net layer tx ty} $terminals { if {$net ni $channel_nets} { lappend channel_nets $net } }
 foreach {net layer tx ty} $terminals {
