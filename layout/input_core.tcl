@@ -86,25 +86,26 @@ set passives {
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
-# Each row holds one or more groups, each group a common-centroid or
+# Rows run from the top down, with the pairs and the folded-node devices close
+# together. Each row holds one or more groups, each group a common-centroid or
 # interdigitated array with one dummy at each end. The well is the n-well net
 # of a PMOS row. A DAC array is folded over several rows, so that row k and the
 # row k from the far end are mirror images and the centroid is kept in two axes.
 #  name      type   well   rows   groups
 set rows {
-    pin       p      tp     1      {{{mp1 mp2} mswp}}
     ptail     p      VDD    1      {{mpt mtrn} {mpd1 mps1 mpc1}}
-    pbal      p      VDD    1      {{mpd2 {mpap mpan} {mpbp mpbn} mprn mpsub mprp}}
+    pin       p      tp     1      {{{mp1 mp2} mswp}}
     nin       n      -      1      {{{mn1 mn2} mswn}}
     ntail     n      -      1      {{mnt}}
     nsteer    n      -      1      {{mnd1 mns1 mnc1}}
+    pbal      p      VDD    1      {{mpd2 {mpap mpan} {mpbp mpbn} mprn mpsub mprp}}
     nbal      n      -      1      {{mnd2 {mnap mnan} {mnbp mnbn} mnrn mnrp mnsub} {mtrp}}
-    ndac      n      -      3      {{nref nu4 nu3 nu2 nu1 nu0}}
     ndacsn    n      -      1      {{nsn4 nsn3 nsn2 nsn1 nsn0}}
     ndacsp    p      VDD    1      {{nsp4 nsp3 nsp2 nsp1 nsp0}}
-    pdac      p      VDD    3      {{pref pu4 pu3 pu2 pu1 pu0}}
     pdacsn    n      -      1      {{psn4 psn3 psn2 psn1 psn0}}
     pdacsp    p      VDD    1      {{psp4 psp3 psp2 psp1 psp0}}
+    ndac      n      -      3      {{nref nu4 nu3 nu2 nu1 nu0}}
+    pdac      p      VDD    3      {{pref pu4 pu3 pu2 pu1 pu0}}
 }
 
 set ports {VDD VSS INP INN AP AN BP BN VBN VBP VSWN VSWP
@@ -114,8 +115,8 @@ set ports {VDD VSS INP INN AP AN BP BN VBN VBP VSWN VSWP
 # Geometry, um
 # ------------------------------------------------------------------------------
 # A PMOS cell carries 0.62 um of n-well on each side, which its neighbour overlaps.
-set bus_width     0.5
-set bus_pitch     1.0
+set bus_width     0.3
+set bus_pitch     1.2
 set trunk_width   0.6
 set trunk_pitch   1.4
 set finger_gap    0.6
@@ -132,7 +133,8 @@ set rppd_segment  300
 proc snap {value} { expr {round($value * 200) / 200.0} }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -273,8 +275,19 @@ proc use_net {net y} {
     dict set trunk_y $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
 }
 
+# The MIM caps and the channel of the filters sit above the rows, next to the
+# tail and switch nets that they serve.
+set channel_nets {}
+set cap_side 0.0
+foreach {name kind plus minus width length} $passives {
+    foreach net [list $plus $minus] { if {$net ni $channel_nets} { lappend channel_nets $net } }
+    if {$kind eq "cmim"} { set cap_side [expr {max($cap_side, $width + 1.2)}] }
+}
+set floor [expr {-$row_space - $cap_side - 7.0}]
+
 set buses {}
-set top 0.0
+set top [expr {$floor - [llength $channel_nets] * $bus_pitch}]
+set rows_top [expr {$top - $row_space}]
 set right_edge 0.0
 foreach {row type well fingers} $placed {
     set rail [expr {$type eq "n" ? "VSS" : $well}]
@@ -362,10 +375,9 @@ foreach {row type well fingers} $placed {
 # The filter resistors stand as vertical rppd bars in series right of the rows.
 # Bars are as long as the rows allow, because every rppd is one more OSDI
 # element for Newton, and the operating point of the full OTA needs few of
-# them. Each end drops on Metal2 to the channel below the caps, a top end
+# them. Each end rises on Metal2 to the channel above the rows, a bottom end
 # beside its bar. Each MIM plate leaves through a tab below the cap and reaches
 # the channel on Metal4.
-set upper [expr {$top - $row_space}]
 set bar_x [expr {$right_edge + 4.0}]
 set terminals {}
 foreach {name kind plus minus width length} $passives {
@@ -375,8 +387,8 @@ foreach {name kind plus minus width length} $passives {
     set cell [magic::gencell_makecell sg13g2::rppd w $width l $segment bar 0 guard 0 doports 1]
     load input_core
     set pad [expr {$segment / 2.0 + 0.24}]
-    set center [expr {-$row_space - $pad - 0.5}]
-    set ends [list [expr {$center - $pad}] [expr {$center + $pad}]]
+    set center [expr {$rows_top - $pad - 0.5}]
+    set ends [list [expr {$center + $pad}] [expr {$center - $pad}]]
     for {set bar 0} {$bar < $bars} {incr bar} {
         box values 0 0 0 0
         getcell $cell child 0 0 parent [snap $bar_x] [snap $center]
@@ -398,16 +410,15 @@ foreach {name kind plus minus width length} $passives {
     }
 }
 
-# MIM caps below the rows
+# MIM caps above the channel
 set cap_x 0.0
-set floor $upper
 foreach {name kind plus minus width length} $passives {
     if {$kind ne "cmim"} continue
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length wmax $width lmax $length doports 1]
     load input_core
     set half [expr {$width / 2.0 + 0.6}]
     set center_x [expr {$cap_x + $half}]
-    set center_y [expr {$upper - $half}]
+    set center_y [expr {-$row_space - $half}]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [snap $center_x] [snap $center_y]
     set edge [expr {$center_y - $half}]
@@ -421,16 +432,13 @@ foreach {name kind plus minus width length} $passives {
     lappend terminals $plus metal4 $tab_x [expr {$edge - 5.6}]
     lappend terminals $minus metal4 $center_x [expr {$edge - 2.4}]
     set cap_x [expr {$cap_x + 2 * $half + 3.0}]
-    set floor [expr {min($floor, $edge - 7.0)}]
 }
 
-# Channel below the caps
-set channel_nets {}
-foreach {net layer tx ty} $terminals { if {$net ni $channel_nets} { lappend channel_nets $net } }
+# Channel between the caps and the rows
 foreach {net layer tx ty} $terminals {
     set bus_y [expr {$floor - ([lsearch $channel_nets $net] + 0.5) * $bus_pitch}]
     if {$layer eq "metal2"} {
-        rect metal2 [expr {$tx - 0.18}] [expr {$bus_y - 0.2}] [expr {$tx + 0.18}] $ty
+        rect metal2 [expr {$tx - 0.18}] [expr {$bus_y + 0.2}] [expr {$tx + 0.18}] $ty
         via {metal2 via2} $tx $bus_y
     } else {
         rect metal4 [expr {$tx - 0.3}] [expr {$bus_y - 0.3}] [expr {$tx + 0.3}] $ty
