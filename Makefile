@@ -21,6 +21,8 @@ all: sim
 deps:
 	@$(PYTHON) -c "import numpy" || $(PYTHON) -m pip install --quiet numpy
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
+	@command -v magic >/dev/null || { echo "magic not found"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice not found"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff not found"; exit 1; }
 
@@ -34,7 +36,7 @@ sim: deps
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-check: test signoff pending
+check: layout test signoff pending
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -48,12 +50,29 @@ signoff: deps
 	done
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-picture
+
+layout: deps build/layout/input_core.gds
+
+build/layout/input_core.gds: layout/input_core.tcl layout/extblock.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_core.tcl </dev/null
+	$(PYTHON) layout/extblock.py $@
+
+layout-picture: build/layout/input_core.gds
+	$(PYTHON) layout/picture.py $< doc/input_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Records too long for CI
 # ------------------------------------------------------------------------------
 CROSSINGS := tt,ss_cold_3v0,ff_hot_3v0,tt_wcs,tt_bcs,ss_bcs,ff_wcs
 CROSSING_BENCHES := stage startup
 
-crossings: deps
+crossings: deps layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)
 	$(PYTHON) -m garnet.crossings benches/crossings.toml \
 		build/signoff/crossings.sim.$(subst $(space),+,$(CROSSING_BENCHES))/spec \
