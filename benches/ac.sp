@@ -4,33 +4,10 @@ garnet-rail ac: differential loop gain over input common mode
 * ------------------------------------------------------------------------------
 
 .include design/garnet_rail.spice
+.include benches/fixture.spice
 
-.param vdd=3.3
-.param vocm=1.65
 .csparam supply={vdd}
 .csparam output_cm={vocm}
-
-* ------------------------------------------------------------------------------
-* Supplies, bias and codes
-* ------------------------------------------------------------------------------
-Vdd     VDD     0       {vdd}
-Vocm    vocm_s  0       {vocm}
-Rocm    vocm_s  VOCM    50
-
-Ibias   0       IBIAS   10u
-Rbias   IBIAS   0       10meg
-Cbias   IBIAS   0       1p
-
-Rn4     NTRIM4  VDD     1k
-Rn3     NTRIM3  0       1k
-Rn2     NTRIM2  0       1k
-Rn1     NTRIM1  0       1k
-Rn0     NTRIM0  0       1k
-Rp4     PTRIM4  VDD     1k
-Rp3     PTRIM3  0       1k
-Rp2     PTRIM2  0       1k
-Rp1     PTRIM1  0       1k
-Rp0     PTRIM0  0       1k
 
 xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0
 + PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 garnet_rail
@@ -43,8 +20,8 @@ xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0
 Vreturn load_return 0   {vocm}
 Cloadp  OUTP    load_return     2p
 Cloadn  OUTN    load_return     2p
-xrloadp OUTP    load_return 0   rppd w=1u l=77.6u b=0
-xrloadn OUTN    load_return 0   rppd w=1u l=77.6u b=0
+xrloadp OUTP    load_return     r20k
+xrloadn OUTN    load_return     r20k
 
 * ------------------------------------------------------------------------------
 * Feedback paths with level shift and probes
@@ -67,8 +44,6 @@ Bmean   output_cm_now 0     V=(V(OUTP) + V(OUTN))/2
 Rheld   output_cm_now held_cm 1meg
 Cheld   held_cm 0       1
 
-.nodeset v(OUTP)={vocm} v(OUTN)={vocm} v(xdut.ap)={vdd-0.42} v(xdut.an)={vdd-0.42} v(xdut.bp)=0.35 v(xdut.bn)=0.35 v(IBIAS)=0.86
-
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
@@ -79,7 +54,8 @@ Cheld   held_cm 0       1
 .control
 save v(INP) v(INN) v(OUTP) v(OUTN) v(shiftp) v(shiftn) i(Vprobep) i(Vproben)
 
-let steps       = floor(supply/0.1 + 0.5) + 1
+let grid        = 0.025
+let steps       = floor(supply/grid + 0.5) + 1
 let vicm        = 0
 let shift       = 0
 let cm_in       = 0
@@ -96,8 +72,11 @@ let step        = 0
 echo "step  vicm  input_cm  output_cm  gain_dB  ugb_MHz  pm_deg"
 while step < steps
   destroy all
-  let vicm  = 0.1*step
-  let shift = vicm - output_cm
+  let vicm        = grid*step
+  let step_gain   = 0
+  let step_ugb    = 0
+  let step_margin = 0
+  let shift       = vicm - output_cm
   alter Vreturn dc = $&vicm
 
   * settled common modes
@@ -137,7 +116,14 @@ while step < steps
   if real(loop[0]) < 0
     echo "Error: differential loop gain is positive feedback at step $&step"
   end
+  * A failed meas keeps the value of the last one, so the crossover is
+  * cleared in this plot first and checked after.
+  let crossover       = 0
+  let crossover_phase = 0
   meas ac crossover when loop_db=0 fall=1
+  if crossover <= 0
+    echo "Error: no 0 dB crossover at step $&step, input CM $&vicm V"
+  end
   meas ac crossover_phase find loop_phase at=$&crossover
   let step_gain   = loop_db[0]
   let step_ugb    = crossover/1e6

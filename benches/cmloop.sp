@@ -4,34 +4,12 @@ garnet-rail cmloop: common-mode loop gain over input common mode
 * ------------------------------------------------------------------------------
 
 .include design/garnet_rail.spice
+.include benches/fixture.spice
 
-.param vdd=3.3
-.param vocm=1.65
 .csparam supply={vdd}
 .csparam output_cm={vocm}
 
-* ------------------------------------------------------------------------------
-* Supplies, bias and codes
-* ------------------------------------------------------------------------------
-Vdd     VDD     0       {vdd}
 Vss     VSS     0       0
-Vocm    vocm_s  0       {vocm}
-Rocm    vocm_s  VOCM    50
-
-Ibias   0       IBIAS   10u
-Rbias   IBIAS   0       10meg
-Cbias   IBIAS   0       1p
-
-Rn4     NTRIM4  VDD     1k
-Rn3     NTRIM3  0       1k
-Rn2     NTRIM2  0       1k
-Rn1     NTRIM1  0       1k
-Rn0     NTRIM0  0       1k
-Rp4     PTRIM4  VDD     1k
-Rp3     PTRIM3  0       1k
-Rp2     PTRIM2  0       1k
-Rp1     PTRIM1  0       1k
-Rp0     PTRIM0  0       1k
 
 * ------------------------------------------------------------------------------
 * OTA blocks
@@ -39,7 +17,10 @@ Rp0     PTRIM0  0       1k
 * The top level is written out here because its output pins join the output
 * stage to the CMFB sense. The blocks and wire loads must stay identical to
 * design/garnet_rail.spice except that the output stage drives OUTP_DRIVE and
-* OUTN_DRIVE, ahead of the probe.
+* OUTN_DRIVE, ahead of the probe. The instance is named xdut, as in every
+* other bench, so that the start guesses of the fixture reach its nets.
+.subckt garnet_rail_probed VDD VSS INP INN OUTP_DRIVE OUTN_DRIVE OUTP OUTN VOCM IBIAS
++      NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0
 xbias  VDD VSS IBIAS VBN VBNC VBP VBPC VSWN VSWP bias
 xin    VDD VSS INP INN AP AN BP BN VBN VBP VSWN VSWP
 +      NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 input_core
@@ -59,6 +40,10 @@ cwop   OUTP VSS  40f
 cwon   OUTN VSS  40f
 cwinp  INP  VSS  25f
 cwinn  INN  VSS  25f
+.ends garnet_rail_probed
+
+xdut   VDD VSS INP INN OUTP_DRIVE OUTN_DRIVE OUTP OUTN VOCM IBIAS
++      NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 garnet_rail_probed
 
 * ------------------------------------------------------------------------------
 * CM probe
@@ -76,8 +61,8 @@ Iproben 0       OUTN_DRIVE      dc 0 ac 0
 Vreturn load_return 0   {vocm}
 Cloadp  OUTP    load_return     2p
 Cloadn  OUTN    load_return     2p
-xrloadp OUTP    load_return 0   rppd w=1u l=77.6u b=0
-xrloadn OUTN    load_return 0   rppd w=1u l=77.6u b=0
+xrloadp OUTP    load_return     r20k
+xrloadn OUTN    load_return     r20k
 
 Bshiftp INN     OUTP    V=V(load_return) - V(held_cm)
 Bshiftn INP     OUTN    V=V(load_return) - V(held_cm)
@@ -89,8 +74,6 @@ Bmean   output_cm_now 0     V=(V(OUTP) + V(OUTN))/2
 Rheld   output_cm_now held_cm 1meg
 Cheld   held_cm 0       1
 
-.nodeset v(OUTP)={vocm} v(OUTN)={vocm} v(ap)={vdd-0.42} v(an)={vdd-0.42} v(bp)=0.35 v(bn)=0.35 v(IBIAS)=0.86
-
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
@@ -101,7 +84,8 @@ Cheld   held_cm 0       1
 .control
 save v(INP) v(INN) v(OUTP) v(OUTN) v(OUTP_DRIVE) v(OUTN_DRIVE) i(Vprobep) i(Vproben)
 
-let steps       = floor(supply/0.1 + 0.5) + 1
+let grid        = 0.025
+let steps       = floor(supply/grid + 0.5) + 1
 let vicm        = 0
 let shift       = 0
 let cm_in       = 0
@@ -117,8 +101,11 @@ let step        = 0
 echo "step  vicm  input_cm  output_cm  cm_gain_dB  cm_ugb_MHz  cm_pm_deg"
 while step < steps
   destroy all
-  let vicm  = 0.1*step
-  let shift = vicm - output_cm
+  let vicm        = grid*step
+  let step_gain   = 0
+  let step_ugb    = 0
+  let step_margin = 0
+  let shift       = vicm - output_cm
   alter Vreturn dc = $&vicm
 
   op
@@ -150,7 +137,14 @@ while step < steps
   if real(loop[0]) < 0
     echo "Error: CM loop gain is positive feedback at step $&step"
   end
+  * A failed meas keeps the value of the last one, so the crossover is
+  * cleared in this plot first and checked after.
+  let cm_crossover       = 0
+  let cm_crossover_phase = 0
   meas ac cm_crossover when loop_db=0 fall=1
+  if cm_crossover <= 0
+    echo "Error: no 0 dB crossover at step $&step, input CM $&vicm V"
+  end
   meas ac cm_crossover_phase find loop_phase at=$&cm_crossover
   let step_gain   = loop_db[0]
   let step_ugb    = cm_crossover/1e6

@@ -7,10 +7,8 @@ garnet_rail closed-loop HD3 testbench
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
-.include ../design/garnet_rail.spice
-.include hd3_fixture.spice
-
-* Start guesses for the operating point ahead of the transient
-.nodeset v(outp)={vocm} v(outn)={vocm} v(xdut.ap)={vdd-0.42} v(xdut.an)={vdd-0.42} v(xdut.bp)=0.35 v(xdut.bn)=0.35 v(ibias)=0.86
+.include design/garnet_rail.spice
+.include benches/fixture.spice
+.include benches/hd3_fixture.spice
 
 .end

@@ -4,33 +4,10 @@ garnet-rail noise: input-referred noise at 1 MHz over input common mode
 * ------------------------------------------------------------------------------
 
 .include design/garnet_rail.spice
+.include benches/fixture.spice
 
-.param vdd=3.3
-.param vocm=1.65
 .param vicm=1.65
 .csparam output_cm={vocm}
-
-* ------------------------------------------------------------------------------
-* Supplies, bias and codes
-* ------------------------------------------------------------------------------
-Vdd     VDD     0       {vdd}
-Vocm    vocm_s  0       {vocm}
-Rocm    vocm_s  VOCM    50
-
-Ibias   0       IBIAS   10u
-Rbias   IBIAS   0       10meg
-Cbias   IBIAS   0       1p
-
-Rn4     NTRIM4  VDD     1k
-Rn3     NTRIM3  0       1k
-Rn2     NTRIM2  0       1k
-Rn1     NTRIM1  0       1k
-Rn0     NTRIM0  0       1k
-Rp4     PTRIM4  VDD     1k
-Rp3     PTRIM3  0       1k
-Rp2     PTRIM2  0       1k
-Rp1     PTRIM1  0       1k
-Rp0     PTRIM0  0       1k
 
 xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0
 + PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 garnet_rail
@@ -41,8 +18,8 @@ xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0
 Vreturn load_return 0   {vocm}
 Cloadp  OUTP    load_return     2p
 Cloadn  OUTN    load_return     2p
-xrloadp OUTP    load_return 0   rppd w=1u l=77.6u b=0
-xrloadn OUTN    load_return 0   rppd w=1u l=77.6u b=0
+xrloadp OUTP    load_return     r20k
+xrloadn OUTN    load_return     r20k
 
 * ------------------------------------------------------------------------------
 * Feedback and differential input
@@ -60,7 +37,6 @@ Bmean   output_cm_now 0     V=(V(OUTP) + V(OUTN))/2
 Rheld   output_cm_now held_cm 1meg
 Cheld   held_cm 0       1
 
-.nodeset v(OUTP)={vocm} v(OUTN)={vocm} v(xdut.ap)={vdd-0.42} v(xdut.an)={vdd-0.42} v(xdut.bp)=0.35 v(xdut.bn)=0.35 v(IBIAS)=0.86
 Vsignal signal  0       dc 0 ac 1
 Esignalp INN    shiftp  signal  0       -0.5
 Esignaln INP    shiftn  signal  0       0.5

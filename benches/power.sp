@@ -4,35 +4,13 @@ garnet-rail power: idle supply power of the inverting stage
 * ------------------------------------------------------------------------------
 
 .include design/garnet_rail.spice
+.include benches/fixture.spice
 
-.param vdd=3.3
-.param vocm=1.65
 .param vicm=1.65
-.param ramp=5u
 
-* ------------------------------------------------------------------------------
-* Supplies, bias and codes
-* ------------------------------------------------------------------------------
 * The supply and bias ramp from zero, so the idle state is reached the way the
 * part starts, not taken from an operating point.
-Vdd     VDD     0       pwl(0 0 {ramp} {vdd})
-Vocm    vocm_s  0       {vocm}
-Rocm    vocm_s  VOCM    50
-
-Ibias   0       IBIAS   pwl(0 0 {ramp} 10u)
-Rbias   IBIAS   0       10meg
-Cbias   IBIAS   0       1p
-
-Rn4     NTRIM4  VDD     1k
-Rn3     NTRIM3  0       1k
-Rn2     NTRIM2  0       1k
-Rn1     NTRIM1  0       1k
-Rn0     NTRIM0  0       1k
-Rp4     PTRIM4  VDD     1k
-Rp3     PTRIM3  0       1k
-Rp2     PTRIM2  0       1k
-Rp1     PTRIM1  0       1k
-Rp0     PTRIM0  0       1k
+.param supply_start=0
 
 xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0
 + PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 garnet_rail
@@ -45,10 +23,10 @@ Vsrcn   src_n   0       {vicm}
 Rsrcp   src_p   drive_p 50
 Rsrcn   src_n   drive_n 50
 
-xrinp   drive_p INN     0       rppd w=1u l=77.6u b=0
-xrfbp   OUTP    INN     0       rppd w=1u l=77.6u b=0
-xrinn   drive_n INP     0       rppd w=1u l=77.6u b=0
-xrfbn   OUTN    INP     0       rppd w=1u l=77.6u b=0
+xrinp   drive_p INN     r20k
+xrfbp   OUTP    INN     r20k
+xrinn   drive_n INP     r20k
+xrfbn   OUTN    INP     r20k
 
 Cloadp  OUTP    0       2p
 Cloadn  OUTN    0       2p

@@ -4,34 +4,11 @@ garnet-rail stage: inverting unity-gain stage at 100 kHz
 * ------------------------------------------------------------------------------
 
 .include design/garnet_rail.spice
+.include benches/fixture.spice
 
-.param vdd=3.3
-.param vocm=1.65
 .param vicm=1.65
 .param swing=0.5
 .param frequency=100k
-
-* ------------------------------------------------------------------------------
-* Supplies, bias and codes
-* ------------------------------------------------------------------------------
-Vdd     VDD     0       {vdd}
-Vocm    vocm_s  0       {vocm}
-Rocm    vocm_s  VOCM    50
-
-Ibias   0       IBIAS   10u
-Rbias   IBIAS   0       10meg
-Cbias   IBIAS   0       1p
-
-Rn4     NTRIM4  VDD     1k
-Rn3     NTRIM3  0       1k
-Rn2     NTRIM2  0       1k
-Rn1     NTRIM1  0       1k
-Rn0     NTRIM0  0       1k
-Rp4     PTRIM4  VDD     1k
-Rp3     PTRIM3  0       1k
-Rp2     PTRIM2  0       1k
-Rp1     PTRIM1  0       1k
-Rp0     PTRIM0  0       1k
 
 xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0
 + PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 garnet_rail
@@ -45,15 +22,13 @@ Vsrcn   src_n   0       dc {vicm} sin({vicm} {-swing} {frequency})
 Rsrcp   src_p   drive_p 50
 Rsrcn   src_n   drive_n 50
 
-xrinp   drive_p INN     0       rppd w=1u l=77.6u b=0
-xrfbp   OUTP    INN     0       rppd w=1u l=77.6u b=0
-xrinn   drive_n INP     0       rppd w=1u l=77.6u b=0
-xrfbn   OUTN    INP     0       rppd w=1u l=77.6u b=0
+xrinp   drive_p INN     r20k
+xrfbp   OUTP    INN     r20k
+xrinn   drive_n INP     r20k
+xrfbn   OUTN    INP     r20k
 
 Cloadp  OUTP    0       2p
 Cloadn  OUTN    0       2p
-
-.nodeset v(INP)={vicm} v(INN)={vicm} v(OUTP)={vocm} v(OUTN)={vocm} v(xdut.ap)={vdd-0.42} v(xdut.an)={vdd-0.42} v(xdut.bp)=0.35 v(xdut.bn)=0.35 v(IBIAS)=0.86
 
 * ------------------------------------------------------------------------------
 * Gain from three settled periods

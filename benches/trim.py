@@ -16,6 +16,7 @@ from garnet.trim import (MID_CODE, NMOS_TRIM_CM, PMOS_TRIM_CM,         # noqa: E
                          Tester, TrimError, trim)
 
 TOP = ROOT / "design" / "garnet_rail.spice"
+BENCH_FIXTURE = ROOT / "benches" / "fixture.spice"
 
 TRIM_VDD       = 3.3
 TRIM_TEMP      = 25
@@ -43,15 +44,8 @@ class BenchError(Exception):
 
 # reltol stays at 1e-4 because tighter values made the op fail at -40 C, while
 # offsets solved at 1e-4 and 1e-5 agree within 10 uV wherever both converge.
-FIXTURE = """
+OFFSET_NETWORK = """
 .options reltol=1e-4 vntol=1e-9
-
-vvdd   vdd     0       dc {vdd}
-ibias  vdd     ibias   dc 10u
-ribias vdd     ibias   10meg
-cibias vdd     ibias   1p
-vvocm  vocm_s  0       dc {vocm}
-rvocm  vocm_s  vocm    50
 
 vcm    cm      0       dc {vocm}
 efbp1  inp_a   cm      outn  0  0
@@ -62,24 +56,13 @@ rinp   inp_s   inp     50
 rinn   inn_s   inn     50
 
 * feedback resistors of the stage, returned to the virtual ground
-xrloadp outp   cm      0  rppd w=0.5u l=39.12u b=0
-xrloadn outn   cm      0  rppd w=0.5u l=39.12u b=0
-
-{codes}
+xrloadp outp   cm      r20k
+xrloadn outn   cm      r20k
 
 xdut   vdd 0 inp inn outp outn vocm ibias
 +      ntrim4 ntrim3 ntrim2 ntrim1 ntrim0 ptrim4 ptrim3 ptrim2 ptrim1 ptrim0
 +      garnet_rail
 """
-
-
-def code_sources():
-    lines = []
-    for pair in "np":
-        for bit in range(4, -1, -1):
-            lines.append(f"v{pair}{bit}    {pair}{bit}      0       dc 0")
-            lines.append(f"r{pair}{bit}    {pair}{bit}      {pair}trim{bit}  1k")
-    return "\n".join(lines)
 
 
 def top_level():
@@ -91,18 +74,24 @@ def top_level():
     return "\n".join(lines)
 
 
-def write_deck(folder, header, netlist):
-    for path in (header, netlist):
+def deck_text(header, netlist):
+    """The trim deck: kit header, cells, top level, bench fixture, offset network."""
+    for path in (header, netlist, BENCH_FIXTURE):
         if not Path(path).is_file():
             raise BenchError(f"{path} not found")
+    return ("garnet_rail trim bench\n"
+            f".include {header}\n"
+            f".include {netlist}\n"
+            f"{top_level()}\n"
+            f".include {BENCH_FIXTURE}\n"
+            f".param vdd={TRIM_VDD}\n"
+            f"{OFFSET_NETWORK.format(vocm=VOCM)}\n"
+            ".end\n")
+
+
+def write_deck(folder, header, netlist):
     deck = Path(folder) / "trim.sp"
-    deck.write_text(
-        "garnet_rail trim bench\n"
-        f".include {header}\n"
-        f".include {netlist}\n"
-        f"{top_level()}\n"
-        f"{FIXTURE.format(codes=code_sources(), vdd=TRIM_VDD, vocm=VOCM)}\n"
-        ".end\n")
+    deck.write_text(deck_text(header, netlist))
     return deck
 
 
@@ -124,9 +113,7 @@ class Bench(Tester):
 
     def set_supply(self, vdd):
         self.vdd = vdd
-        self.alter("vvdd", "dc", vdd)
-        for pair in "np":
-            self.set_code(pair, self.codes[pair])
+        self.alter("vdd", "dc", vdd)
 
     def set_temperature(self, temperature):
         self.temperature = temperature
@@ -160,7 +147,7 @@ class Bench(Tester):
             raise BenchError(f"code {code} is outside 0 to 31")
         self.codes[pair] = code
         for bit in range(5):
-            self.alter(f"v{pair}{bit}", "dc", self.vdd * ((code >> bit) & 1))
+            self.alter(f"e{pair}{bit}", "gain", (code >> bit) & 1)
 
     def output_sign(self):
         outp, outn = self.solve(self.common_mode, "outp", "outn")

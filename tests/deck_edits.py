@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------------------
 
 import re
+from pathlib import Path
+
+FIXTURE = Path(__file__).resolve().parent.parent / "benches" / "fixture.spice"
 
 
 def swap_loads(text, loaded, resistance, bench):
-    """Replace the deck's two rppd loads by ideal resistors, or drop them."""
-    loads = re.findall(r"(?m)^xrload([pn])\s+(\S+)\s+(\S+)\s+\S+\s+rppd\b.*$", text)
-    assert len(loads) == 2, f"the {bench} deck no longer holds two rppd loads"
+    """Replace the deck's two r20k loads by ideal resistors, or drop them."""
+    loads = re.findall(r"(?m)^xrload([pn])\s+(\S+)\s+(\S+)\s+r20k\s*$", text)
+    assert len(loads) == 2, f"the {bench} deck no longer holds two r20k loads"
     for side, plus, minus in loads:
         replacement = f"Rload{side} {plus} {minus} {resistance:g}" if loaded else ""
         text = re.sub(rf"(?m)^xrload{side}\s.*$", replacement, text)
@@ -27,3 +30,11 @@ def figures(log):
 def drop_nodesets(text):
     """Remove the start guesses, which name nets inside the OTA that a stand-in lacks."""
     return re.sub(r"(?mi)^\.nodeset\b.*\n", "", text)
+
+
+def inline_fixture(text, bench):
+    """Put the bench fixture in place of its include, without its start guesses."""
+    fixture = drop_nodesets(FIXTURE.read_text())
+    text, count = re.subn(r"(?m)^\.include\s+\S*\bfixture\.spice\s*$", lambda _: fixture, text)
+    assert count == 1, f"the {bench} deck no longer includes benches/fixture.spice"
+    return text

@@ -11,7 +11,7 @@ import pytest
 
 from garnet.ngspice import NgspiceError, run_batch
 
-from deck_edits import drop_nodesets, figures, swap_loads
+from deck_edits import drop_nodesets, figures, inline_fixture, swap_loads
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -59,7 +59,7 @@ def hand_figures(loaded):
 
 def fixture_deck(folder, loaded=True, model_edit=None):
     """The ac deck with the macromodel in place of the OTA and ideal 20 kOhm loads."""
-    text = drop_nodesets(DECK.read_text())
+    text = inline_fixture(drop_nodesets(DECK.read_text()), "ac")
     model = MODEL.read_text()
     if model_edit:
         model = model_edit(model)
@@ -93,8 +93,9 @@ def test_sweep_covers_rail_to_rail(tmp_path):
     log = run_batch(fixture_deck(tmp_path))
     steps = [line.split() for line in log.splitlines() if re.match(r"\d+ \S+ \S+ \S+ \S+ \S+ \S+$", line)]
     targets = [float(row[1]) for row in steps]
-    assert len(steps) == 34
+    assert len(steps) == 133
     assert targets[0] == pytest.approx(0) and targets[-1] == pytest.approx(3.3)
+    assert max(np.diff(targets)) <= 0.025 + 1e-9
     for row in steps:
         assert float(row[2]) == pytest.approx(float(row[1]), abs=5e-3)
 
@@ -114,3 +115,19 @@ def test_positive_feedback_is_an_error(tmp_path):
     assert "INN     INP" in (tmp_path / "twopole.spice").read_text()
     with pytest.raises(NgspiceError, match="positive feedback"):
         run_batch(swapped)
+
+
+def test_step_without_crossover_is_an_error(tmp_path):
+    # the input stage keeps a thousandth of its gm within 10 mV of 1.5 V
+    dip = ("B1      VSS     n1      I={gm1}*(V(INP) - V(INN))"
+           "*(abs((V(INP) + V(INN))/2 - 1.5) < 0.01 ? 1m : 1)")
+    deck = fixture_deck(tmp_path, model_edit=lambda text: re.sub(r"(?m)^G1\s.*$", dip, text))
+    assert "B1      VSS" in (tmp_path / "twopole.spice").read_text()
+    log = run_batch(deck, check=False)
+    assert "Error: no 0 dB crossover at step 60, input CM 1.5 V" in log
+    rows = {row[0]: row for row in (line.split() for line in log.splitlines())
+            if len(row) == 7 and row[0].isdigit()}
+    assert float(rows["60"][5]) == 0
+    assert float(rows["59"][5]) > 10
+    with pytest.raises(NgspiceError, match="crossover"):
+        run_batch(deck)

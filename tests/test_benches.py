@@ -28,14 +28,18 @@ noise_post = load_post()
 
 
 # ------------------------------------------------------------------------------
-# Bench rppd
+# Bench fixture and resistor
 # ------------------------------------------------------------------------------
 
-RPPD_DECK = """lone rppd of the bench loads
+FIXTURE = BENCHES / "fixture.spice"
+PINS = {"vdd", "ibias", "vocm"} | {f"{pair}trim{bit}" for pair in "np" for bit in range(5)}
+
+RPPD_DECK = """bench resistor alone
 {libs}
-.temp 27
+.temp 25
+{resistor}
 Itest 0 top dc 10u ac 0
-xload top 0 0 rppd w=1u l=77.6u b=0
+xload top 0 r20k
 .control
 op
 let resistance = v(top)/10u
@@ -47,32 +51,92 @@ print onoise_spectrum
 """
 
 
+def load_trim_bench():
+    spec = importlib.util.spec_from_file_location("trim_bench", BENCHES / "trim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_texts(folder):
+    """Every deck and fixture in benches/, and the deck that trim.py writes."""
+    texts = {path.name: path.read_text() for path in sorted(BENCHES.glob("*.sp")) + sorted(BENCHES.glob("*.spice"))}
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text("* kit header\n")
+    netlist.write_text("* cells\n")
+    texts["trim deck"] = load_trim_bench().deck_text(header, netlist)
+    return texts
+
+
+def included(text):
+    return re.findall(r"(?mi)^\.include\s+(\S+)", text)
+
+
 @pytest.fixture(scope="module")
 def rppd_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rppd")
-    (folder / "rppd.sp").write_text(RPPD_DECK.format(libs=TYPICAL_LIBS))
+    resistor = re.search(r"(?ms)^\.subckt r20k\b.*?^\.ends r20k\b", FIXTURE.read_text())
+    assert resistor, "benches/fixture.spice holds no r20k subcircuit"
+    (folder / "rppd.sp").write_text(RPPD_DECK.format(libs=TYPICAL_LIBS, resistor=resistor[0]))
     log = run_batch(folder / "rppd.sp")
     values = dict(re.findall(r"(?m)^(resistance|onoise_spectrum) = (\S+)$", log))
     assert set(values) == {"resistance", "onoise_spectrum"}, log[-1500:]
     return float(values["resistance"]), float(values["onoise_spectrum"])
 
 
-def test_bench_rppd_is_20k(rppd_run):
+def test_bench_resistor_is_20k_at_typical(rppd_run):
     resistance, _ = rppd_run
-    assert resistance == pytest.approx(20e3, rel=0.01)
+    assert resistance == pytest.approx(20.0e3, rel=0.005)
 
 
-def test_rppd_makes_thermal_noise(rppd_run):
+def test_bench_resistor_makes_thermal_noise(rppd_run):
     resistance, density = rppd_run
-    thermal = math.sqrt(4 * BOLTZMANN * (27 + 273.15) * resistance)
+    thermal = math.sqrt(4 * BOLTZMANN * (25 + 273.15) * resistance)
     assert density == pytest.approx(thermal, rel=0.03)
 
 
-def test_every_bench_rppd_has_the_same_size():
-    sizes = set()
-    for deck in BENCHES.glob("*.sp"):
-        sizes |= set(re.findall(r"(?m)^x\S+\s+\S+\s+\S+\s+\S+\s+rppd\s+(.*)$", deck.read_text()))
-    assert sizes == {"w=1u l=77.6u b=0"}
+def test_one_rppd_size_in_every_deck_and_fixture(tmp_path):
+    texts = bench_texts(tmp_path)
+    assert {"ac.sp", "cmloop.sp", "noise.sp", "stage.sp", "startup.sp", "power.sp", "hd3.sp",
+            "hd3_fixture.spice", "fixture.spice", "trim deck"} <= set(texts)
+    found = [(name, " ".join(line.split())) for name, text in texts.items()
+             for line in text.splitlines() if re.match(r"(?i)x\S*\s.*\brppd\b", line)]
+    assert found == [("fixture.spice", "xr plus minus 0 rppd w=1u l=77.6u b=0")]
+
+
+def test_every_deck_uses_the_one_fixture(tmp_path):
+    for name, text in bench_texts(tmp_path).items():
+        if name.endswith(".spice"):
+            continue
+        paths = [Path(path) if Path(path).is_absolute() else ROOT / path for path in included(text)]
+        assert [path.resolve() for path in paths].count(FIXTURE.resolve()) == 1, name
+        fragments = [path.name for path in paths]
+        if "hd3_fixture.spice" in fragments:
+            assert fragments.index("fixture.spice") < fragments.index("hd3_fixture.spice")
+
+
+def test_no_deck_feeds_the_pins_itself(tmp_path):
+    # the pins are fed from benches/fixture.spice alone
+    for name, text in bench_texts(tmp_path).items():
+        if name == "fixture.spice":
+            continue
+        for line in text.splitlines():
+            words = line.lower().split()
+            if len(words) > 2 and words[0][0] in "vicre":
+                assert not PINS & set(words[1:3]), f"{name}: {line}"
+
+
+def test_fixture_feeds_every_pin():
+    text = FIXTURE.read_text().lower()
+    fed = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0][0] in "vicre":
+            fed |= set(words[1:3])
+    assert PINS <= fed
+    assert re.search(r"(?m)^rbias\s+ibias\s+0\s+10meg\s*$", text)
+    assert re.search(r"(?m)^cbias\s+ibias\s+0\s+1p\s*$", text)
+    assert re.search(r"(?m)^rocm\s+vocm_s\s+vocm\s+50\s*$", text)
 
 
 # ------------------------------------------------------------------------------

@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from garnet.ngspice import run_batch
+from garnet.ngspice import NgspiceError, run_batch
 
-from deck_edits import drop_nodesets, figures, swap_loads
+from deck_edits import drop_nodesets, figures, inline_fixture, swap_loads
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -56,10 +56,13 @@ def hand_figures(loaded):
 # Fixture runs
 # ------------------------------------------------------------------------------
 
-def fixture_deck(folder, loaded):
+def fixture_deck(folder, loaded, model_edit=None):
     """The cmloop deck with the model in place of the OTA blocks and ideal 20 kOhm loads."""
-    text = drop_nodesets(DECK.read_text())
-    (folder / "cm_twopole.spice").write_text(MODEL.read_text())
+    text = inline_fixture(drop_nodesets(DECK.read_text()), "cmloop")
+    model = MODEL.read_text()
+    if model_edit:
+        model = model_edit(model)
+    (folder / "cm_twopole.spice").write_text(model)
     text, count = re.subn(r"(?m)^\.include\s+design/garnet_rail\.spice\s*$", ".include cm_twopole.spice", text)
     assert count == 1, "the cmloop deck no longer includes design/garnet_rail.spice"
     model = "xmodel VDD VSS INP INN OUTP_DRIVE OUTN_DRIVE OUTP OUTN VOCM cm_twopole\n\n"
@@ -84,3 +87,19 @@ def test_loads_move_the_figures():
     loaded, unloaded = hand_figures(True), hand_figures(False)
     assert unloaded["cm_gain_db"] - loaded["cm_gain_db"] > 20
     assert abs(unloaded["pm_deg"] - loaded["pm_deg"]) > 1
+
+
+def test_step_without_crossover_is_an_error(tmp_path):
+    # the CM error amplifier keeps a thousandth of its gm within 10 mV of 1.5 V
+    dip = ("Bcm     VSS     cm      I={gm_cm}*(V(VOCM) - V(sense))"
+           "*(abs((V(INP) + V(INN))/2 - 1.5) < 0.01 ? 1m : 1)")
+    deck = fixture_deck(tmp_path, True, model_edit=lambda text: re.sub(r"(?m)^Gcm\s.*$", dip, text))
+    assert "Bcm     VSS" in (tmp_path / "cm_twopole.spice").read_text()
+    log = run_batch(deck, check=False)
+    assert "Error: no 0 dB crossover at step 60, input CM 1.5 V" in log
+    rows = {row[0]: row for row in (line.split() for line in log.splitlines())
+            if len(row) == 7 and row[0].isdigit()}
+    assert float(rows["60"][5]) == 0
+    assert float(rows["59"][5]) > 1
+    with pytest.raises(NgspiceError, match="crossover"):
+        run_batch(deck)

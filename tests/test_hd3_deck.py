@@ -13,6 +13,8 @@ import pytest
 
 from garnet.ngspice import run_batch
 
+from deck_edits import inline_fixture
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 POST = ROOT / "benches" / "hd3_post.py"
@@ -49,7 +51,10 @@ def distorted_outputs(time, hd3_dbc):
 @pytest.fixture(scope="module")
 def linear_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hd3_linear")
-    run_batch(CASES / "a_hd3_linear.sp", folder=folder)
+    text = inline_fixture((CASES / "a_hd3_linear.sp").read_text(), "hd3 linear")
+    text = text.replace(".include ../../benches/", f".include {ROOT}/benches/")
+    (folder / "a_hd3_linear.sp").write_text(text)
+    run_batch(folder / "a_hd3_linear.sp")
     return folder
 
 

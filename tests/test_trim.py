@@ -4,6 +4,7 @@
 
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -186,8 +187,17 @@ def test_code_pins(code, high_bits):
     bench = bench_module.Bench(session)
     bench.set_supply(3.6)
     bench.set_code("p", code)
+    assert session.values["vdd", "dc"] == 3.6
     for bit in range(5):
-        assert session.values[f"vp{bit}", "dc"] == (3.6 if bit in high_bits else 0.0)
+        assert session.values[f"ep{bit}", "gain"] == (1.0 if bit in high_bits else 0.0)
+
+
+def test_code_sources_are_in_the_fixture():
+    text = (Path(__file__).resolve().parent.parent / "benches" / "fixture.spice").read_text().lower()
+    for pair in "np":
+        for bit in range(5):
+            assert re.search(rf"(?m)^e{pair}{bit}\s+code_{pair}{bit}\s+0\s+vdd\s+0\s+[01]\s*$", text)
+            assert re.search(rf"(?m)^r{pair}{bit}\s+code_{pair}{bit}\s+{pair}trim{bit}\s+1k\s*$", text)
 
 
 @pytest.mark.parametrize("gain", [0, 1])
@@ -198,7 +208,7 @@ def test_input_drive(gain):
 
     # the VCVS lines of the deck, each adding gain x v(control) to its reference
     sources = {}
-    for line in bench_module.FIXTURE.splitlines():
+    for line in bench_module.OFFSET_NETWORK.splitlines():
         words = line.split()
         if words and words[0].startswith("efb"):
             sources[words[1]] = (words[2], words[3], session.values[words[0], "gain"])

@@ -4,6 +4,8 @@ garnet_rail HD3 fixture around an ideal linear stage
 * ------------------------------------------------------------------------------
 * The stage has 100 dB of gain and one pole at 1 kHz, and holds its output
 * common mode at VOCM exactly. The fixture must read -100 dBc or better here.
+* tests/test_hd3_deck.py runs it with the bench fixture put in without its
+* start guesses, which name nets inside the OTA.
 
 .lib cornerRES.lib res_typ
 
@@ -17,6 +19,7 @@ eoutn  OUTN  VSS   poly(2) VOCM VSS x VSS 0 1 -0.5
 rbias  IBIAS VSS   60k
 .ends garnet_rail
 
+.include ../../benches/fixture.spice
 .include ../../benches/hd3_fixture.spice
 
 .end
