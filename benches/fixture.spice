@@ -14,14 +14,15 @@
 * ------------------------------------------------------------------------------
 * Supply, bias and reference
 * ------------------------------------------------------------------------------
-* An operating point takes the DC values. A transient starts from
-* supply_start times the final supply and bias and reaches them at ramp.
-Vdd     VDD     0       dc {vdd}  pwl(0 {supply_start*vdd} {ramp} {vdd})
-Ibias   0       IBIAS   dc 10u    pwl(0 {supply_start*10u} {ramp} 10u)
+* A transient starts from supply_start times the final supply and bias and
+* reaches them at ramp. The sources carry no DC value, because ngspice would
+* take it as the start of a uic transient and step from there to the ramp.
+Vdd     VDD     0       pwl(0 {supply_start*vdd} {ramp} {vdd})
+Ibias   0       IBIAS   pwl(0 {supply_start*10u} {ramp} 10u)
 Rbias   IBIAS   0       10meg
 Cbias   IBIAS   0       1p
 
-Vocm    vocm_s  0       dc {vocm} pwl(0 {vocm} {step_time} {vocm} {step_time+10n} {vocm+vocm_step})
+Vocm    vocm_s  0       pwl(0 {vocm} {step_time} {vocm} {step_time+10n} {vocm+vocm_step})
 Rocm    vocm_s  VOCM    50
 
 * ------------------------------------------------------------------------------
@@ -63,5 +64,9 @@ xr      plus    minus   0       rppd w=1u l=77.6u b=0
 * Start guesses
 * ------------------------------------------------------------------------------
 * The folded nodes and the bias pin name nets inside xdut, which a stand-in
-* for the OTA lacks, so the tests drop this line.
-.nodeset v(OUTP)={vocm} v(OUTN)={vocm} v(xdut.ap)={vdd-0.42} v(xdut.an)={vdd-0.42} v(xdut.bp)=0.35 v(xdut.bn)=0.35 v(IBIAS)=0.86
+* for the OTA lacks, so the tests drop this line. ngspice also holds the
+* first point of a uic transient to the guesses, so they scale with
+* supply_start and read zero where the supply ramps from zero.
+.nodeset v(OUTP)={supply_start*vocm} v(OUTN)={supply_start*vocm}
++ v(xdut.ap)={supply_start*(vdd-0.42)} v(xdut.an)={supply_start*(vdd-0.42)}
++ v(xdut.bp)={supply_start*0.35} v(xdut.bn)={supply_start*0.35} v(IBIAS)={supply_start*0.86}

@@ -29,7 +29,7 @@ def figures(log):
 
 def drop_nodesets(text):
     """Remove the start guesses, which name nets inside the OTA that a stand-in lacks."""
-    return re.sub(r"(?mi)^\.nodeset\b.*\n", "", text)
+    return re.sub(r"(?mi)^\.nodeset\b.*\n(\+.*\n)*", "", text)
 
 
 def inline_fixture(text, bench):
