@@ -15,13 +15,17 @@
 * Supply, bias and reference
 * ------------------------------------------------------------------------------
 * A transient starts from supply_start times the final supply and bias and
-* reaches them at ramp. The sources carry no DC value, because ngspice would
-* take it as the start of a uic transient and step from there to the ramp.
-Vdd     VDD     0       pwl(0 {supply_start*vdd} {ramp} {vdd})
-Ibias   0       IBIAS   pwl(0 {supply_start*10u} {ramp} 10u)
+* reaches them at ramp. The DC values follow supply_start as well, because a
+* uic transient starts from them, while an operating point needs them for
+* source stepping, which leaves a PWL value unscaled.
+Vdd     VDD     0       dc {supply_start*vdd} pwl(0 {supply_start*vdd} {ramp} {vdd})
+Ibias   0       IBIAS   dc {supply_start*10u} pwl(0 {supply_start*10u} {ramp} 10u)
 Rbias   IBIAS   0       10meg
 Cbias   IBIAS   0       1p
 
+* VOCM has no DC value, so source stepping holds it at its level while it
+* raises the supply. Scaled with the supply, the trim bench found no operating
+* point at 2.8 V input CM at ss_hot.
 Vocm    vocm_s  0       pwl(0 {vocm} {step_time} {vocm} {step_time+10n} {vocm+vocm_step})
 Rocm    vocm_s  VOCM    50
 

@@ -7,6 +7,7 @@ garnet-rail power: idle supply power of the inverting stage
 .include benches/fixture.spice
 
 .param vicm=1.65
+.csparam supply={vdd}
 
 * The supply and bias ramp from zero, so the idle state is reached the way the
 * part starts, not taken from an operating point.
@@ -32,18 +33,79 @@ Cloadp  OUTP    0       2p
 Cloadn  OUTN    0       2p
 
 * ------------------------------------------------------------------------------
-* Average over the last 10 us
+* Power and output quiescent current
 * ------------------------------------------------------------------------------
+* Each run averages over its last 10 us. The first runs at the corner's
+* supply and gives the power, the other two at 3.0 and 3.6 V give the change
+* of the output devices' drain current at the corner's process and
+* temperature. The devices are read by name through their PSP instances,
+* which holds on the schematic. An extracted output stage renames them, and
+* the reads then fail with an error rather than give a figure.
 .control
-save v(VDD) i(Vdd)
-tran 5n 40u uic
-let supply_power = -v(VDD)*i(Vdd)
-meas tran supply_average avg supply_power from=30u to=40u
-meas tran supply_lowest  min supply_power from=30u to=40u
-meas tran supply_highest max supply_power from=30u to=40u
-let p_mw        = supply_average*1e3
-let p_ripple_mw = (supply_highest - supply_lowest)*1e3
-print p_mw p_ripple_mw
+let levels    = vector(3)
+let levels[0] = supply
+let levels[1] = 3.0
+let levels[2] = 3.6
+let iq        = vector(12)
+let level     = 0
+let run       = 0
+let p_mw        = 0
+let p_ripple_mw = 0
+
+while run < 3
+  let level = levels[run]
+  if run > 0
+    alterparam vdd = $&level
+    reset
+  end
+  * reset drops the save list, so it is given again for each run
+  save v(VDD) i(Vdd) @n.xdut.xout.xmopp.nsg13_hv_pmos[ids] @n.xdut.xout.xmonp.nsg13_hv_nmos[ids]
+  save @n.xdut.xout.xmopn.nsg13_hv_pmos[ids] @n.xdut.xout.xmonn.nsg13_hv_nmos[ids]
+  tran 5n 40u uic
+
+  if run = 0
+    let supply_power = -v(VDD)*i(Vdd)
+    meas tran supply_average avg supply_power from=30u to=40u
+    meas tran supply_lowest  min supply_power from=30u to=40u
+    meas tran supply_highest max supply_power from=30u to=40u
+    let p_mw        = supply_average*1e3
+    let p_ripple_mw = (supply_highest - supply_lowest)*1e3
+  end
+
+  meas tran supply_level avg v(VDD) from=30u to=40u
+  if abs(supply_level - level) > 1m
+    echo "Error: supply at $&supply_level V in run $&run, target $&level V"
+  end
+
+  * output PMOS and NMOS of each side
+  let drain_opp = abs(@n.xdut.xout.xmopp.nsg13_hv_pmos[ids])
+  let drain_onp = abs(@n.xdut.xout.xmonp.nsg13_hv_nmos[ids])
+  let drain_opn = abs(@n.xdut.xout.xmopn.nsg13_hv_pmos[ids])
+  let drain_onn = abs(@n.xdut.xout.xmonn.nsg13_hv_nmos[ids])
+  if length(drain_opp) < 100 or length(drain_onn) < 100
+    echo "Error: no waveform of the output drain currents in run $&run"
+  end
+  meas tran average_opp avg drain_opp from=30u to=40u
+  meas tran average_onp avg drain_onp from=30u to=40u
+  meas tran average_opn avg drain_opn from=30u to=40u
+  meas tran average_onn avg drain_onn from=30u to=40u
+  let iq[4*run]     = average_opp*1e6
+  let iq[4*run + 1] = average_onp*1e6
+  let iq[4*run + 2] = average_opn*1e6
+  let iq[4*run + 3] = average_onn*1e6
+  echo "output drain currents at VDD $&level V: $&average_opp $&average_onp $&average_opn $&average_onn A"
+  let run = run + 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+let iq_opp_ua     = iq[0]
+let iq_onp_ua     = iq[1]
+let iq_opn_ua     = iq[2]
+let iq_onn_ua     = iq[3]
+let iq_change_pct = vecmax(100*abs(iq[8,11] - iq[4,7])/iq[4,7])
+print p_mw p_ripple_mw iq_opp_ua iq_onp_ua iq_opn_ua iq_onn_ua iq_change_pct
 .endc
 
 .end

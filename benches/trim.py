@@ -106,20 +106,30 @@ class Bench(Tester):
         self.vdd = TRIM_VDD
         self.temperature = TRIM_TEMP
         self.common_mode = VOCM
+        self.gain = 0
         self.operating_points = 0
 
     def alter(self, name, key, value):
         self.session.command(f"alter {name} {key} = {value:.9g}")
 
     def set_supply(self, vdd):
+        # The supply goes in as a parameter and the deck is read again, so that
+        # the start guesses follow it. reset drops every alter, and the mismatch
+        # of the sample stays, so the temperature, codes and feedback go back in.
         self.vdd = vdd
-        self.alter("vdd", "dc", vdd)
+        self.session.command(f"alterparam vdd = {vdd:.9g}")
+        self.session.command("reset")
+        self.set_temperature(self.temperature)
+        for pair in "np":
+            self.set_code(pair, self.codes[pair])
+        self.feedback(self.gain)
 
     def set_temperature(self, temperature):
         self.temperature = temperature
         self.session.command(f"option temp = {temperature}")
 
     def feedback(self, gain):
+        self.gain = gain
         for name in ("efbp1", "efbn1"):
             self.alter(name, "gain", 0.5 * gain)
         for name in ("efbp2", "efbn2"):

@@ -172,12 +172,19 @@ def load_bench():
 class RecordingSession:
     def __init__(self):
         self.values = {}
+        self.resets = 0
 
     def command(self, text):
         words = text.split()
-        assert words[0] in ("alter", "option")
+        assert words[0] in ("alter", "alterparam", "option", "reset")
         if words[0] == "alter":
             self.values[words[1], words[2]] = float(words[4])
+        elif words[0] == "alterparam":
+            self.values[words[1], "param"] = float(words[3])
+        elif words[0] == "reset":
+            # the deck is read again and loses every alter
+            self.values = {key: value for key, value in self.values.items() if key[1] == "param"}
+            self.resets += 1
 
 
 @pytest.mark.parametrize("code, high_bits", [(16, {4}), (5, {0, 2}), (31, {0, 1, 2, 3, 4}), (0, set())])
@@ -187,9 +194,24 @@ def test_code_pins(code, high_bits):
     bench = bench_module.Bench(session)
     bench.set_supply(3.6)
     bench.set_code("p", code)
-    assert session.values["vdd", "dc"] == 3.6
+    assert session.values["vdd", "param"] == 3.6
     for bit in range(5):
         assert session.values[f"ep{bit}", "gain"] == (1.0 if bit in high_bits else 0.0)
+
+
+def test_supply_change_keeps_codes_and_feedback():
+    bench_module = load_bench()
+    session = RecordingSession()
+    bench = bench_module.Bench(session)
+    bench.set_code("n", 5)
+    bench.set_code("p", 26)
+    bench.feedback(1)
+    bench.set_supply(3.0)
+    assert session.resets == 1
+    assert session.values["vdd", "param"] == 3.0
+    assert [session.values[f"en{bit}", "gain"] for bit in range(5)] == [1, 0, 1, 0, 0]
+    assert [session.values[f"ep{bit}", "gain"] for bit in range(5)] == [0, 1, 0, 1, 1]
+    assert session.values["efbp1", "gain"] == 0.5 and session.values["efbn2", "gain"] == -0.5
 
 
 def test_code_sources_are_in_the_fixture():
