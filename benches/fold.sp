@@ -36,8 +36,13 @@ Cheld   held_cm 0       1
 * ------------------------------------------------------------------------------
 * Sweep up and down
 * ------------------------------------------------------------------------------
-* Point k of the rise and point k of the fall sit at the same input CM, so
-* the fall is read backwards from the end.
+* A point that Newton does not reach from the one before is solved again from
+* scratch, which forgets the state, so the iteration limit is raised. noopiter
+* makes every solve from scratch print its gmin stepping, and
+* benches/fold_post.py counts them in the log: the first point may take one,
+* and any more make the run fail.
+.options itl2=500 noopiter
+
 .control
 save v(INP) v(INN) v(OUTP) v(OUTN) v(load_return)
 let grid  = 0.01
@@ -49,6 +54,8 @@ let points = length(v(OUTP))
 if abs(points - 2*steps - 1) > 0.5
   echo "Error: the sweep gave $&points points, $&steps up and $&steps down expected"
 end
+* Point k of the rise and point k of the fall sit at the same input CM, so
+* the fall is read backwards from the end.
 let input_cm  = v(load_return)
 let output_cm = (v(OUTP) + v(OUTN))/2
 let output    = v(OUTP) - v(OUTN)
