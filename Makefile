@@ -5,10 +5,12 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+RECORDS := doc/records
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim check deps test signoff pending clean
+.PHONY: all sim check deps test signoff pending cmstep clean
 
 all: sim
 
@@ -27,6 +29,29 @@ deps:
 sim: deps
 	$(SIGNOFF) sim signoff/garnet_rail.toml stage --corner tt
 	$(SIGNOFF) sim signoff/garnet_rail.toml hd3 --corner tt
+
+# ------------------------------------------------------------------------------
+# Recorded runs
+# ------------------------------------------------------------------------------
+# No row uses the cmstep bench, so signoff run leaves it out. Each corner's
+# figures are taken from its log at once, because the next run empties the
+# bench's folder.
+cmstep: deps
+	@mkdir -p build $(RECORDS)
+	@{ echo "VOCM step of 20 mV in the inverting unity-gain stage, per input CM:"; \
+	   echo "vicm, settled input CM, output CM step (mV), overshoot (%), settling to 1 % (ns)"; \
+	   for corner in $(CORNERS); do \
+		command="$(SIGNOFF) sim signoff/garnet_rail.toml cmstep --corner $$corner"; \
+		echo; echo "\$$ $$command"; \
+		$$command > build/cmstep_$$corner.txt 2>&1; \
+		log=build/signoff/garnet_rail.sim.cmstep/spec/cmstep/$$corner/run.log; \
+		! grep -i -E 'error|transient op' $$log || exit 1; \
+		grep -E '^[0-9.]+( [-0-9.e+]+){4}$$' $$log || exit 1; \
+		grep -E '^(overshoot_pct|settle_ns) = ' $$log || exit 1; \
+		grep '^Not a sign-off' build/cmstep_$$corner.txt || exit 1; \
+	   done; } > build/cm_step.txt || { echo "cmstep: a run gave no figures, see build/cmstep_*.txt"; exit 1; }
+	@mv build/cm_step.txt $(RECORDS)/cm_step.txt
+	@cat $(RECORDS)/cm_step.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -100,6 +100,7 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
+setplot const
 let iq_opp_ua     = iq[0]
 let iq_onp_ua     = iq[1]
 let iq_opn_ua     = iq[2]
