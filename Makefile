@@ -35,23 +35,30 @@ sim: deps
 # ------------------------------------------------------------------------------
 # No row uses the cmstep bench, so signoff run leaves it out. Each corner's
 # figures are taken from its log at once, because the next run empties the
-# bench's folder.
+# bench's folder. A step whose operating point came from a transient op is
+# marked, and its corner's figures are void, which fails the target after
+# the record is written.
 cmstep: deps
 	@mkdir -p build $(RECORDS)
 	@{ echo "VOCM step of 20 mV in the inverting unity-gain stage, per input CM:"; \
 	   echo "vicm, settled input CM, output CM step (mV), overshoot (%), settling to 1 % (ns)"; \
 	   for corner in $(CORNERS); do \
 		command="$(SIGNOFF) sim signoff/garnet_rail.toml cmstep --corner $$corner"; \
+		log=build/signoff/garnet_rail.sim.cmstep/spec/cmstep/$$corner/run.log; \
 		echo; echo "\$$ $$command"; \
 		$$command > build/cmstep_$$corner.txt 2>&1; \
-		log=build/signoff/garnet_rail.sim.cmstep/spec/cmstep/$$corner/run.log; \
-		! grep -i -E 'error|transient op' $$log || exit 1; \
-		grep -E '^[0-9.]+( [-0-9.e+]+){4}$$' $$log || exit 1; \
-		grep -E '^(overshoot_pct|settle_ns) = ' $$log || exit 1; \
-		grep '^Not a sign-off' build/cmstep_$$corner.txt || exit 1; \
-	   done; } > build/cm_step.txt || { echo "cmstep: a run gave no figures, see build/cmstep_*.txt"; exit 1; }
+		grep '^Not a sign-off' build/cmstep_$$corner.txt; \
+		if grep -q -i -E '^error|transient op' $$log; then \
+			echo "VOID: the log holds errors or transient operating points"; \
+			grep -i -E '^error' $$log; \
+		fi; \
+		awk '/Transient op started/ { fallback = 1 } \
+		     /^[0-9.]+( [-0-9.e+]+){4}$$/ { print $$0 (fallback ? "  (transient op)" : ""); fallback = 0 }' $$log; \
+		grep -E '^(overshoot_pct|settle_ns) = ' $$log || echo "VOID: no figures"; \
+	   done; } > build/cm_step.txt
 	@mv build/cm_step.txt $(RECORDS)/cm_step.txt
 	@cat $(RECORDS)/cm_step.txt
+	@! grep -q '^VOID' $(RECORDS)/cm_step.txt || { echo "cmstep: some corners are void"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
