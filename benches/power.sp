@@ -4,35 +4,14 @@ garnet-rail power: idle supply power of the inverting stage
 * ------------------------------------------------------------------------------
 
 .include design/garnet_rail.spice
+.include benches/fixture.spice
 
-.param vdd=3.3
-.param vocm=1.65
 .param vicm=1.65
-.param ramp=5u
+.csparam supply={vdd}
 
-* ------------------------------------------------------------------------------
-* Supplies, bias and codes
-* ------------------------------------------------------------------------------
 * The supply and bias ramp from zero, so the idle state is reached the way the
 * part starts, not taken from an operating point.
-Vdd     VDD     0       pwl(0 0 {ramp} {vdd})
-Vocm    vocm_s  0       {vocm}
-Rocm    vocm_s  VOCM    50
-
-Ibias   0       IBIAS   pwl(0 0 {ramp} 10u)
-Rbias   IBIAS   0       10meg
-Cbias   IBIAS   0       1p
-
-Rn4     NTRIM4  VDD     1k
-Rn3     NTRIM3  0       1k
-Rn2     NTRIM2  0       1k
-Rn1     NTRIM1  0       1k
-Rn0     NTRIM0  0       1k
-Rp4     PTRIM4  VDD     1k
-Rp3     PTRIM3  0       1k
-Rp2     PTRIM2  0       1k
-Rp1     PTRIM1  0       1k
-Rp0     PTRIM0  0       1k
+.param supply_start=0
 
 xdut VDD 0 INP INN OUTP OUTN VOCM IBIAS NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0
 + PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 garnet_rail
@@ -45,27 +24,89 @@ Vsrcn   src_n   0       {vicm}
 Rsrcp   src_p   drive_p 50
 Rsrcn   src_n   drive_n 50
 
-xrinp   drive_p INN     0       rppd w=1u l=77.6u b=0
-xrfbp   OUTP    INN     0       rppd w=1u l=77.6u b=0
-xrinn   drive_n INP     0       rppd w=1u l=77.6u b=0
-xrfbn   OUTN    INP     0       rppd w=1u l=77.6u b=0
+xrinp   drive_p INN     r20k
+xrfbp   OUTP    INN     r20k
+xrinn   drive_n INP     r20k
+xrfbn   OUTN    INP     r20k
 
 Cloadp  OUTP    0       2p
 Cloadn  OUTN    0       2p
 
 * ------------------------------------------------------------------------------
-* Average over the last 10 us
+* Power and output quiescent current
 * ------------------------------------------------------------------------------
+* Each run averages over its last 10 us. The first runs at the corner's
+* supply and gives the power, the other two at 3.0 and 3.6 V give the change
+* of the output devices' drain current at the corner's process and
+* temperature. The devices are read by name through their PSP instances,
+* which holds on the schematic. An extracted output stage renames them, and
+* the reads then fail with an error rather than give a figure.
 .control
-save v(VDD) i(Vdd)
-tran 5n 40u uic
-let supply_power = -v(VDD)*i(Vdd)
-meas tran supply_average avg supply_power from=30u to=40u
-meas tran supply_lowest  min supply_power from=30u to=40u
-meas tran supply_highest max supply_power from=30u to=40u
-let p_mw        = supply_average*1e3
-let p_ripple_mw = (supply_highest - supply_lowest)*1e3
-print p_mw p_ripple_mw
+let levels    = vector(3)
+let levels[0] = supply
+let levels[1] = 3.0
+let levels[2] = 3.6
+let iq        = vector(12)
+let level     = 0
+let run       = 0
+let p_mw        = 0
+let p_ripple_mw = 0
+
+while run < 3
+  let level = levels[run]
+  if run > 0
+    alterparam vdd = $&level
+    reset
+  end
+  * reset drops the save list, so it is given again for each run
+  save v(VDD) i(Vdd) @n.xdut.xout.xmopp.nsg13_hv_pmos[ids] @n.xdut.xout.xmonp.nsg13_hv_nmos[ids]
+  save @n.xdut.xout.xmopn.nsg13_hv_pmos[ids] @n.xdut.xout.xmonn.nsg13_hv_nmos[ids]
+  tran 5n 40u uic
+
+  if run = 0
+    let supply_power = -v(VDD)*i(Vdd)
+    meas tran supply_average avg supply_power from=30u to=40u
+    meas tran supply_lowest  min supply_power from=30u to=40u
+    meas tran supply_highest max supply_power from=30u to=40u
+    let p_mw        = supply_average*1e3
+    let p_ripple_mw = (supply_highest - supply_lowest)*1e3
+  end
+
+  meas tran supply_level avg v(VDD) from=30u to=40u
+  if abs(supply_level - level) > 1m
+    echo "Error: supply at $&supply_level V in run $&run, target $&level V"
+  end
+
+  * output PMOS and NMOS of each side
+  let drain_opp = abs(@n.xdut.xout.xmopp.nsg13_hv_pmos[ids])
+  let drain_onp = abs(@n.xdut.xout.xmonp.nsg13_hv_nmos[ids])
+  let drain_opn = abs(@n.xdut.xout.xmopn.nsg13_hv_pmos[ids])
+  let drain_onn = abs(@n.xdut.xout.xmonn.nsg13_hv_nmos[ids])
+  if length(drain_opp) < 100 or length(drain_onn) < 100
+    echo "Error: no waveform of the output drain currents in run $&run"
+  end
+  meas tran average_opp avg drain_opp from=30u to=40u
+  meas tran average_onp avg drain_onp from=30u to=40u
+  meas tran average_opn avg drain_opn from=30u to=40u
+  meas tran average_onn avg drain_onn from=30u to=40u
+  let iq[4*run]     = average_opp*1e6
+  let iq[4*run + 1] = average_onp*1e6
+  let iq[4*run + 2] = average_opn*1e6
+  let iq[4*run + 3] = average_onn*1e6
+  echo "output drain currents at VDD $&level V: $&average_opp $&average_onp $&average_opn $&average_onn A"
+  let run = run + 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+setplot const
+let iq_opp_ua     = iq[0]
+let iq_onp_ua     = iq[1]
+let iq_opn_ua     = iq[2]
+let iq_onn_ua     = iq[3]
+let iq_change_pct = vecmax(100*abs(iq[8,11] - iq[4,7])/iq[4,7])
+print p_mw p_ripple_mw iq_opp_ua iq_onp_ua iq_opn_ua iq_onn_ua iq_change_pct
 .endc
 
 .end
