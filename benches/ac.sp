@@ -5,6 +5,7 @@ garnet-rail ac: differential loop gain over input common mode
 
 .include design/garnet_rail.spice
 .include benches/fixture.spice
+.include benches/start.spice
 
 .csparam supply={vdd}
 .csparam output_cm={vocm}

@@ -5,6 +5,7 @@ garnet-rail cmstep: 20 mV VOCM step across the takeover windows
 
 .include design/garnet_rail.spice
 .include benches/fixture.spice
+.include benches/start.spice
 
 .param vocm_step=20m
 .param step_time=0.5u

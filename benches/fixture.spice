@@ -63,19 +63,3 @@ Rp0     code_p0 PTRIM0  1k
 .subckt r20k plus minus
 xr      plus    minus   0       rppd w=1u l=77.6u b=0
 .ends r20k
-
-* ------------------------------------------------------------------------------
-* Start guesses
-* ------------------------------------------------------------------------------
-* The folded nodes, bias lines and output gates name nets inside xdut, which a stand-in
-* for the OTA lacks, so the tests drop this line. ngspice also holds the
-* first point of a uic transient to the guesses, so they scale with
-* supply_start and read zero where the supply ramps from zero.
-.nodeset v(OUTP)={supply_start*vocm} v(OUTN)={supply_start*vocm}
-+ v(xdut.ap)={supply_start*(vdd-0.42)} v(xdut.an)={supply_start*(vdd-0.42)}
-+ v(xdut.bp)={supply_start*0.35} v(xdut.bn)={supply_start*0.35} v(IBIAS)={supply_start*0.86}
-+ v(xdut.vbn)={supply_start*0.88} v(xdut.vbnc)={supply_start*1.25}
-+ v(xdut.vbp)={supply_start*(vdd-0.9)} v(xdut.vbpc)={supply_start*(vdd-1.39)}
-+ v(xdut.vswn)={supply_start*1.2} v(xdut.vswp)={supply_start*(vdd-1.2)}
-+ v(xdut.gpp)={supply_start*(vdd-0.85)} v(xdut.gnp)={supply_start*0.84}
-+ v(xdut.gpn)={supply_start*(vdd-0.85)} v(xdut.gnn)={supply_start*0.84}

@@ -5,6 +5,7 @@ garnet-rail fold: DC states over an up and down input CM sweep
 
 .include design/garnet_rail.spice
 .include benches/fixture.spice
+.include benches/start.spice
 
 .csparam supply={vdd}
 

@@ -9,6 +9,7 @@ garnet_rail closed-loop HD3 testbench
 
 .include design/garnet_rail.spice
 .include benches/fixture.spice
+.include benches/start.spice
 .include benches/hd3_fixture.spice
 
 .end

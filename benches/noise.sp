@@ -5,6 +5,7 @@ garnet-rail noise: input-referred noise at 1 MHz over input common mode
 
 .include design/garnet_rail.spice
 .include benches/fixture.spice
+.include benches/start.spice
 
 .param vicm=1.65
 .csparam output_cm={vocm}

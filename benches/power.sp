@@ -5,6 +5,7 @@ garnet-rail power: idle supply power of the inverting stage
 
 .include design/garnet_rail.spice
 .include benches/fixture.spice
+.include benches/start.spice
 
 .param vicm=1.65
 .csparam supply={vdd}

@@ -5,6 +5,7 @@ garnet-rail stage: inverting unity-gain stage at 100 kHz
 
 .include design/garnet_rail.spice
 .include benches/fixture.spice
+.include benches/start.spice
 
 .param vicm=1.65
 .param swing=0.5

@@ -5,6 +5,7 @@ garnet-rail startup: supply ramp with the outputs at either rail
 
 .include design/garnet_rail.spice
 .include benches/fixture.spice
+.include benches/start.spice
 
 .param vicm=1.65
 .param supply_start=0

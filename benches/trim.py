@@ -17,6 +17,7 @@ from garnet.trim import (MID_CODE, NMOS_TRIM_CM, PMOS_TRIM_CM,         # noqa: E
 
 TOP = ROOT / "design" / "garnet_rail.spice"
 BENCH_FIXTURE = ROOT / "benches" / "fixture.spice"
+START_GUESSES = ROOT / "benches" / "start.spice"
 
 TRIM_VDD       = 3.3
 TRIM_TEMP      = 25
@@ -76,7 +77,7 @@ def top_level():
 
 def deck_text(header, netlist):
     """The trim deck: kit header, cells, top level, bench fixture, offset network."""
-    for path in (header, netlist, BENCH_FIXTURE):
+    for path in (header, netlist, BENCH_FIXTURE, START_GUESSES):
         if not Path(path).is_file():
             raise BenchError(f"{path} not found")
     return ("garnet_rail trim bench\n"
@@ -84,6 +85,7 @@ def deck_text(header, netlist):
             f".include {netlist}\n"
             f"{top_level()}\n"
             f".include {BENCH_FIXTURE}\n"
+            f".include {START_GUESSES}\n"
             f".param vdd={TRIM_VDD}\n"
             f"{OFFSET_NETWORK.format(vocm=VOCM)}\n"
             ".end\n")

@@ -34,7 +34,8 @@ def drop_nodesets(text):
 
 def inline_fixture(text, bench):
     """Put the bench fixture in place of its include, without its start guesses."""
-    fixture = drop_nodesets(FIXTURE.read_text())
+    fixture = FIXTURE.read_text()
+    text = re.sub(r"(?m)^\.include\s+\S*\bstart\.spice\s*\n", "", text)
     text, count = re.subn(r"(?m)^\.include\s+\S*\bfixture\.spice\s*$", lambda _: fixture, text)
     assert count == 1, f"the {bench} deck no longer includes benches/fixture.spice"
     return text
