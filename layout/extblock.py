@@ -23,4 +23,7 @@ for cell in layout.each_cell():
     region = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
     cell.shapes(extblock).insert(region.sized(grow).merged())
 
-layout.write(path)
+# Timestamps off, so a rebuild gives the same bytes
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(path, options)
