@@ -5,28 +5,12 @@ garnet-rail core_gm: differential transconductance of the input core
 
 .include design/bias.spice
 
-.param vdd=3.3
+.include benches/fixture.spice
 
 * ------------------------------------------------------------------------------
-* Supplies, bias and codes
+* Bias
 * ------------------------------------------------------------------------------
-Vdd     VDD     0       {vdd}
-
-Ibias   0       IBIAS   10u
-Rbias   IBIAS   0       10meg
-Cbias   IBIAS   0       1p
 xbias   VDD 0 IBIAS VBN VBNC VBP VBPC VSWN VSWP bias
-
-Rn4     NTRIM4  VDD     1k
-Rn3     NTRIM3  0       1k
-Rn2     NTRIM2  0       1k
-Rn1     NTRIM1  0       1k
-Rn0     NTRIM0  0       1k
-Rp4     PTRIM4  VDD     1k
-Rp3     PTRIM3  0       1k
-Rp2     PTRIM2  0       1k
-Rp1     PTRIM1  0       1k
-Rp0     PTRIM0  0       1k
 
 xdut VDD 0 INP INN AP AN BP BN VBN VBP VSWN VSWP NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0
 + PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 input_core
