@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 xmn1   AP   INP  tn   VSS  sg13_hv_nmos w=160u l=1u   ng=16   ; wide for gm/Id near 13 at 125 uA, 160 um2 for matching
 xmn2   AN   INN  tn   VSS  sg13_hv_nmos w=160u l=1u   ng=16
-xmnt   tn   VBN  VSS  VSS  sg13_hv_nmos w=120u l=4u   ng=10   ; 100 uA tail, long for output resistance
+xmnt   tn   VBN  VSS  VSS  sg13_hv_nmos w=120u l=4u   ng=12   ; 100 uA tail, long for output resistance
 
 * ------------------------------------------------------------------------------
 * PMOS pair and tail
@@ -40,10 +40,9 @@ xcswp  tp   swp  cap_cmim w=36u l=36u
 * ------------------------------------------------------------------------------
 * Steering N to P
 * ------------------------------------------------------------------------------
-* Each switch diode gives up a copy of the current steered in from the other
-* pair, so only the pair's own tail is steered back. Without it the two
-* mirrors form a loop of gain r squared, which latches with both switches on
-* wherever their windows overlap (ss, 3.0 V, -40 C).
+* The two switches form a loop of gain r_n r_p f_n f_p through the tails.
+* The switch references leave a gap between the two windows at every corner,
+* so the loop gain stays far below one and the DC state is unique.
 xmpd1  dswn dswn VDD  VDD  sg13_hv_pmos w=100u l=1u   ng=10   ; diode, Is_n up to 100 uA
 xmps1  tp   dswn VDD  VDD  sg13_hv_pmos w=150u l=1u   ng=15   ; r x Is_n into the PMOS tail
 xmpc1  dn2  dswn VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5    ; Is_n / 2 to the balance diode
@@ -54,22 +53,20 @@ xmnbp  BP   dn2  VSS  VSS  sg13_hv_nmos w=49u  l=2u   ng=7    ; r x Is_n / 2 and
 xmnbn  BN   dn2  VSS  VSS  sg13_hv_nmos w=49u  l=2u   ng=7
 xmnrn  refn dn2  VSS  VSS  sg13_hv_nmos w=7.2u l=2u   ng=1    ; Is_n / 10 plus 20 %, so the reference is surely off at low CM
 xmnrp  refp dn2  VSS  VSS  sg13_hv_nmos w=6u   l=2u   ng=1    ; Is_n / 10 into the DAC P reference
-xmnsub dswp dn2  VSS  VSS  sg13_hv_nmos w=90u  l=2u   ng=15   ; r x Is_n out of the P switch diode
 
 * ------------------------------------------------------------------------------
 * Steering P to N
 * ------------------------------------------------------------------------------
-xmnd1  dswp dswp VSS  VSS  sg13_hv_nmos w=120u l=4u   ng=10   ; diode, Is_p up to 100 uA
-xmns1  tn   dswp VSS  VSS  sg13_hv_nmos w=180u l=4u   ng=15   ; r x Is_p into the NMOS tail
-xmnc1  dp2  dswp VSS  VSS  sg13_hv_nmos w=60u  l=4u   ng=5    ; Is_p / 2 to the balance diode
+xmnd1  dswp dswp VSS  VSS  sg13_hv_nmos w=120u l=4u   ng=12   ; diode, Is_p up to 100 uA
+xmns1  tn   dswp VSS  VSS  sg13_hv_nmos w=180u l=4u   ng=18   ; r x Is_p into the NMOS tail
+xmnc1  dp2  dswp VSS  VSS  sg13_hv_nmos w=60u  l=4u   ng=6    ; Is_p / 2 to the balance diode
 xmpd2  dp2  dp2  VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5    ; balance diode
 xmpap  AP   dp2  VDD  VDD  sg13_hv_pmos w=80u  l=1u   ng=8    ; r x Is_p / 2 and the DAC N growth, set by simulation
 xmpan  AN   dp2  VDD  VDD  sg13_hv_pmos w=80u  l=1u   ng=8
 xmpbp  BP   dp2  VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5    ; Is_p / 2, the current BP loses
 xmpbn  BN   dp2  VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5
 xmprn  refn dp2  VDD  VDD  sg13_hv_pmos w=10u  l=1u   ng=1    ; Is_p / 10 into the DAC N reference
-xmpsub dswn dp2  VDD  VDD  sg13_hv_pmos w=150u l=1u   ng=15   ; r x Is_p out of the N switch diode
-xmprp  refp dp2  VDD  VDD  sg13_hv_pmos w=12u  l=1u   ng=1    ; Is_p / 10 plus 20 %, so the reference is surely off at high CM
+xmprp  refp dp2  VDD  VDD  sg13_hv_pmos w=12u  l=1u   ng=2    ; Is_p / 10 plus 20 %, so the reference is surely off at high CM
 
 * ------------------------------------------------------------------------------
 * DAC references
