@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Drains of INP-side devices go to the P-side folded nodes (AP, BP).
 * Mirror units: NMOS 6 um / 2 um finger and PMOS 10 um / 1 um finger, 10 uA each
-* at full steering. The steering ratio r is 1.5, set by simulation.
+* at full steering. The steering ratios r_n and r_p are set by simulation.
 
 .subckt input_core VDD VSS INP INN AP AN BP BN VBN VBP VSWN VSWP
 + NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0
@@ -29,11 +29,15 @@ xmpt   tp   VBP  VDD  VDD  sg13_hv_pmos w=100u l=1u   ng=10   ; 100 uA tail
 xmswn  dswn swn  tn   VSS  sg13_hv_nmos w=160u l=1u   ng=16   ; takes the NMOS tail at low CM
 xmswp  dswp swp  tp   tp   sg13_hv_pmos w=160u l=0.5u ng=16   ; takes the PMOS tail at high CM
 
-* The switch gates follow their tail nodes above a few MHz, so a CM step at
-* the inputs cannot move tail current faster than the steering mirrors can
-* balance it. Without this the takeover closes a positive CM loop.
+* Above the filter corner each switch gate follows its pair's gates, so a
+* CM step at the inputs cannot move tail current faster than the steering
+* mirrors can balance it. The NMOS switch gate is driven from the inputs, not
+* from tn, because the switch's body effect would still let tn move its
+* current, and that closed a positive CM loop in the N takeover. The PMOS
+* switch shares its well with the pair and needs only the tail node.
 xrswn  VSWN swn  VSS  rppd w=0.5u l=580u b=0                   ; 300 kOhm, corner near 0.25 MHz
-xcswn  swn  tn   cap_cmim w=36u l=36u                          ; 2 pF
+xcswn1 swn  INP  cap_cmim w=25.5u l=25.5u                      ; 1 pF, differential input cancels at swn
+xcswn2 swn  INN  cap_cmim w=25.5u l=25.5u
 xrswp  swp  VSWP VSS  rppd w=0.5u l=290u b=0
 xcswp  tp   swp  cap_cmim w=36u l=36u
 
@@ -44,13 +48,13 @@ xcswp  tp   swp  cap_cmim w=36u l=36u
 * The switch references leave a gap between the two windows at every corner,
 * so the loop gain stays far below one and the DC state is unique.
 xmpd1  dswn dswn VDD  VDD  sg13_hv_pmos w=100u l=1u   ng=10   ; diode, Is_n up to 100 uA
-xmps1  tp   dswn VDD  VDD  sg13_hv_pmos w=150u l=1u   ng=15   ; r x Is_n into the PMOS tail
+xmps1  tp   dswn VDD  VDD  sg13_hv_pmos w=250u l=1u   ng=25   ; r_n = 2.5 into the PMOS tail, set by UGB flatness
 xmpc1  dn2  dswn VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5    ; Is_n / 2 to the balance diode
 xmnd2  dn2  dn2  VSS  VSS  sg13_hv_nmos w=30u  l=2u   ng=5    ; balance diode
 xmnap  AP   dn2  VSS  VSS  sg13_hv_nmos w=30u  l=2u   ng=5    ; Is_n / 2, the current AP loses
 xmnan  AN   dn2  VSS  VSS  sg13_hv_nmos w=30u  l=2u   ng=5
-xmnbp  BP   dn2  VSS  VSS  sg13_hv_nmos w=49u  l=2u   ng=7    ; r x Is_n / 2 and the DAC P growth, set by simulation
-xmnbn  BN   dn2  VSS  VSS  sg13_hv_nmos w=49u  l=2u   ng=7
+xmnbp  BP   dn2  VSS  VSS  sg13_hv_nmos w=79u  l=2u   ng=8    ; r_n x Is_n / 2 and the DAC P growth, set by simulation
+xmnbn  BN   dn2  VSS  VSS  sg13_hv_nmos w=79u  l=2u   ng=8
 xmnrn  refn dn2  VSS  VSS  sg13_hv_nmos w=7.2u l=2u   ng=1    ; Is_n / 10 plus 20 %, so the reference is surely off at low CM
 xmnrp  refp dn2  VSS  VSS  sg13_hv_nmos w=6u   l=2u   ng=1    ; Is_n / 10 into the DAC P reference
 
@@ -58,11 +62,11 @@ xmnrp  refp dn2  VSS  VSS  sg13_hv_nmos w=6u   l=2u   ng=1    ; Is_n / 10 into t
 * Steering P to N
 * ------------------------------------------------------------------------------
 xmnd1  dswp dswp VSS  VSS  sg13_hv_nmos w=120u l=4u   ng=12   ; diode, Is_p up to 100 uA
-xmns1  tn   dswp VSS  VSS  sg13_hv_nmos w=180u l=4u   ng=18   ; r x Is_p into the NMOS tail
+xmns1  tn   dswp VSS  VSS  sg13_hv_nmos w=260u l=4u   ng=26   ; r_p = 2.17 into the NMOS tail, set by UGB flatness
 xmnc1  dp2  dswp VSS  VSS  sg13_hv_nmos w=60u  l=4u   ng=6    ; Is_p / 2 to the balance diode
 xmpd2  dp2  dp2  VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5    ; balance diode
-xmpap  AP   dp2  VDD  VDD  sg13_hv_pmos w=80u  l=1u   ng=8    ; r x Is_p / 2 and the DAC N growth, set by simulation
-xmpan  AN   dp2  VDD  VDD  sg13_hv_pmos w=80u  l=1u   ng=8
+xmpap  AP   dp2  VDD  VDD  sg13_hv_pmos w=113u l=1u   ng=12   ; r_p x Is_p / 2 and the DAC N growth, set by simulation
+xmpan  AN   dp2  VDD  VDD  sg13_hv_pmos w=113u l=1u   ng=12
 xmpbp  BP   dp2  VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5    ; Is_p / 2, the current BP loses
 xmpbn  BN   dp2  VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5
 xmprn  refn dp2  VDD  VDD  sg13_hv_pmos w=10u  l=1u   ng=1    ; Is_p / 10 into the DAC N reference
