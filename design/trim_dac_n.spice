@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * trim_dac_n.spice    5-bit offset trim DAC of the NMOS pair
 * ------------------------------------------------------------------------------
-* Unit: one 1 um / 4 um NMOS finger at 1/42 of the reference current. A set
+* Unit: one 1 um / 4 um NMOS finger at 1/36 of the reference current. A set
 * bit sinks its current from AP, a clear bit from AN, through a complementary
 * pair of switches that share the bit's gate line, so no inverter is needed.
 
@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
-xmref  REF  REF VSS VSS sg13_hv_nmos w=42u l=4u ng=42    ; 42 units, sets about 9.5 mV of range at tt
+xmref  REF  REF VSS VSS sg13_hv_nmos w=36u l=4u ng=36    ; 36 units, sets about 9.5 mV of range at tt
 
 * ------------------------------------------------------------------------------
 * Binary sinks

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * trim_dac_p.spice    5-bit offset trim DAC of the PMOS pair
 * ------------------------------------------------------------------------------
-* Unit: one 1 um / 2 um PMOS finger at 1/54 of the reference current. A set
+* Unit: one 1 um / 2 um PMOS finger at 1/44 of the reference current. A set
 * bit sources its current into BN, a clear bit into BP.
 
 .subckt trim_dac_p VDD VSS BP BN REF B4 B3 B2 B1 B0
@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
-xmref  REF  REF VDD VDD sg13_hv_pmos w=54u l=2u ng=54    ; 54 units, sets about 9.5 mV of range at tt
+xmref  REF  REF VDD VDD sg13_hv_pmos w=44u l=2u ng=44    ; 44 units, sets about 9.5 mV of range at tt
 
 * ------------------------------------------------------------------------------
 * Binary sources
