@@ -36,8 +36,8 @@ xmswp  dswp swp  tp   tp   sg13_hv_pmos w=160u l=0.5u ng=16   ; takes the PMOS t
 * current, and that closed a positive CM loop in the N takeover. The PMOS
 * switch shares its well with the pair and needs only the tail node.
 xrswn  VSWN swn  VSS  rppd w=0.5u l=580u b=0                   ; 300 kOhm, corner near 0.25 MHz
-xcswn1 swn  INP  cap_cmim w=25.5u l=25.5u                      ; 1 pF, differential input cancels at swn
-xcswn2 swn  INN  cap_cmim w=25.5u l=25.5u
+xcswn1 INP  swn  cap_cmim w=25.5u l=25.5u                      ; 1 pF, differential input cancels at swn
+xcswn2 INN  swn  cap_cmim w=25.5u l=25.5u
 xrswp  swp  VSWP VSS  rppd w=0.5u l=290u b=0
 xcswp  tp   swp  cap_cmim w=36u l=36u
 

@@ -21,3 +21,14 @@ The NMOS DAC reference was cut to 42 units and the PMOS DAC reference raised
 to 54 units. Both ranges then read 9.6 mV at tt, 8.5 mV at ff, -40 C and
 10.9 mV at ss, 85 C. The trim bench prints the ranges as range_n_mv and
 range_p_mv, with a project row of 8 mV or more at tt, ss_hot and ff_cold.
+
+When the steering ratios were raised for UGB flatness (see the UGB flatness
+note), each pair's gm at its own trim point rose and the ranges fell to
+8.2 mV (NMOS) and 7.9 mV (PMOS) at tt. The references were cut to 36 units
+(NMOS) and 44 units (PMOS). A scratch DC sweep of the ac fixture at 3.3 V,
+25 C then read half spans of 9.5 and 9.6 mV at tt, 9.4 and 9.5 mV at ff and
+9.7 and 9.8 mV at ss, and the idle DAC moved the output by less than
+0.001 mV at either trim point. These come from the schematic, outside the
+trim bench, which still stops on its first operating point (see the
+operating-point note).
+

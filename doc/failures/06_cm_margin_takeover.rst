@@ -45,14 +45,52 @@ Each attempt was run with a reduced cmloop sweep (input CM 0.9 to 1.2 V and
      - 43.7 deg
      - 65.4 deg
 
-The design keeps the 150 kOhm filter on the PMOS switch, 300 kOhm and 2 pF on
-the NMOS switch and the higher VSWN (40.6 deg at 1.2 V). The N takeover
-still misses the row. The remaining positive path has not been located. The
-switch gate filter removes the path through the switch, so the rest is
-likely the bandwidth of the steering and balance mirrors at the small
-currents where a takeover starts.
+The first circuit kept the 150 kOhm filter on the PMOS switch, 300 kOhm and
+2 pF on the NMOS switch and the higher VSWN (40.6 deg at 1.2 V).
 
-Still to try: a small bleed current in every steering diode, so that the
-mirror poles do not collapse at the start of a takeover, and a core
-subcircuit whose output drive and CM sense are separate ports, so that the
-cmloop fixture needs no copy of the top level.
+Body effect of the NMOS switch
+------------------------------
+
+After the subtraction devices were removed (see the switch latch note), the
+cmloop bench read 50.0 deg at tt, 1.2 V, and 66.5 deg or more in the P
+takeover. The later attempts below ran the cmloop deck on a scratch copy
+with input CM steps of 50 mV across the N takeover (1.0 to 1.4 V), at tt,
+on the schematic. The figure is the worst margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - N takeover
+   * - NMOS gate filter cap 6 pF to tn, 300 kOhm
+     - 51.9 deg
+   * - Switch body tied to tn (diagnosis only, not buildable)
+     - 66.2 deg
+   * - 1 pF from the switch gate to each input, 300 kOhm, r_n = 2.5
+     - 60.8 deg
+   * - 0.5 pF to each input, 600 kOhm, r_n = 2.5
+     - 52.5 deg
+   * - 2 pF to tn, 300 kOhm, r_n = 2.5 (for comparison)
+     - 34.4 deg
+
+The PMOS switch shares its well with its tail node, but the NMOS switch has
+its body on VSS. With its gate tied to tn, a CM step still moved its
+current through the body effect, by roughly gmb/gm of the unfiltered path,
+and the higher steering ratio made that path stronger. Tying the body to
+tn removed most of the loss, which located the path.
+
+Fix
+---
+
+The NMOS switch gate filter returns to the inputs through 1 pF on each
+(xcswn1, xcswn2), so at the CM crossover the switch gate moves with the
+pair's gates and the split of the tail between pair and switch holds,
+body effect included. The differential signal cancels at the switch gate,
+but each input carries the extra 1 pF. The 0.5 pF version lost most of the
+gain, because the long filter resistor and the switch add parasitic
+capacitance at the gate.
+
+The cmloop bench (``signoff sim signoff/garnet_rail.toml cmloop --corner
+CORNER``, schematic) then read 61.3 deg at tt, 64.7 deg at ss_hot and
+55.4 deg at ff_hot. At ss_cold and ff_cold the bench still loses its
+operating point (see the operating-point note).

@@ -15,16 +15,46 @@ with offset_mv from 0.42 to 0.77 mV on two samples a corner.
 Cause
 -----
 
-Not found yet. Options that did not help: itl1, gminsteps, srcsteps,
-noopiter, gmin, rshunt, nodesets copied from a converged solution, and a
-bleed current in the balance diodes. Removing the switch-diode subtraction
-devices did not help either. Stepping the input common mode from 1.65 V in
-10 mV steps reaches every point, but at ss, 3.0 V, -40 C the switch diode
-node of the PMOS side drops from 0.42 V to 0.007 V within 5 mV of 1.43 V,
-which suggests a fold in the steering loop near the takeover.
+Two causes were mixed. The subtraction devices gave a second DC state in
+the steering loop (see the switch latch note), and removing them made the
+state unique: DC sweeps of the input CM up and down agree within 1 mV at
+every corner. The remaining failure is the path Newton takes from the start
+guess, not the solution itself.
+
+At ff, 3.6 V, -40 C and 0.9 V input CM the plain operating point of the ac
+fixture converges with no gmin stepping when every node starts from the
+solution of a DC sweep. Starting from subsets of that solution, on top of
+the fixture's own start guesses, gave the results below. Each run was a
+scratch copy of the fixture, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nodes given their solved value
+     - Result
+   * - none, bias, input core, summing stage, CMFB or output stage alone
+     - transient op
+   * - bias and input core together
+     - transient op
+   * - input core held off (both switch gates to their rails)
+     - transient op
+   * - summing stage and CMFB
+     - converges
+   * - CMFB error amplifier (sink, ref, tail, vcms) and the four output gate
+       nodes
+     - converges
+   * - every node except those of the input core
+     - converges
+
+The failure therefore sits in how the CMFB error amplifier and the class-AB
+gate nodes find their state from the start guess, outside the input core.
+With the nodes of the input core alone fixed it still fails.
 
 Fix
 ---
 
-Open. The trim rows and the trim range rows stand on the pending list with
-this reason.
+Open. The input core no longer adds a second state, but the plain
+operating point still fails at some input CMs at ss, 3.0 V, -40 C and at
+ff, 3.6 V, -40 C in the ac and cmloop benches, and at 2.8 V in the trim
+bench at tt. A start-up path for the CMFB error amplifier tail and the
+output gate nodes is the next thing to try.
