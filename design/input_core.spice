@@ -53,8 +53,8 @@ xmpc1  dn2  dswn VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5    ; Is_n / 2 to the 
 xmnd2  dn2  dn2  VSS  VSS  sg13_hv_nmos w=30u  l=2u   ng=5    ; balance diode
 xmnap  AP   dn2  VSS  VSS  sg13_hv_nmos w=30u  l=2u   ng=5    ; Is_n / 2, the current AP loses
 xmnan  AN   dn2  VSS  VSS  sg13_hv_nmos w=30u  l=2u   ng=5
-xmnbp  BP   dn2  VSS  VSS  sg13_hv_nmos w=79u  l=2u   ng=8    ; r_n x Is_n / 2 and the DAC P growth, set by simulation
-xmnbn  BN   dn2  VSS  VSS  sg13_hv_nmos w=79u  l=2u   ng=8
+xmnbp  BP   dn2  VSS  VSS  sg13_hv_nmos w=83u  l=2u   ng=9    ; r_n x Is_n / 2 and the DAC P growth, set by simulation
+xmnbn  BN   dn2  VSS  VSS  sg13_hv_nmos w=83u  l=2u   ng=9
 xmnrn  refn dn2  VSS  VSS  sg13_hv_nmos w=7.2u l=2u   ng=1    ; Is_n / 10 plus 20 %, so the reference is surely off at low CM
 xmnrp  refp dn2  VSS  VSS  sg13_hv_nmos w=6u   l=2u   ng=1    ; Is_n / 10 into the DAC P reference
 
