@@ -91,6 +91,8 @@ gain, because the long filter resistor and the switch add parasitic
 capacitance at the gate.
 
 The cmloop bench (``signoff sim signoff/garnet_rail.toml cmloop --corner
-CORNER``, schematic) then read 61.3 deg at tt, 64.7 deg at ss_hot and
-55.4 deg at ff_hot. At ss_cold and ff_cold the bench still loses its
-operating point (see the operating-point note).
+CORNER``, schematic, 100 mV steps) then read 61.3 deg at tt, 64.7 deg at
+ss_hot and 55.4 deg at ff_hot, and 59.4 deg at tt after the NMOS balance
+copies were widened. It has not been run at ss_cold and ff_cold on this
+circuit, where the ac bench still loses some operating points (see the
+operating-point note).

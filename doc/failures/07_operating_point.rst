@@ -50,11 +50,39 @@ The failure therefore sits in how the CMFB error amplifier and the class-AB
 gate nodes find their state from the start guess, outside the input core.
 With the nodes of the input core alone fixed it still fails.
 
+Attempts
+--------
+
+Each attempt below was run with a scratch copy of the ac fixture, a plain
+operating point at each input CM, at ff, 3.6 V, -40 C, on the schematic.
+None of them removed the fallback between 0.7 and 1.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Subtraction devices removed
+     - fallback at 0.7 to 1.1 V and 1.5 V
+   * - Ideal resistors in both switch gate filters, or no filter caps
+     - fallback moves, 0.9 to 1.5 V
+   * - Input CM shift fixed at (Vicm - VOCM) instead of the held CM
+     - fallback at 1.1 to 2.0 V
+   * - CMFB DC servo disconnected
+     - fallback at 0.7 to 1.5 V
+
+Because the failure is one of the Newton path, small changes move it. At tt
+the first circuit with the new ratios lost the plain operating point at
+0.8 V until the NMOS switch gate caps were turned round (bottom plate to the
+inputs), after which every step converged.
+
 Fix
 ---
 
-Open. The input core no longer adds a second state, but the plain
-operating point still fails at some input CMs at ss, 3.0 V, -40 C and at
-ff, 3.6 V, -40 C in the ac and cmloop benches, and at 2.8 V in the trim
-bench at tt. A start-up path for the CMFB error amplifier tail and the
-output gate nodes is the next thing to try.
+Open. With the present schematic the ac bench (``signoff sim
+signoff/garnet_rail.toml ac --corner CORNER``) converges at every step at
+tt, ss_hot and ff_hot, and falls back to a transient operating point 18
+times at ss_cold (input CM 1.1 to 1.3 V) and 12 times at ff_cold (1.5 and
+1.6 V). The trim bench at tt completed one of two samples and stopped at
+2.8 V in the other. A start-up path for the CMFB error amplifier tail and
+the output gate nodes is the next thing to try.

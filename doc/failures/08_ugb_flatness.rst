@@ -1,0 +1,33 @@
+UGB flatness over the input common mode
+=======================================
+
+With both steering ratios at 1.5 the open-loop UGB at tt was 59.6 to
+61.3 MHz where the PMOS pair is alone, 72.6 MHz with both pairs on, 67 MHz
+where the NMOS pair is alone, and peaked at 73.9 and 75.2 MHz inside the two
+takeover windows. The spread was 11.7 % from the mean on a 25 mV grid. The
+figures come from a scratch copy of the ac deck stepped by 25 mV at tt, on
+the schematic.
+
+Cause
+-----
+
+A steered pair carries 2.5 to 2.8 times its own tail current, but its gm
+grows only as about the 0.6th power of the current, so a ratio of 1.5 left
+both ends below the middle. The window peaks come from the same law, since
+halfway through a takeover the pair that gives up current loses less gm
+than the other pair gains.
+
+Fix
+---
+
+The ratios were raised to r_n = 2.5 (xmps1) and r_p = 2.17 (xmns1), with
+the balance copies scaled to match (xmnbp, xmnbn, xmpap, xmpan), so that the
+ends sit between the middle and the window peaks. The NMOS balance copies
+were then widened from 79 to 83 um, because at ss, 3.0 V, -40 C the output
+CM fell 18 mV below VOCM with the P pair alone, where the CMFB servo ran out
+of range. A scratch DC sweep then held the output CM within 3.7 mV of VOCM
+at tt, ss_cold, ff_cold and ff_hot.
+
+The scratch deck stepped by 50 mV then read a spread of 8.7 % at tt (72.4 to
+82.3 MHz), before the balance copies were widened. The raised ratios cost trim range and CM margin, which the trim
+range and CM margin notes cover.
