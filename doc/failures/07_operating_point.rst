@@ -65,7 +65,7 @@ None of them removed the fallback between 0.7 and 1.5 V.
    * - Subtraction devices removed
      - fallback at 0.7 to 1.1 V and 1.5 V
    * - Ideal resistors in both switch gate filters, or no filter caps
-     - fallback moves, 0.9 to 1.5 V
+     - fallback stays between 0.7 and 1.5 V
    * - Input CM shift fixed at (Vicm - VOCM) instead of the held CM
      - fallback at 1.1 to 2.0 V
    * - CMFB DC servo disconnected
