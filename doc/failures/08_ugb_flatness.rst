@@ -28,6 +28,11 @@ CM fell 18 mV below VOCM with the P pair alone, where the CMFB servo ran out
 of range. A scratch DC sweep then held the output CM within 3.7 mV of VOCM
 at tt, ss_cold, ff_cold and ff_hot.
 
-The scratch deck stepped by 50 mV then read a spread of 8.7 % at tt (72.4 to
-82.3 MHz), before the balance copies were widened. The raised ratios cost trim range and CM margin, which the trim
+The same 25 mV scratch deck then read a spread of 8.6 % at tt (71.7 to
+81.4 MHz, PM 68.3 deg or more) and 8.9 % at ff_hot (69.6 to 81.8 MHz, PM
+62.8 deg or more), with every operating point plain. The ac bench
+(``signoff sim signoff/garnet_rail.toml ac --corner CORNER``, 100 mV steps)
+read 7.8 % at tt, 6.7 % at ss_hot (UGB 56.6 MHz or more, PM 70.0 deg) and
+8.6 % at ff_hot. At ss_cold and ff_cold it still loses some operating
+points (see the operating-point note). The raised ratios cost trim range and CM margin, which the trim
 range and CM margin notes cover.
