@@ -10,37 +10,35 @@
 set devices {
     mn1      n   AP     INP    tn     VSS    160   1     16
     mn2      n   AN     INN    tn     VSS    160   1     16
-    mnt      n   tn     VBN    VSS    VSS    120   4     10
+    mnt      n   tn     VBN    VSS    VSS    120   4     12
     mp1      p   BP     INP    tp     tp     160   0.5   16
     mp2      p   BN     INN    tp     tp     160   0.5   16
     mpt      p   tp     VBP    VDD    VDD    100   1     10
     mswn     n   dswn   swn    tn     VSS    160   1     16
     mswp     p   dswp   swp    tp     tp     160   0.5   16
     mpd1     p   dswn   dswn   VDD    VDD    100   1     10
-    mps1     p   tp     dswn   VDD    VDD    150   1     15
+    mps1     p   tp     dswn   VDD    VDD    250   1     25
     mpc1     p   dn2    dswn   VDD    VDD    50    1     5
     mnd2     n   dn2    dn2    VSS    VSS    30    2     5
     mnap     n   AP     dn2    VSS    VSS    30    2     5
     mnan     n   AN     dn2    VSS    VSS    30    2     5
-    mnbp     n   BP     dn2    VSS    VSS    49    2     7
-    mnbn     n   BN     dn2    VSS    VSS    49    2     7
+    mnbp     n   BP     dn2    VSS    VSS    83    2     9
+    mnbn     n   BN     dn2    VSS    VSS    83    2     9
     mnrn     n   refn   dn2    VSS    VSS    7.2   2     1
     mnrp     n   refp   dn2    VSS    VSS    6     2     1
-    mnsub    n   dswp   dn2    VSS    VSS    90    2     15
-    mnd1     n   dswp   dswp   VSS    VSS    120   4     10
-    mns1     n   tn     dswp   VSS    VSS    180   4     15
-    mnc1     n   dp2    dswp   VSS    VSS    60    4     5
+    mnd1     n   dswp   dswp   VSS    VSS    120   4     12
+    mns1     n   tn     dswp   VSS    VSS    260   4     26
+    mnc1     n   dp2    dswp   VSS    VSS    60    4     6
     mpd2     p   dp2    dp2    VDD    VDD    50    1     5
-    mpap     p   AP     dp2    VDD    VDD    80    1     8
-    mpan     p   AN     dp2    VDD    VDD    80    1     8
+    mpap     p   AP     dp2    VDD    VDD    113   1     12
+    mpan     p   AN     dp2    VDD    VDD    113   1     12
     mpbp     p   BP     dp2    VDD    VDD    50    1     5
     mpbn     p   BN     dp2    VDD    VDD    50    1     5
     mprn     p   refn   dp2    VDD    VDD    10    1     1
-    mpsub    p   dswn   dp2    VDD    VDD    150   1     15
-    mprp     p   refp   dp2    VDD    VDD    12    1     1
+    mprp     p   refp   dp2    VDD    VDD    12    1     2
     mtrn     p   refn   VBP    VDD    VDD    10    1     1
     mtrp     n   refp   VBN    VSS    VSS    6     2     1
-    nref     n   refn   refn   VSS    VSS    42    4     42
+    nref     n   refn   refn   VSS    VSS    36    4     36
     nu4      n   ns4    refn   VSS    VSS    16    4     16
     nu3      n   ns3    refn   VSS    VSS    8     4     8
     nu2      n   ns2    refn   VSS    VSS    4     4     4
@@ -56,7 +54,7 @@ set devices {
     nsp1     p   ns1    NTRIM1 AN     VDD    4     0.5   1
     nsn0     n   AP     NTRIM0 ns0    VSS    2     0.5   1
     nsp0     p   ns0    NTRIM0 AN     VDD    4     0.5   1
-    pref     p   refp   refp   VDD    VDD    54    2     54
+    pref     p   refp   refp   VDD    VDD    44    2     44
     pu4      p   ps4    refp   VDD    VDD    16    2     16
     pu3      p   ps3    refp   VDD    VDD    8     2     8
     pu2      p   ps2    refp   VDD    VDD    4     2     4
@@ -79,7 +77,8 @@ set devices {
 set passives {
     rswn    rppd   VSWN   swn     0.5    580
     rswp    rppd   swp    VSWP    0.5    290
-    cswn    cmim   swn    tn      36     36
+    cswn1   cmim   INP    swn     25.5   25.5
+    cswn2   cmim   INN    swn     25.5   25.5
     cswp    cmim   tp     swp     36     36
 }
 
@@ -93,13 +92,13 @@ set passives {
 # row k from the far end are mirror images and the centroid is kept in two axes.
 #  name      type   well   rows   groups
 set rows {
+    ntail     n      -      1      {{mnt}}
+    nsteer    n      -      1      {{mnd1 mns1 mnc1}}
     ptail     p      VDD    1      {{mpt mtrn} {mpd1 mps1 mpc1}}
     pin       p      tp     1      {{{mp1 mp2} mswp}}
     nin       n      -      1      {{{mn1 mn2} mswn}}
-    ntail     n      -      1      {{mnt}}
-    nsteer    n      -      1      {{mnd1 mns1 mnc1}}
-    pbal      p      VDD    1      {{mpd2 {mpap mpan} {mpbp mpbn} mprn mpsub mprp}}
-    nbal      n      -      1      {{mnd2 {mnap mnan} {mnbp mnbn} mnrn mnrp mnsub} {mtrp}}
+    pbal      p      VDD    1      {{mpd2 {mpap mpan} {mpbp mpbn} mprn mprp}}
+    nbal      n      -      1      {{mnd2 {mnap mnan} {mnbp mnbn} mnrn mnrp} {mtrp}}
     ndacsn    n      -      1      {{nsn4 nsn3 nsn2 nsn1 nsn0}}
     ndacsp    p      VDD    1      {{nsp4 nsp3 nsp2 nsp1 nsp0}}
     pdacsn    n      -      1      {{psn4 psn3 psn2 psn1 psn0}}
@@ -119,6 +118,9 @@ set bus_width     0.3
 set bus_pitch     1.2
 set trunk_width   0.6
 set trunk_pitch   1.4
+set folded_pitch  3.0
+set folded_nets   {AP AN BP BN}
+set inn_nearest   {pbal nbal}
 set finger_gap    0.6
 set well_overlap  1.24
 set tap_width     1.0
@@ -215,13 +217,13 @@ proc unit_cell {type finger length} {
     if {[dict exists $unit $key]} { return [dict get $unit $key] }
     set generator [expr {$type eq "n" ? "sg13g2::sg13_hv_nmos" : "sg13g2::sg13_hv_pmos"}]
     set parameters [dict merge [${generator}_defaults] \
-        [list w $finger l $length nf 1 topc 0 botc 1 guard 0 viagate 100 doports 1]]
+        [list w $finger l $length nf 1 topc 0 botc 1 guard 0 viagate 100 viasrc -30 viadrn -30 doports 1]]
     ${generator}_check $parameters
     set cell [magic::gencell_makecell $generator {*}$parameters]
     load $cell
     select top cell
     set bbox [box values]
-    set info [dict create cell $cell bbox $bbox]
+    set info [dict create cell $cell bbox $bbox finger $finger]
     foreach terminal {D S G} {
         findlabel $terminal
         lassign [box values] x y
@@ -316,6 +318,28 @@ foreach {row type well fingers} $placed {
         set height [expr {max($height, $y2 - $y1)}]
     }
 
+    # Folded nodes take the tracks next to the devices, so their stubs are
+    # short, and an empty track parts the INN side from the INP side. The side
+    # next to the devices alternates by row to balance each pair's wiring.
+    set others {}
+    set inn_side {}
+    set inp_side {}
+    foreach net $drain_nets {
+        if {$net in {AN BN}} {
+            lappend inn_side $net
+        } elseif {$net in {AP BP}} {
+            lappend inp_side $net
+        } else {
+            lappend others $net
+        }
+    }
+    set gap [expr {[llength $inn_side] && [llength $inp_side] ? "-" : ""}]
+    if {[string trimright $row 0123456789] in $inn_nearest} {
+        set drain_nets [concat $others $inp_side $gap $inn_side]
+    } else {
+        set drain_nets [concat $others $inn_side $gap $inp_side]
+    }
+
     # Source and drain channel, devices, tap, gate channel, from top down
     set channel_top [expr {$top - $row_space}]
     set device_y [expr {$channel_top - [llength $drain_nets] * $bus_pitch - 1.0 - $height / 2.0}]
@@ -335,7 +359,8 @@ foreach {row type well fingers} $placed {
         foreach terminal {D S} net [list $drain $source] {
             lassign [dict get $info $terminal] tx ty
             set bus_y [expr {$channel_top - ([lsearch $drain_nets $net] + 0.5) * $bus_pitch}]
-            rect metal2 [expr {$x + $tx - 0.1}] [expr {$device_y + $ty}] [expr {$x + $tx + 0.1}] [expr {$bus_y + 0.2}]
+            set stub_y [expr {$device_y + $ty + max(0.0, 0.3 * [dict get $info finger] - 0.1)}]
+            rect metal2 [expr {$x + $tx - 0.1}] $stub_y [expr {$x + $tx + 0.1}] [expr {$bus_y + 0.2}]
             via {metal2 via2} [expr {$x + $tx}] $bus_y
             dict set ends $net,$bus_y [expr {$x + $tx + 0.3}]
         }
@@ -434,7 +459,12 @@ foreach {name kind plus minus width length} $passives {
     set cap_x [expr {$cap_x + 2 * $half + 3.0}]
 }
 
-# Channel between the caps and the rows
+# Channel between the caps and the rows. The INP and INN buses run on to the
+# same end, so that both inputs carry the same length of wire.
+set input_end 0.0
+foreach {net layer tx ty} $terminals {
+    if {$net in {INP INN}} { set input_end [expr {max($input_end, $tx + 0.3)}] }
+}
 foreach {net layer tx ty} $terminals {
     set bus_y [expr {$floor - ([lsearch $channel_nets $net] + 0.5) * $bus_pitch}]
     if {$layer eq "metal2"} {
@@ -444,7 +474,8 @@ foreach {net layer tx ty} $terminals {
         rect metal4 [expr {$tx - 0.3}] [expr {$bus_y - 0.3}] [expr {$tx + 0.3}] $ty
         via {via3} $tx $bus_y 0.5
     }
-    lappend buses $net $bus_y [expr {$tx + 0.3}] bus
+    set end [expr {$net in {INP INN} ? $input_end : $tx + 0.3}]
+    lappend buses $net $bus_y $end bus
     use_net $net $bus_y
 }
 
@@ -452,12 +483,19 @@ foreach {net layer tx ty} $terminals {
 # Trunks
 # ------------------------------------------------------------------------------
 # Every net gets one vertical Metal4 trunk left of the rows, and each bus ends on
-# its own trunk with a Via3. Tap strips reach their trunk on Metal1.
+# its own trunk with a Via3. Tap strips reach their trunk on Metal1. The folded
+# nodes take the trunks next to the rows at a wider pitch, which keeps their
+# buses short and their trunks apart.
 set trunk_x [dict create]
-set index 0
+set x -2.0
+foreach net $folded_nets {
+    set x [expr {$x - $folded_pitch}]
+    dict set trunk_x $net $x
+}
 foreach net [lsort [dict keys $trunk_y]] {
-    incr index
-    dict set trunk_x $net [expr {-2.0 - $index * $trunk_pitch}]
+    if {$net in $folded_nets} continue
+    set x [expr {$x - $trunk_pitch}]
+    dict set trunk_x $net $x
 }
 dict for {net span} $trunk_y {
     lassign $span low high
