@@ -54,6 +54,11 @@ Cheld   held_cm 0       1
 *   T = (Tv Ti - 1) / (Tv + Ti + 2)
 .control
 save v(INP) v(INN) v(OUTP) v(OUTN) v(shiftp) v(shiftn) i(Vprobep) i(Vproben)
++ v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn) v(xdut.gpp) v(xdut.gpn) v(xdut.gnp) v(xdut.gnn)
++ v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.vswn) v(xdut.vswp) v(xdut.xsum.vabn) v(xdut.xsum.vabp)
++ v(xdut.xsum.rn) v(xdut.xsum.rp) v(xdut.xcm.vcms) v(xdut.xcm.sink) v(xdut.xcm.ref) v(xdut.xcm.tail)
++ v(xdut.xcm.vtail) v(xdut.xcm.vdio) v(xdut.xcm.servo) v(xdut.xin.tn) v(xdut.xin.tp) v(xdut.xin.swn)
++ v(xdut.xin.swp) v(xdut.xin.dswn) v(xdut.xin.dswp) v(xdut.xin.dn2) v(xdut.xin.dp2) v(xdut.xin.refn) v(xdut.xin.refp)
 
 let grid        = 0.025
 let steps       = floor(supply/grid + 0.5) + 1
@@ -78,10 +83,45 @@ while step < steps
   let step_ugb    = 0
   let step_margin = 0
   let shift       = vicm - output_cm
-  alter Vreturn dc = $&vicm
 
   * settled common modes
-  op
+  * Newton starts from the guesses that the step before left. Where it still
+  * falls back to a transient operating point, the 1 F hold leaves the input
+  * CM far off its target, and the step is solved again from its midpoint.
+  let attempt = 0
+  let target  = vicm
+  while attempt < 3
+    reset
+    alter Vreturn dc = $&target
+    op
+    let settled_cm = (v(INP) + v(INN))/2
+    if abs(settled_cm - target) < 5m
+      foreach net ap an bp bn gpp gpn gnp gnn vbn vbnc vbp vbpc vswn vswp
+        let guess = v(xdut.$net)
+        alterparam guess_$net = $&guess
+      end
+      foreach net vabn vabp rn rp
+        let guess = v(xdut.xsum.$net)
+        alterparam guess_$net = $&guess
+      end
+      foreach net vcms sink ref tail vtail vdio servo
+        let guess = v(xdut.xcm.$net)
+        alterparam guess_$net = $&guess
+      end
+      foreach net tn tp swn swp dswn dswp dn2 dp2 refn refp
+        let guess = v(xdut.xin.$net)
+        alterparam guess_$net = $&guess
+      end
+      if target = vicm
+        break
+      end
+      let target = vicm
+    else
+      let target = vicm - grid/2
+      echo "step at $&vicm V solved again from $&target V"
+    end
+    let attempt = attempt + 1
+  end
   let cm_in  = (v(INP) + v(INN))/2
   let cm_out = (v(OUTP) + v(OUTN))/2
   let cm_error[step] = abs(cm_out - output_cm)

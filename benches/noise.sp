@@ -48,12 +48,19 @@ Esignaln INP    shiftn  signal  0       0.5
 * Each run prints every noise source at 1 MHz for benches/noise_post.py, which
 * lists the largest contributors.
 .control
+save v(INP) v(INN) v(OUTP) v(OUTN)
++ v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn) v(xdut.gpp) v(xdut.gpn) v(xdut.gnp) v(xdut.gnn)
++ v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.vswn) v(xdut.vswp) v(xdut.xsum.vabn) v(xdut.xsum.vabp)
++ v(xdut.xsum.rn) v(xdut.xsum.rp) v(xdut.xcm.vcms) v(xdut.xcm.sink) v(xdut.xcm.ref) v(xdut.xcm.tail)
++ v(xdut.xcm.vtail) v(xdut.xcm.vdio) v(xdut.xcm.servo) v(xdut.xin.tn) v(xdut.xin.tp) v(xdut.xin.swn)
++ v(xdut.xin.swp) v(xdut.xin.dswn) v(xdut.xin.dswp) v(xdut.xin.dn2) v(xdut.xin.dp2) v(xdut.xin.refn) v(xdut.xin.refp)
 let levels    = vector(3)
 let levels[0] = 0.9
 let levels[1] = 1.65
 let levels[2] = 2.4
 let density   = vector(3)
 let index     = 0
+let grid      = 0.025
 let vicm      = 0
 let shift     = 0
 let cm_in     = 0
@@ -64,9 +71,44 @@ while index < 3
   destroy all
   let vicm  = levels[index]
   let shift = vicm - output_cm
-  alter Vreturn dc = $&vicm
 
-  op
+  * Newton starts from the guesses that the step before left. Where it still
+  * falls back to a transient operating point, the 1 F hold leaves the input
+  * CM far off its target, and the step is solved again from its midpoint.
+  let attempt = 0
+  let target  = vicm
+  while attempt < 3
+    reset
+    alter Vreturn dc = $&target
+    op
+    let settled_cm = (v(INP) + v(INN))/2
+    if abs(settled_cm - target) < 5m
+      foreach net ap an bp bn gpp gpn gnp gnn vbn vbnc vbp vbpc vswn vswp
+        let guess = v(xdut.$net)
+        alterparam guess_$net = $&guess
+      end
+      foreach net vabn vabp rn rp
+        let guess = v(xdut.xsum.$net)
+        alterparam guess_$net = $&guess
+      end
+      foreach net vcms sink ref tail vtail vdio servo
+        let guess = v(xdut.xcm.$net)
+        alterparam guess_$net = $&guess
+      end
+      foreach net tn tp swn swp dswn dswp dn2 dp2 refn refp
+        let guess = v(xdut.xin.$net)
+        alterparam guess_$net = $&guess
+      end
+      if target = vicm
+        break
+      end
+      let target = vicm
+    else
+      let target = vicm - grid/2
+      echo "step at $&vicm V solved again from $&target V"
+    end
+    let attempt = attempt + 1
+  end
   let cm_in  = (v(INP) + v(INN))/2
   let cm_out = (v(OUTP) + v(OUTN))/2
   * A miss this large means a false op, not a CM error, which ac reports.

@@ -2,15 +2,41 @@
 * start.spice    operating-point start guesses of the whole OTA
 * ------------------------------------------------------------------------------
 
-* The guesses name nets inside xdut, which a stand-in for the OTA or a bench
+* Newton from zero finds no operating point in the takeover windows at the
+* cold corners, so every node of the summing stage and the CMFB that sets a
+* loop's state is given a guess. The guesses name nets inside xdut, which a stand-in for the OTA or a bench
 * of one block lacks, so they sit apart from the fixture. ngspice also holds
 * the first point of a uic transient to the guesses, so they scale with
-* supply_start and read zero where the supply ramps from zero.
-.nodeset v(OUTP)={supply_start*vocm} v(OUTN)={supply_start*vocm}
-+ v(xdut.ap)={supply_start*(vdd-0.42)} v(xdut.an)={supply_start*(vdd-0.42)}
-+ v(xdut.bp)={supply_start*0.35} v(xdut.bn)={supply_start*0.35} v(IBIAS)={supply_start*0.86}
-+ v(xdut.vbn)={supply_start*0.88} v(xdut.vbnc)={supply_start*1.25}
-+ v(xdut.vbp)={supply_start*(vdd-0.9)} v(xdut.vbpc)={supply_start*(vdd-1.39)}
-+ v(xdut.vswn)={supply_start*1.2} v(xdut.vswp)={supply_start*(vdd-1.2)}
-+ v(xdut.gpp)={supply_start*(vdd-0.85)} v(xdut.gnp)={supply_start*0.84}
-+ v(xdut.gpn)={supply_start*(vdd-0.85)} v(xdut.gnn)={supply_start*0.84}
+* supply_start and read zero where the supply ramps from zero. A sweep that
+* steps the input CM moves the guesses of the top-level nets to the solution
+* of the step before (alterparam and reset), so Newton starts 25 mV away.
+.param guess_ap   = {vdd-0.42}  guess_an   = {vdd-0.42}  guess_bp   = 0.35  guess_bn   = 0.35
+.param guess_gpp  = {vdd-0.85}  guess_gpn  = {vdd-0.85}  guess_gnp  = 0.84  guess_gnn  = 0.84
+.param guess_vbn  = 0.88        guess_vbnc = 1.25        guess_vbp  = {vdd-0.9}  guess_vbpc = {vdd-1.39}
+.param guess_vswn = 1.2         guess_vswp = {vdd-1.2}
+.param guess_vabn = 1.96        guess_vabp = {vdd-1.96}  guess_rn   = 0.88  guess_rp   = {vdd-0.9}
+.param guess_vcms = {vocm}      guess_sink = 0.93        guess_ref  = 0.94  guess_tail = {vocm+0.92}
+.param guess_vtail = {vocm+0.92} guess_vdio = 0.86       guess_servo = 1.3
+.param guess_tn   = 0.45        guess_tp   = 1.2         guess_swn  = 1.2   guess_swp  = {vdd-1.2}
+.param guess_dswn = {vdd-1.0}   guess_dswp = 0.15        guess_dn2  = 0.9   guess_dp2  = {vdd-0.2}
+.param guess_refn = 0.6         guess_refp = {vdd-1.0}
+
+.nodeset v(OUTP)={supply_start*vocm} v(OUTN)={supply_start*vocm} v(IBIAS)={supply_start*0.86}
++ v(xdut.ap)={supply_start*guess_ap} v(xdut.an)={supply_start*guess_an}
++ v(xdut.bp)={supply_start*guess_bp} v(xdut.bn)={supply_start*guess_bn}
++ v(xdut.gpp)={supply_start*guess_gpp} v(xdut.gpn)={supply_start*guess_gpn}
++ v(xdut.gnp)={supply_start*guess_gnp} v(xdut.gnn)={supply_start*guess_gnn}
++ v(xdut.vbn)={supply_start*guess_vbn} v(xdut.vbnc)={supply_start*guess_vbnc}
++ v(xdut.vbp)={supply_start*guess_vbp} v(xdut.vbpc)={supply_start*guess_vbpc}
++ v(xdut.vswn)={supply_start*guess_vswn} v(xdut.vswp)={supply_start*guess_vswp}
++ v(xdut.xsum.vabn)={supply_start*guess_vabn} v(xdut.xsum.vabp)={supply_start*guess_vabp}
++ v(xdut.xsum.rn)={supply_start*guess_rn} v(xdut.xsum.rp)={supply_start*guess_rp}
++ v(xdut.xcm.vcms)={supply_start*guess_vcms} v(xdut.xcm.sink)={supply_start*guess_sink}
++ v(xdut.xcm.ref)={supply_start*guess_ref} v(xdut.xcm.tail)={supply_start*guess_tail}
++ v(xdut.xcm.vtail)={supply_start*guess_vtail} v(xdut.xcm.vdio)={supply_start*guess_vdio}
++ v(xdut.xcm.servo)={supply_start*guess_servo}
++ v(xdut.xin.tn)={supply_start*guess_tn} v(xdut.xin.tp)={supply_start*guess_tp}
++ v(xdut.xin.swn)={supply_start*guess_swn} v(xdut.xin.swp)={supply_start*guess_swp}
++ v(xdut.xin.dswn)={supply_start*guess_dswn} v(xdut.xin.dswp)={supply_start*guess_dswp}
++ v(xdut.xin.dn2)={supply_start*guess_dn2} v(xdut.xin.dp2)={supply_start*guess_dp2}
++ v(xdut.xin.refn)={supply_start*guess_refn} v(xdut.xin.refp)={supply_start*guess_refp}
