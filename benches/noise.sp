@@ -74,10 +74,13 @@ while index < 3
 
   * Newton starts from the guesses that the step before left. Where it still
   * falls back to a transient operating point, the 1 F hold leaves the input
-  * CM far off its target, and the step is solved again from its midpoint.
-  let attempt = 0
-  let target  = vicm
-  while attempt < 3
+  * CM far off its target. The step is then solved again from the default
+  * guesses, and after that from a nearby point (half a step below, a quarter
+  * below, a quarter above) whose solution becomes the guess.
+  let attempt  = 0
+  let approach = 0
+  let target   = vicm
+  while attempt < 9
     reset
     alter Vreturn dc = $&target
     op
@@ -104,7 +107,25 @@ while index < 3
       end
       let target = vicm
     else
+      if approach = 4
+        break
+      end
+      if approach = 0
+        foreach net ap an bp bn gpp gpn gnp gnn vbn vbnc vbp vbpc vswn vswp vabn vabp rn rp vcms sink ref tail vtail vdio servo tn tp swn swp dswn dswp dn2 dp2 refn refp
+          alterparam guess_$net = {default_$net}
+        end
+      end
       let target = vicm - grid/2
+      if approach = 0
+        let target = vicm
+      end
+      if approach = 2
+        let target = vicm - grid/4
+      end
+      if approach = 3
+        let target = vicm + grid/4
+      end
+      let approach = approach + 1
       echo "step at $&vicm V solved again from $&target V"
     end
     let attempt = attempt + 1

@@ -10,16 +10,23 @@
 * supply_start and read zero where the supply ramps from zero. A sweep that
 * steps the input CM moves the guesses of the top-level nets to the solution
 * of the step before (alterparam and reset), so Newton starts 25 mV away.
-.param guess_ap   = {vdd-0.42}  guess_an   = {vdd-0.42}  guess_bp   = 0.35  guess_bn   = 0.35
-.param guess_gpp  = {vdd-0.85}  guess_gpn  = {vdd-0.85}  guess_gnp  = 0.84  guess_gnn  = 0.84
-.param guess_vbn  = 0.88        guess_vbnc = 1.25        guess_vbp  = {vdd-0.9}  guess_vbpc = {vdd-1.39}
-.param guess_vswn = 1.2         guess_vswp = {vdd-1.2}
-.param guess_vabn = 1.96        guess_vabp = {vdd-1.96}  guess_rn   = 0.88  guess_rp   = {vdd-0.9}
-.param guess_vcms = {vocm}      guess_sink = 0.93        guess_ref  = 0.94  guess_tail = {vocm+0.92}
-.param guess_vtail = {vocm+0.92} guess_vdio = 0.86       guess_servo = 1.3
-.param guess_tn   = 0.45        guess_tp   = 1.2         guess_swn  = 1.2   guess_swp  = {vdd-1.2}
-.param guess_dswn = {vdd-1.0}   guess_dswp = 0.15        guess_dn2  = 0.9   guess_dp2  = {vdd-0.2}
-.param guess_refn = 0.6         guess_refp = {vdd-1.0}
+.param default_ap = {vdd-0.42}  default_an = {vdd-0.42}  default_bp = 0.35  default_bn = 0.35
+.param default_gpp = {vdd-0.85}  default_gpn = {vdd-0.85}  default_gnp = 0.84  default_gnn = 0.84
+.param default_vbn = 0.88  default_vbnc = 1.25  default_vbp = {vdd-0.9}  default_vbpc = {vdd-1.39}
+.param default_vswn = 1.2  default_vswp = {vdd-1.2}
+.param default_vabn = 1.96  default_vabp = {vdd-1.96}  default_rn = 0.88  default_rp = {vdd-0.9}
+.param default_vcms = {vocm}  default_sink = 0.93  default_ref = 0.94  default_tail = {vocm+0.92}
+.param default_vtail = {vocm+0.92}  default_vdio = 0.86  default_servo = 1.3
+.param default_tn = 0.45  default_tp = 1.2  default_swn = 1.2  default_swp = {vdd-1.2}
+.param default_dswn = {vdd-1.0}  default_dswp = 0.15  default_dn2 = 0.9  default_dp2 = {vdd-0.2}
+.param default_refn = 0.6  default_refp = {vdd-1.0}
+
+.param guess_ap = {default_ap}  guess_an = {default_an}  guess_bp = {default_bp}  guess_bn = {default_bn}  guess_gpp = {default_gpp}  guess_gpn = {default_gpn}
+.param guess_gnp = {default_gnp}  guess_gnn = {default_gnn}  guess_vbn = {default_vbn}  guess_vbnc = {default_vbnc}  guess_vbp = {default_vbp}  guess_vbpc = {default_vbpc}
+.param guess_vswn = {default_vswn}  guess_vswp = {default_vswp}  guess_vabn = {default_vabn}  guess_vabp = {default_vabp}  guess_rn = {default_rn}  guess_rp = {default_rp}
+.param guess_vcms = {default_vcms}  guess_sink = {default_sink}  guess_ref = {default_ref}  guess_tail = {default_tail}  guess_vtail = {default_vtail}  guess_vdio = {default_vdio}
+.param guess_servo = {default_servo}  guess_tn = {default_tn}  guess_tp = {default_tp}  guess_swn = {default_swn}  guess_swp = {default_swp}  guess_dswn = {default_dswn}
+.param guess_dswp = {default_dswp}  guess_dn2 = {default_dn2}  guess_dp2 = {default_dp2}  guess_refn = {default_refn}  guess_refp = {default_refp}
 
 .nodeset v(OUTP)={supply_start*vocm} v(OUTN)={supply_start*vocm} v(IBIAS)={supply_start*0.86}
 + v(xdut.ap)={supply_start*guess_ap} v(xdut.an)={supply_start*guess_an}
