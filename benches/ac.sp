@@ -88,12 +88,12 @@ while step < steps
   * Newton starts from the guesses that the step before left. Where it still
   * falls back to a transient operating point, the 1 F hold leaves the input
   * CM far off its target. The step is then solved again from the default
-  * guesses, and after that from a nearby point (half a step below, a quarter
-  * below, a quarter above) whose solution becomes the guess.
+  * guesses, and after that from half a step below, whose solution becomes
+  * the guess.
   let attempt  = 0
   let approach = 0
   let target   = vicm
-  while attempt < 9
+  while attempt < 5
     reset
     alter Vreturn dc = $&target
     op
@@ -120,7 +120,7 @@ while step < steps
       end
       let target = vicm
     else
-      if approach = 4
+      if approach = 2
         break
       end
       if approach = 0
@@ -131,12 +131,6 @@ while step < steps
       let target = vicm - grid/2
       if approach = 0
         let target = vicm
-      end
-      if approach = 2
-        let target = vicm - grid/4
-      end
-      if approach = 3
-        let target = vicm + grid/4
       end
       let approach = approach + 1
       echo "step at $&vicm V solved again from $&target V"

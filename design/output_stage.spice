@@ -15,14 +15,15 @@ xmonn  OUTN GNN  VSS  VSS  sg13_hv_nmos w=100u l=0.5u ng=10
 * ------------------------------------------------------------------------------
 * Miller networks
 * ------------------------------------------------------------------------------
-* rppd 500 Ohm in series with 1.8 pF from each output to each gate.
-xrzpp  OUTP zpp  VSS  rppd w=2u l=3.6u b=0                    ; nulling resistor near 1/gm of the output
+* rppd 1 kOhm in series with 1.8 pF from each output to each gate. The zero
+* sits above 1/gm of the output devices, so it adds phase lead at the UGB.
+xrzpp  OUTP zpp  VSS  rppd w=2u l=7.2u b=0                    ; about 1 kOhm, twice 1/gm of the output at 400 uA
 xccpp  zpp  GPP  cap_cmim w=35u l=35u                         ; 1.8 pF
-xrznp  OUTP znp  VSS  rppd w=2u l=3.6u b=0
+xrznp  OUTP znp  VSS  rppd w=2u l=7.2u b=0
 xccnp  znp  GNP  cap_cmim w=35u l=35u
-xrzpn  OUTN zpn  VSS  rppd w=2u l=3.6u b=0
+xrzpn  OUTN zpn  VSS  rppd w=2u l=7.2u b=0
 xccpn  zpn  GPN  cap_cmim w=35u l=35u
-xrznn  OUTN znn  VSS  rppd w=2u l=3.6u b=0
+xrznn  OUTN znn  VSS  rppd w=2u l=7.2u b=0
 xccnn  znn  GNN  cap_cmim w=35u l=35u
 
 .ends output_stage

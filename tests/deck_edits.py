@@ -32,10 +32,17 @@ def drop_nodesets(text):
     return re.sub(r"(?mi)^\.nodeset\b.*\n(\+.*\n)*", "", text)
 
 
+def drop_guess_carry(text):
+    """Remove the loops that carry start guesses between steps, since they read nets inside the OTA."""
+    loop = r"(?m)^[ \t]*foreach net [^\n]*\n(?:[ \t]*(?:let guess|alterparam guess_)[^\n]*\n)+[ \t]*end[ \t]*\n"
+    return re.sub(loop, "", text)
+
+
 def inline_fixture(text, bench):
-    """Put the bench fixture in place of its include, without its start guesses."""
+    """Put the bench fixture in place of its include, without its start guesses or their carry."""
     fixture = FIXTURE.read_text()
     text = re.sub(r"(?m)^\.include\s+\S*\bstart\.spice\s*\n", "", text)
+    text = drop_guess_carry(text)
     text, count = re.subn(r"(?m)^\.include\s+\S*\bfixture\.spice\s*$", lambda _: fixture, text)
     assert count == 1, f"the {bench} deck no longer includes benches/fixture.spice"
     return text
