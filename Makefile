@@ -102,7 +102,7 @@ layout-picture: build/layout/input_core.gds
 # Records too long for CI
 # ------------------------------------------------------------------------------
 CROSSINGS := tt,ss_cold_3v0,ff_hot_3v0,tt_wcs,tt_bcs,ss_bcs,ff_wcs
-CROSSING_BENCHES := stage startup
+CROSSING_BENCHES := stage startup fold core_gm
 
 crossings: deps layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)

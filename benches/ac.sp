@@ -74,6 +74,7 @@ let ugb         = vector(steps)
 let margin      = vector(steps)
 let cm_error    = vector(steps)
 let step        = 0
+let lost        = 0
 
 echo "step  vicm  input_cm  output_cm  gain_dB  ugb_MHz  pm_deg"
 while step < steps
@@ -142,6 +143,11 @@ while step < steps
   let cm_error[step] = abs(cm_out - output_cm)
   if abs(cm_in - vicm) > 5m
     echo "Error: input CM $&cm_in V at step $&step, target $&vicm V"
+    let lost = lost + 1
+    if lost > 3
+      echo "Error: more than three steps lost, the sweep stops at step $&step"
+      break
+    end
   end
   if abs(cm_out - output_cm) > 5m
     echo "Error: output CM $&cm_out V at step $&step, target $&output_cm V"

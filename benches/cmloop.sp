@@ -103,6 +103,7 @@ let gain        = vector(steps)
 let ugb         = vector(steps)
 let margin      = vector(steps)
 let step        = 0
+let lost        = 0
 
 echo "step  vicm  input_cm  output_cm  cm_gain_dB  cm_ugb_MHz  cm_pm_deg"
 while step < steps
@@ -167,6 +168,14 @@ while step < steps
   end
   let cm_in  = (v(INP) + v(INN))/2
   let cm_out = (v(OUTP) + v(OUTN))/2
+  if abs(cm_in - vicm) > 5m
+    echo "Error: input CM $&cm_in V at step $&step, target $&vicm V"
+    let lost = lost + 1
+    if lost > 3
+      echo "Error: more than three steps lost, the sweep stops at step $&step"
+      break
+    end
+  end
 
   * voltage injection
   alter Vprobep acmag = 1

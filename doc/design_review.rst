@@ -1,6 +1,6 @@
-=====================================
-garnet-rail design review of the plan
-=====================================
+==========================
+garnet-rail design reviews
+==========================
 
 1. Scope
 ========
@@ -128,3 +128,118 @@ first-cut schematic.
      - Project rows trim_range_n and trim_range_p, 8 mV or more at tt,
        ss_hot and ff_cold, 30 samples. The trim bench does not run on the
        current schematic, so both rows are on the pending list.
+
+3. Review of the first circuit
+==============================
+
+The first circuit was reviewed as built, and the steering network of its
+revision was reviewed again before it was repaired. Findings C1 to C8 concern
+the circuit and its benches, S1 to S4 the steering network. The column
+"Covered by" names the bench, test or record that shows each fix, and the
+state after the repair is given in the README results table and in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The ac and trim benches fell back to transient operating points at
+       tt, ss and ff, and the steering network had two DC states at
+       mid-rail.
+     - high
+     - The switch-diode subtraction devices were removed (S2), so the DC
+       state is unique. The ac, cmloop and noise fixtures hold the input CM
+       at DC through a 1e6 s low-pass of the output CM, so a transient
+       fallback can never pass a figure. Every bench starts Newton from
+       start guesses of the loop nodes (benches/start.spice), and the CM
+       sweeps carry them from step to step and solve a failed step again
+       from the default guesses and from half a step away.
+     - fold bench and row (CM swept up and down, 1 mV or less, every
+       corner). Every deck's check of its settled input CM. The failure
+       notes on the operating point and the switch latch record the
+       attempts, and where the extracted core still loses a step at
+       ss_cold the row stands in signoff/pending.
+   * - C2
+     - A step whose loop never crossed 0 dB reused the figures of the step
+       before.
+     - medium
+     - Every per-step figure is cleared before its step, and a step with no
+       fresh crossover prints an error.
+     - tests/test_ac_fixture.py and tests/test_cmloop_fixture.py, on
+       stand-ins whose gain collapses at one step.
+   * - C3
+     - UGB peaked in the takeover windows (16.6 % at ff_hot), and the 100 mV
+       grid under-sampled the window edges.
+     - high
+     - Steering ratios raised to 2.5 (N to P) and 2.17 (P to N), set by
+       simulation at the corners. The ac and cmloop sweeps step by 25 mV.
+     - ugb_flatness row at every corner on the extracted core. Failure note
+       on UGB flatness.
+   * - C4
+     - The CM loop margin fell to 33 to 47 degrees inside the takeover
+       windows.
+     - high
+     - The NMOS switch gate filter returns to the inputs through two 1 pF
+       caps, so the switch body effect no longer closes a CM path through
+       tn. The CMFB servo zero was moved lower, and the Miller nulling
+       resistors were doubled.
+     - cm_loop_margin row at every corner. The 20 mV VOCM step across both
+       windows is `make cmstep`, recorded in doc/records/cm_step.txt; it is
+       not run in CI.
+   * - C5
+     - CI time grew with every failed operating point.
+     - low
+     - Operating points converge by Newton from start guesses.
+     - `make check` prints the time of each `signoff run`.
+   * - C6
+     - The outputs idled near 605 uA a side against 400 uA, and the excess
+       followed VDD.
+     - medium
+     - Long floating devices and copies, replica stacks at 32.5 uA.
+     - power bench prints the output devices' quiescent current at every
+       corner and its change from 3.0 to 3.6 V (row output_iq_change,
+       20 % or less). Failure note on the output quiescent current.
+   * - C7
+     - Several input core devices had 12 um fingers, outside the model.
+     - medium
+     - Fingers added at the same W and L.
+     - tests/test_design_sizes.py reads the range from the kit's hv corner
+       library and checks every device in design/.
+   * - C8
+     - The benches fed the macro through different fixtures.
+     - low
+     - benches/fixture.spice holds the one definition of supply, bias
+       source and shunt, VOCM, code pins and the 20 kOhm resistor, and every
+       deck and the trim bench's own deck include it.
+     - tests/test_benches.py checks one resistor size and one fixture in
+       every deck, including the deck that the trim bench writes.
+   * - S1
+     - The single current switch peaks 18 to 29 % in gm at the crossover.
+     - high
+     - Not taken, the two-switch form is kept.
+     - ugb_flatness at every corner.
+   * - S2
+     - The subtraction devices closed a regenerative loop through both
+       switches, with two DC states at mid-rail.
+     - high
+     - xmnsub and xmpsub removed. A scratch DC sweep at ss_hot and ss_cold
+       read r_n r_p f_n f_p of 1e-4 or less at every input CM.
+     - fold row at every corner, and the crossings record.
+   * - S3
+     - A balance copy cannot come from the same diode as its tail copy.
+     - medium
+     - The switch gate filter holds the switch current still well below
+       the balance poles.
+     - cm_loop_margin at every corner. The VOCM step record
+       (`make cmstep`) was run on an earlier netlist only.
+   * - S4
+     - A bleed in a steering diode would reach the idle pair and its DAC.
+     - medium
+     - No bleed is used.
+     - trim bench cross terms (cross_n_mv, cross_p_mv) per sample.

@@ -49,30 +49,20 @@ The pins are listed in the table below, in subcircuit port order.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/garnet_rail.toml` over the five corners of the specification, on the schematic (no part is drawn yet), with the design of this commit. Limits are the specification's. A figure in parentheses was printed by the deck over the input common modes where ngspice found an operating point, and signoff voided that run because other steps failed; the pending list gives the reason.
+The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification (RUN_NOTE). Every bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. Limits are the specification's, and project rows carry the project's own bounds. A corner left empty has no figure, either because the row names fewer corners or because the run was voided; signoff/pending gives the reason for every row that is not met. The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample.
 
-| Row                    | Limit        | tt       | ss_hot   | ss_cold  | ff_cold  | ff_hot   | Status  |
-|------------------------|--------------|----------|----------|----------|----------|----------|---------|
-| DC gain (dB)           | 65 or more   | (102.8)  | 99.9     | (105.0)  | (104.3)  | 93.4     | pending |
-| UGB (MHz)              | 40 or more   | (59.7)   | 46.6     | (59.3)   | (77.2)   | 57.5     | pending |
-| Phase margin (deg)     | 55 or more   | (72.9)   | 74.6     | (77.7)   | (70.7)   | 67.8     | pending |
-| UGB flatness (%)       | 15 or less   | (11.8)   | 12.3     | (15.3)   | (11.0)   | 16.6     | missed  |
-| Output CM error (mV)   | 10 or less   | (2.2)    | 2.4      | (1.6)    | (1.9)    | 2.7      | pending |
-| CM loop margin (deg)   | 50 or more   | 40.6     | 46.3     | (47.3)   | (34.0)   | 32.7     | missed  |
-| HD3 (dBc)              | -66 or less  | -98.1    | -95.5    | -97.9    | -102.9   | -100.8   | met     |
-| Noise (nV/rtHz)        | 15 or less   | 8.8      | 10.3     | 7.6      | (7.2)    | 9.5      | pending |
-| Trimmed offset (mV)    | 1.5 or less  | no figure| no figure| not run  | 1.22     | not run  | pending |
-| Power (mW)             | 10.5 or less | 6.07     |          |          |          |          | met     |
-| Stage gain error (dB)  | 0.1 or less  | 0.00003  | 0.00002  | 0.00004  | 0.00001  | 0.00007  | met     |
-| Start-up (us)          | 10 or less   | 1.01     | 1.25     | 1.02     | 0.29     | 0.72     | met     |
+<!-- results table: written by python3 -m garnet.results -->
+<!-- end of results table -->
 
-The trim rows run at tt, ss_hot and ff_cold only, with 30 mismatch samples each. At tt and ss_hot the trim bench stops at its first step because ngspice finds no plain operating point at 2.8 V input common mode (design failure note 7 in doc/failures). The whole run took 736 s on 8 cores, and the longest single run was the ac bench at ff_cold (673 s).
+The drawn input core is signed off alone by `signoff run signoff/input_core.toml` (zero DRC errors, LVS match, and its transconductance and transconductance bandwidth rows at the five corners). Its layout is drawn by layout/input_core.tcl with the kit's Magic device generators, as common-centroid rows with dummies, and `make layout-picture` draws the picture below.
+
+![input_core layout](doc/input_core_layout.png)
 
 ## 3. Tools and commands
 
-The project needs ngspice with the IHP SG13G2 PDK under PDK_ROOT, Python 3
-with NumPy and pytest, and `signoff`, the sign-off command installed on the
-design machines. `signoff` runs every bench at every corner of the
+The project needs ngspice and Magic with the IHP SG13G2 PDK under PDK_ROOT,
+Python 3 with NumPy, pytest and the klayout module, and `signoff`, the
+sign-off command installed on the design machines. `signoff` runs every bench at every corner of the
 specification and judges each figure. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list (signoff/pending), which `make check` prints.
@@ -80,9 +70,13 @@ the pending list (signoff/pending), which `make check` prints.
 | Command      | Action                                                                 |
 |--------------|------------------------------------------------------------------------|
 | `make sim`   | the stage and hd3 benches at tt                                         |
-| `make check` | pytest, then `signoff run` on each configuration in signoff/, then the pending list |
+| `make layout` | draws the input core into build/layout/ with Magic                     |
+| `make check` | the layout, pytest, then `signoff run` on each configuration in signoff/, then the pending list |
+| `make crossings` | the stage and start-up benches at the crossings, recorded in doc/crossings.rst |
+| `make cmstep` | the 20 mV VOCM step across both takeover windows, recorded in doc/records/cm_step.txt |
+| `make layout-picture` | doc/input_core_layout.png from the drawn core                     |
 
-Both commands install the Python packages they miss. CI runs .ci/run, which
+Every command installs the Python packages it misses. CI runs .ci/run, which
 installs what it uses and calls `make check`.
 
 ## 4. Repository
@@ -90,6 +84,7 @@ installs what it uses and calls `make check`.
 | Folder   | Contents                                                   |
 |----------|------------------------------------------------------------|
 | design/  | one hand-written SPICE subcircuit a file, and the top level |
+| layout/  | Magic Tcl script of the input core and its GDS touch-up     |
 | benches/ | ngspice decks and their Python post-processors              |
 | garnet/  | raw-file reader, spectrum and HD3, trim search              |
 | signoff/ | sign-off configuration, locked limits copy, pending list    |
