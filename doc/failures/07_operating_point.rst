@@ -79,10 +79,38 @@ inputs), after which every step converged.
 Fix
 ---
 
-Open. With the present schematic the ac bench (``signoff sim
-signoff/garnet_rail.toml ac --corner CORNER``) converges at every step at
-tt, ss_hot and ff_hot, and falls back to a transient operating point 18
-times at ss_cold (input CM 1.1 to 1.3 V) and 12 times at ff_cold (1.5 and
-1.6 V). The trim bench at tt completed one of two samples and stopped at
-2.8 V in the other. A start-up path for the CMFB error amplifier tail and
-the output gate nodes is the next thing to try.
+The fixture and bench changes below were made in turn. Each was run with
+`signoff sim signoff/garnet_rail.toml ac --corner CORNER`, on the schematic
+unless said otherwise, and the count is of 'Transient op started' lines in
+the run log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Input CM held at DC by a 1e6 s low-pass of the output CM in the
+       level shift, start guesses on the outputs, folded nodes and IBIAS
+     - tt converges at every step. ss_cold and ff_cold still fall back in
+       the N takeover window.
+   * - Start guesses on the bias lines, output gates, summing replicas and
+       CMFB nodes
+     - ff_cold converges at every step, ss_cold falls back at 10 steps
+   * - Guesses carried from the solution of the step before (alterparam and
+       reset), a failed step solved again from its midpoint
+     - ss_cold on the schematic converges, one step solved again
+   * - Same, extracted input core
+     - ss_cold still loses steps between 2.0 and 2.4 V in ac and near 0 V in
+       cmloop, where the carried guesses lead Newton astray. A failed step
+       is now solved again from the default guesses and then from half a
+       step below.
+
+A step that still falls back leaves the held input CM far off its target, so
+the deck prints an error and signoff voids the run, and a sweep stops after
+three lost steps. Simulator options were tried as well and none was kept.
+Raising itl1, gmin or reltol did not help on a single failing point. Node
+damping over a whole sweep at tt and spice3 gmin stepping (gminsteps = 10)
+over eight steps at ss_cold each added failures. vntol = 1e-5, KLU and
+rshunt = 1e12 each made one failing point converge, and none of them was run
+over a whole sweep. Where the extracted core still loses steps at ss_cold the
+rows stand in signoff/pending with this note as their record.
