@@ -96,3 +96,32 @@ ss_hot and 55.4 deg at ff_hot, and 59.4 deg at tt after the NMOS balance
 copies were widened. It has not been run at ss_cold and ff_cold on this
 circuit, where the ac bench still loses some operating points (see the
 operating-point note).
+
+With the input core drawn and the output quiescent current brought down to
+about 400 uA a side, the cmloop bench on the extracted core read 53.6 deg at
+tt, 48.3 deg at ff_cold and 47.2 deg at ff_hot (25 mV steps). Two more
+changes were then made, each run at ff_hot with 100 mV steps
+(`signoff sim signoff/garnet_rail.toml cmloop --corner ff_hot`, extracted
+core), in a scratch worktree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff_hot
+   * - Miller nulling resistors doubled to about 1 kOhm
+     - 48.6 deg
+   * - Steering diode of the error amplifier doubled (CM gain halved)
+     - 40.3 deg, and the output CM left its range; not kept
+   * - CMFB servo tail halved and its capacitor doubled (zero four times
+       lower)
+     - 51.6 deg
+   * - Servo capacitor doubled again, to 8 pF
+     - 52.3 deg
+
+Halving the CM loop gain lowered the crossover toward the servo zero, which
+then cost more phase than the other poles gave back. The design keeps the
+1 kOhm nulling resistors, the 5 uA servo tail and the 8 pF capacitor. The
+sign-off run before landing read 58.5 deg at tt, 62.3 deg at ss_hot,
+53.4 deg at ff_cold and 52.3 deg at ff_hot (25 mV steps, extracted core),
+and gave no figure at ss_cold, where the sweep loses operating points.
