@@ -122,6 +122,7 @@ core), in a scratch worktree.
 Halving the CM loop gain lowered the crossover toward the servo zero, which
 then cost more phase than the other poles gave back. The design keeps the
 1 kOhm nulling resistors, the 5 uA servo tail and the 8 pF capacitor. The
-sign-off run before landing read 58.5 deg at tt, 62.3 deg at ss_hot,
+whole `signoff run signoff/garnet_rail.toml` read 58.5 deg at tt, 62.3 deg at ss_hot,
 53.4 deg at ff_cold and 52.3 deg at ff_hot (25 mV steps, extracted core),
-and gave no figure at ss_cold, where the sweep loses operating points.
+and gave no figure at ss_cold, where the sweep loses operating points. That
+run was stopped during its trim bench, so it printed no verdict.
