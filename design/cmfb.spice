@@ -35,15 +35,15 @@ xmsn   BN   sink VSS  VSS  sg13_hv_nmos w=24u  l=2u   ng=4
 * The steering path alone leaves an output CM error of the branch imbalance
 * over its transconductance, up to 15 mV over the input range. A slow
 * integrator on the same error pulls a small current out of the steering
-* diode and removes it at DC. Half the tail current and four times the
-* capacitor put its zero about eight times below the first design's 1 MHz,
-* because there it cost about 4 degrees of CM margin at the fast corners.
-xmvt   vtail VBP  VDD  VDD  sg13_hv_pmos w=5u   l=1u   ng=1    ; half a bias unit, 5 uA, for a low servo zero
+* diode and removes it at DC. Its zero sits near 1 MHz, well below the CM
+* crossover. A zero eight times lower gained 4 degrees of CM margin at the
+* fast corners but slowed start-up past 10 us, so it was not kept.
+xmvt   vtail VBP  VDD  VDD  sg13_hv_pmos w=10u  l=1u   ng=1    ; 1 bias unit, 10 uA
 xmvs   vdio vcms vtail vtail sg13_hv_pmos w=10u l=1u   ng=1
 xmvr   servo VOCM vtail vtail sg13_hv_pmos w=10u l=1u  ng=1
 xmvd   vdio vdio VSS  VSS  sg13_hv_nmos w=12u  l=4u   ng=2    ; mirror load, long to keep the systematic offset low
 xmvm   servo vdio VSS  VSS  sg13_hv_nmos w=12u  l=4u   ng=2
-xcint  servo VSS  cap_cmim w=72u l=72u                        ; 8 pF integrating capacitor
+xcint  servo VSS  cap_cmim w=36u l=36u                        ; 2 pF integrating capacitor
 xmvx   sink servo VSS  VSS  sg13_hv_nmos w=1u   l=8u   ng=1    ; long, so the servo transconductance stays low
 
 .ends cmfb

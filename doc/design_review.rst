@@ -187,8 +187,8 @@ signoff/pending.
      - high
      - The NMOS switch gate filter returns to the inputs through two 1 pF
        caps, so the switch body effect no longer closes a CM path through
-       tn. The CMFB servo zero was moved lower, and the Miller nulling
-       resistors were doubled.
+       tn. The Miller nulling resistors were doubled. A slower CMFB servo
+       was tried and taken back, because it slowed start-up past 10 us.
      - cm_loop_margin row at every corner. The 20 mV VOCM step across both
        windows is `make cmstep`, recorded in doc/records/cm_step.txt; it is
        not run in CI.

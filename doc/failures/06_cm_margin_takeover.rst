@@ -120,9 +120,11 @@ core), in a scratch worktree.
      - 52.3 deg
 
 Halving the CM loop gain lowered the crossover toward the servo zero, which
-then cost more phase than the other poles gave back. The design keeps the
-1 kOhm nulling resistors, the 5 uA servo tail and the 8 pF capacitor. The
-whole `signoff run signoff/garnet_rail.toml` read 58.5 deg at tt, 62.3 deg at ss_hot,
-53.4 deg at ff_cold and 52.3 deg at ff_hot (25 mV steps, extracted core),
-and gave no figure at ss_cold, where the sweep loses operating points. That
-run was stopped during its trim bench, so it printed no verdict.
+then cost more phase than the other poles gave back. The slower servo (5 uA
+tail, 8 pF) pushed start-up to 11.9 us at tt and 15.2 us at ss_hot against
+the 10 us limit (`signoff sim signoff/garnet_rail.toml startup --corner
+tt,ss_hot`, extracted core), so it was taken back, and start-up then read
+1.07 us or less at every corner. The design keeps only the 1 kOhm nulling
+resistors, and the row stays on the pending list at 48.6 deg at ff_hot and
+51.3 deg at ff_cold (the 100 mV-step runs above), with no figure at
+ss_cold.

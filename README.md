@@ -49,7 +49,7 @@ The pins are listed in the table below, in subcircuit port order.
 
 ## 2. Results
 
-The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification (RUN_NOTE). Every bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. Limits are the specification's, and project rows carry the project's own bounds. A corner left empty has no figure, either because the row names fewer corners or because the run was voided; signoff/pending gives the reason for every row that is not met. The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample.
+The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification. No whole run finished on the design of this commit before it was submitted, so the table is empty until CI's run is written into it. The figures that were measured are given in signoff/pending and in the failure notes in doc/failures, each with the command that made it. Every bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. Limits are the specification's, and project rows carry the project's own bounds. A corner left empty has no figure, either because the row names fewer corners or because the run was voided; signoff/pending gives the reason for every row that is not met. The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample.
 
 <!-- results table: written by python3 -m garnet.results -->
 <!-- end of results table -->
