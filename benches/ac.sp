@@ -61,9 +61,14 @@ save v(INP) v(INN) v(OUTP) v(OUTN) v(shiftp) v(shiftn) i(Vprobep) i(Vproben)
 + v(xdut.xin.swp) v(xdut.xin.dswn) v(xdut.xin.dswp) v(xdut.xin.dn2) v(xdut.xin.dp2) v(xdut.xin.refn) v(xdut.xin.refp)
 
 let grid        = 0.025
+let substeps    = 4
 let steps       = floor(supply/grid + 0.5) + 1
+let fine        = grid/substeps
+let top         = grid*(steps - 1)
 let vicm        = 0
-let shift       = 0
+let point       = 0
+let guess       = 0
+let state_error = 0
 let cm_in       = 0
 let cm_out      = 0
 let step_gain   = 0
@@ -76,70 +81,51 @@ let cm_error    = vector(steps)
 let step        = 0
 let lost        = 0
 
+* Operating points by continuation: one DC sweep of the input CM in steps of
+* a quarter grid, each point starting from the one before. Only its first
+* point, at 0 V, is solved from the start guesses.
+dc Vreturn 0 $&top $&fine
+set sweep_plot = $curplot
+let points = length(v(INP))
+if points < substeps*(steps - 1) + 1
+  echo "Error: the operating-point sweep stopped after $&points points"
+  let steps = floor((points - 1)/substeps) + 1
+end
+
 echo "step  vicm  input_cm  output_cm  gain_dB  ugb_MHz  pm_deg"
 while step < steps
-  destroy all
-  let vicm        = grid*step
+  * Every guessed net starts at its value in the sweep, so Newton starts at
+  * the solution and the step's own operating point only confirms it.
+  setplot $sweep_plot
+  let vicm  = grid*step
+  let point = substeps*step
+  foreach net ap an bp bn gpp gpn gnp gnn vbn vbnc vbp vbpc vswn vswp
+    let guess = v(xdut.$net)[point]
+    alterparam guess_$net = $&guess
+  end
+  foreach net vabn vabp rn rp
+    let guess = v(xdut.xsum.$net)[point]
+    alterparam guess_$net = $&guess
+  end
+  foreach net vcms sink ref tail vtail vdio servo
+    let guess = v(xdut.xcm.$net)[point]
+    alterparam guess_$net = $&guess
+  end
+  foreach net tn tp swn swp dswn dswp dn2 dp2 refn refp
+    let guess = v(xdut.xin.$net)[point]
+    alterparam guess_$net = $&guess
+  end
+  let guess = v(OUTP)[point] - v(OUTN)[point]
+  reset
+  alter Vreturn dc = $&vicm
+  op
+  set op_plot = $curplot
   let step_gain   = 0
   let step_ugb    = 0
   let step_margin = 0
-  let shift       = vicm - output_cm
-
-  * settled common modes
-  * Newton starts from the guesses that the step before left. Where it still
-  * falls back to a transient operating point, the 1 F hold leaves the input
-  * CM far off its target. The step is then solved again from the default
-  * guesses, and after that from half a step below, whose solution becomes
-  * the guess.
-  let attempt  = 0
-  let approach = 0
-  let target   = vicm
-  while attempt < 5
-    reset
-    alter Vreturn dc = $&target
-    op
-    let settled_cm = (v(INP) + v(INN))/2
-    if abs(settled_cm - target) < 5m
-      foreach net ap an bp bn gpp gpn gnp gnn vbn vbnc vbp vbpc vswn vswp
-        let guess = v(xdut.$net)
-        alterparam guess_$net = $&guess
-      end
-      foreach net vabn vabp rn rp
-        let guess = v(xdut.xsum.$net)
-        alterparam guess_$net = $&guess
-      end
-      foreach net vcms sink ref tail vtail vdio servo
-        let guess = v(xdut.xcm.$net)
-        alterparam guess_$net = $&guess
-      end
-      foreach net tn tp swn swp dswn dswp dn2 dp2 refn refp
-        let guess = v(xdut.xin.$net)
-        alterparam guess_$net = $&guess
-      end
-      if target = vicm
-        break
-      end
-      let target = vicm
-    else
-      if approach = 2
-        break
-      end
-      if approach = 0
-        foreach net ap an bp bn gpp gpn gnp gnn vbn vbnc vbp vbpc vswn vswp vabn vabp rn rp vcms sink ref tail vtail vdio servo tn tp swn swp dswn dswp dn2 dp2 refn refp
-          alterparam guess_$net = {default_$net}
-        end
-      end
-      let target = vicm - grid/2
-      if approach = 0
-        let target = vicm
-      end
-      let approach = approach + 1
-      echo "step at $&vicm V solved again from $&target V"
-    end
-    let attempt = attempt + 1
-  end
   let cm_in  = (v(INP) + v(INN))/2
   let cm_out = (v(OUTP) + v(OUTN))/2
+  let state_error = abs(v(OUTP) - v(OUTN) - guess)
   let cm_error[step] = abs(cm_out - output_cm)
   if abs(cm_in - vicm) > 5m
     echo "Error: input CM $&cm_in V at step $&step, target $&vicm V"
@@ -148,6 +134,9 @@ while step < steps
       echo "Error: more than three steps lost, the sweep stops at step $&step"
       break
     end
+  end
+  if state_error > 5m
+    echo "Error: the operating point at step $&step leaves the sweep's state by $&state_error V"
   end
   if abs(cm_out - output_cm) > 5m
     echo "Error: output CM $&cm_out V at step $&step, target $&output_cm V"
@@ -194,6 +183,7 @@ while step < steps
   let ugb[step]    = step_ugb
   let margin[step] = step_margin
   echo "$&step $&vicm $&cm_in $&cm_out $&step_gain $&step_ugb $&step_margin"
+  destroy $op_plot $voltage_plot $curplot
   let step = step + 1
 end
 

@@ -58,77 +58,61 @@ let levels    = vector(3)
 let levels[0] = 0.9
 let levels[1] = 1.65
 let levels[2] = 2.4
-let density   = vector(3)
-let index     = 0
-let grid      = 0.025
-let vicm      = 0
-let shift     = 0
-let cm_in     = 0
-let cm_out    = 0
-let step_nv   = 0
+let density     = vector(3)
+let index       = 0
+let fine        = 0.00625
+let top         = levels[2]
+let vicm        = 0
+let point       = 0
+let guess       = 0
+let state_error = 0
+let cm_in       = 0
+let cm_out      = 0
+let step_nv     = 0
+
+* Operating points by continuation, as in the ac bench: one DC sweep of the
+* input CM, each point starting from the one before, and each level's own
+* operating point starting from the sweep's solution there.
+dc Vreturn 0 $&top $&fine
+set sweep_plot = $curplot
+let points = length(v(INP))
+if points < floor(top/fine + 0.5) + 1
+  echo "Error: the operating-point sweep stopped after $&points points"
+end
 
 while index < 3
-  destroy all
+  setplot $sweep_plot
   let vicm  = levels[index]
-  let shift = vicm - output_cm
-
-  * Newton starts from the guesses that the step before left. Where it still
-  * falls back to a transient operating point, the 1 F hold leaves the input
-  * CM far off its target. The step is then solved again from the default
-  * guesses, and after that from half a step below, whose solution becomes
-  * the guess.
-  let attempt  = 0
-  let approach = 0
-  let target   = vicm
-  while attempt < 5
-    reset
-    alter Vreturn dc = $&target
-    op
-    let settled_cm = (v(INP) + v(INN))/2
-    if abs(settled_cm - target) < 5m
-      foreach net ap an bp bn gpp gpn gnp gnn vbn vbnc vbp vbpc vswn vswp
-        let guess = v(xdut.$net)
-        alterparam guess_$net = $&guess
-      end
-      foreach net vabn vabp rn rp
-        let guess = v(xdut.xsum.$net)
-        alterparam guess_$net = $&guess
-      end
-      foreach net vcms sink ref tail vtail vdio servo
-        let guess = v(xdut.xcm.$net)
-        alterparam guess_$net = $&guess
-      end
-      foreach net tn tp swn swp dswn dswp dn2 dp2 refn refp
-        let guess = v(xdut.xin.$net)
-        alterparam guess_$net = $&guess
-      end
-      if target = vicm
-        break
-      end
-      let target = vicm
-    else
-      if approach = 2
-        break
-      end
-      if approach = 0
-        foreach net ap an bp bn gpp gpn gnp gnn vbn vbnc vbp vbpc vswn vswp vabn vabp rn rp vcms sink ref tail vtail vdio servo tn tp swn swp dswn dswp dn2 dp2 refn refp
-          alterparam guess_$net = {default_$net}
-        end
-      end
-      let target = vicm - grid/2
-      if approach = 0
-        let target = vicm
-      end
-      let approach = approach + 1
-      echo "step at $&vicm V solved again from $&target V"
-    end
-    let attempt = attempt + 1
+  let point = floor(vicm/fine + 0.5)
+  foreach net ap an bp bn gpp gpn gnp gnn vbn vbnc vbp vbpc vswn vswp
+    let guess = v(xdut.$net)[point]
+    alterparam guess_$net = $&guess
   end
+  foreach net vabn vabp rn rp
+    let guess = v(xdut.xsum.$net)[point]
+    alterparam guess_$net = $&guess
+  end
+  foreach net vcms sink ref tail vtail vdio servo
+    let guess = v(xdut.xcm.$net)[point]
+    alterparam guess_$net = $&guess
+  end
+  foreach net tn tp swn swp dswn dswp dn2 dp2 refn refp
+    let guess = v(xdut.xin.$net)[point]
+    alterparam guess_$net = $&guess
+  end
+  let guess = v(OUTP)[point] - v(OUTN)[point]
+  reset
+  alter Vreturn dc = $&vicm
+  op
+  set op_plot = $curplot
   let cm_in  = (v(INP) + v(INN))/2
   let cm_out = (v(OUTP) + v(OUTN))/2
-  * A miss this large means a false op, not a CM error, which ac reports.
-  if abs(cm_in - vicm) > 50m
+  let state_error = abs(v(OUTP) - v(OUTN) - guess)
+  if abs(cm_in - vicm) > 5m
     echo "Error: input CM $&cm_in V at a target of $&vicm V"
+  end
+  if state_error > 5m
+    echo "Error: the operating point at $&vicm V leaves the sweep's state by $&state_error V"
   end
 
   noise v(OUTP,OUTN) Vsignal lin 1 1meg 1meg 1
@@ -137,6 +121,7 @@ while index < 3
   echo "noise at input CM $&vicm V: input $&cm_in V, output $&cm_out V, $&step_nv nV/rtHz"
   print all
   echo "end of noise at input CM $&vicm V"
+  destroy $op_plot $curplot
   let index = index + 1
 end
 

@@ -73,6 +73,18 @@ xmprn  refn dp2  VDD  VDD  sg13_hv_pmos w=10u  l=1u   ng=1    ; Is_p / 10 into t
 xmprp  refp dp2  VDD  VDD  sg13_hv_pmos w=12u  l=1u   ng=2    ; Is_p / 10 plus 20 %, so the reference is surely off at high CM
 
 * ------------------------------------------------------------------------------
+* Steering bleeds
+* ------------------------------------------------------------------------------
+* Each switch diode idles at zero current while its switch is off, and a diode
+* with no current is a node that Newton cannot place (the operating point was
+* lost at ss, 3.0 V, -40 C). A bleed of 0.5 % of the tail keeps both diodes,
+* and the balance diodes behind them, conducting. Its copies stay under the
+* 2 % that the steering review allows uncancelled: 1.25 uA at most into the
+* other tail (r_n = 2.5) and about 0.03 uA into a DAC reference.
+xmbln  dswn VBN  VSS  VSS  sg13_hv_nmos w=0.6u l=4u   ng=1    ; 0.5 uA, xmnt width / 200 at its length
+xmblp  dswp VBP  VDD  VDD  sg13_hv_pmos w=0.5u l=1u   ng=1    ; 0.5 uA, xmpt width / 200 at its length
+
+* ------------------------------------------------------------------------------
 * DAC references
 * ------------------------------------------------------------------------------
 * Each reference is its own tail less the switched part plus a copy of what the

@@ -38,6 +38,8 @@ set devices {
     mprp     p   refp   dp2    VDD    VDD    12    1     2
     mtrn     p   refn   VBP    VDD    VDD    10    1     1
     mtrp     n   refp   VBN    VSS    VSS    6     2     1
+    mbln     n   dswn   VBN    VSS    VSS    0.6   4     1
+    mblp     p   dswp   VBP    VDD    VDD    0.5   1     1
     nref     n   refn   refn   VSS    VSS    36    4     36
     nu4      n   ns4    refn   VSS    VSS    16    4     16
     nu3      n   ns3    refn   VSS    VSS    8     4     8
@@ -92,9 +94,9 @@ set passives {
 # row k from the far end are mirror images and the centroid is kept in two axes.
 #  name      type   well   rows   groups
 set rows {
-    ntail     n      -      1      {{mnt}}
+    ntail     n      -      1      {{mnt} {mbln}}
     nsteer    n      -      1      {{mnd1 mns1 mnc1}}
-    ptail     p      VDD    1      {{mpt mtrn} {mpd1 mps1 mpc1}}
+    ptail     p      VDD    1      {{mpt mtrn} {mpd1 mps1 mpc1} {mblp}}
     pin       p      tp     1      {{{mp1 mp2} mswp}}
     nin       n      -      1      {{{mn1 mn2} mswn}}
     pbal      p      VDD    1      {{mpd2 {mpap mpan} {mpbp mpbn} mprn mprp}}
