@@ -74,6 +74,10 @@ Bshiftn INP     OUTN    V=V(load_return) - V(held_cm)
 Bmean   output_cm_now 0     V=(V(OUTP) + V(OUTN))/2
 Rheld   output_cm_now held_cm 1meg
 Cheld   held_cm 0       1
+* The hold starts at VOCM, where the output CM settles, so that the first
+* Newton step does not throw the inputs a whole VOCM off their target.
+.nodeset v(held_cm)={vocm} v(output_cm_now)={vocm}
+
 
 * ------------------------------------------------------------------------------
 * Sweep
@@ -89,6 +93,7 @@ save v(INP) v(INN) v(OUTP) v(OUTN) v(OUTP_DRIVE) v(OUTN_DRIVE) i(Vprobep) i(Vpro
 + v(xdut.xsum.rn) v(xdut.xsum.rp) v(xdut.xcm.vcms) v(xdut.xcm.sink) v(xdut.xcm.ref) v(xdut.xcm.tail)
 + v(xdut.xcm.vtail) v(xdut.xcm.vdio) v(xdut.xcm.servo) v(xdut.xin.tn) v(xdut.xin.tp) v(xdut.xin.swn)
 + v(xdut.xin.swp) v(xdut.xin.dswn) v(xdut.xin.dswp) v(xdut.xin.dn2) v(xdut.xin.dp2) v(xdut.xin.refn) v(xdut.xin.refp)
++ v(xdut.xbias.nref) v(xdut.xbias.nswn) v(xdut.xbias.nswp) v(xdut.xbias.pref) v(xdut.xout.zpp) v(xdut.xout.znp) v(xdut.xout.zpn) v(xdut.xout.znn)
 
 let grid        = 0.025
 let substeps    = 4
@@ -142,6 +147,14 @@ while step < steps
   end
   foreach net tn tp swn swp dswn dswp dn2 dp2 refn refp
     let guess = v(xdut.xin.$net)[point]
+    alterparam guess_$net = $&guess
+  end
+  foreach net nref nswn nswp pref
+    let guess = v(xdut.xbias.$net)[point]
+    alterparam guess_$net = $&guess
+  end
+  foreach net zpp znp zpn znn
+    let guess = v(xdut.xout.$net)[point]
     alterparam guess_$net = $&guess
   end
   let guess = v(OUTP)[point] - v(OUTN)[point]

@@ -37,6 +37,10 @@ Bshiftn shiftn  OUTN    V=V(load_return) - V(held_cm)
 Bmean   output_cm_now 0     V=(V(OUTP) + V(OUTN))/2
 Rheld   output_cm_now held_cm 1meg
 Cheld   held_cm 0       1
+* The hold starts at VOCM, where the output CM settles, so that the first
+* Newton step does not throw the inputs a whole VOCM off their target.
+.nodeset v(held_cm)={vocm} v(output_cm_now)={vocm}
+
 
 Vsignal signal  0       dc 0 ac 1
 Esignalp INN    shiftp  signal  0       -0.5
@@ -54,6 +58,7 @@ save v(INP) v(INN) v(OUTP) v(OUTN)
 + v(xdut.xsum.rn) v(xdut.xsum.rp) v(xdut.xcm.vcms) v(xdut.xcm.sink) v(xdut.xcm.ref) v(xdut.xcm.tail)
 + v(xdut.xcm.vtail) v(xdut.xcm.vdio) v(xdut.xcm.servo) v(xdut.xin.tn) v(xdut.xin.tp) v(xdut.xin.swn)
 + v(xdut.xin.swp) v(xdut.xin.dswn) v(xdut.xin.dswp) v(xdut.xin.dn2) v(xdut.xin.dp2) v(xdut.xin.refn) v(xdut.xin.refp)
++ v(xdut.xbias.nref) v(xdut.xbias.nswn) v(xdut.xbias.nswp) v(xdut.xbias.pref) v(xdut.xout.zpp) v(xdut.xout.znp) v(xdut.xout.zpn) v(xdut.xout.znn)
 let levels    = vector(3)
 let levels[0] = 0.9
 let levels[1] = 1.65
@@ -98,6 +103,14 @@ while index < 3
   end
   foreach net tn tp swn swp dswn dswp dn2 dp2 refn refp
     let guess = v(xdut.xin.$net)[point]
+    alterparam guess_$net = $&guess
+  end
+  foreach net nref nswn nswp pref
+    let guess = v(xdut.xbias.$net)[point]
+    alterparam guess_$net = $&guess
+  end
+  foreach net zpp znp zpn znn
+    let guess = v(xdut.xout.$net)[point]
     alterparam guess_$net = $&guess
   end
   let guess = v(OUTP)[point] - v(OUTN)[point]

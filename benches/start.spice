@@ -20,6 +20,8 @@
 .param default_tn = 0.45  default_tp = 1.2  default_swn = 1.2  default_swp = {vdd-1.2}
 .param default_dswn = {vdd-1.0}  default_dswp = 0.15  default_dn2 = 0.9  default_dp2 = {vdd-0.2}
 .param default_refn = 0.6  default_refp = {vdd-1.0}
+.param default_nref = 0.3  default_nswn = 0.9  default_nswp = {vdd-1.0}  default_pref = {vdd-0.38}
+.param default_zpp = {vocm}  default_znp = {vocm}  default_zpn = {vocm}  default_znn = {vocm}
 
 .param guess_ap = {default_ap}  guess_an = {default_an}  guess_bp = {default_bp}  guess_bn = {default_bn}  guess_gpp = {default_gpp}  guess_gpn = {default_gpn}
 .param guess_gnp = {default_gnp}  guess_gnn = {default_gnn}  guess_vbn = {default_vbn}  guess_vbnc = {default_vbnc}  guess_vbp = {default_vbp}  guess_vbpc = {default_vbpc}
@@ -27,6 +29,8 @@
 .param guess_vcms = {default_vcms}  guess_sink = {default_sink}  guess_ref = {default_ref}  guess_tail = {default_tail}  guess_vtail = {default_vtail}  guess_vdio = {default_vdio}
 .param guess_servo = {default_servo}  guess_tn = {default_tn}  guess_tp = {default_tp}  guess_swn = {default_swn}  guess_swp = {default_swp}  guess_dswn = {default_dswn}
 .param guess_dswp = {default_dswp}  guess_dn2 = {default_dn2}  guess_dp2 = {default_dp2}  guess_refn = {default_refn}  guess_refp = {default_refp}
+.param guess_nref = {default_nref}  guess_nswn = {default_nswn}  guess_nswp = {default_nswp}  guess_pref = {default_pref}
+.param guess_zpp = {default_zpp}  guess_znp = {default_znp}  guess_zpn = {default_zpn}  guess_znn = {default_znn}
 
 .nodeset v(OUTP)={supply_start*vocm} v(OUTN)={supply_start*vocm} v(IBIAS)={supply_start*0.86}
 + v(xdut.ap)={supply_start*guess_ap} v(xdut.an)={supply_start*guess_an}
@@ -47,3 +51,7 @@
 + v(xdut.xin.dswn)={supply_start*guess_dswn} v(xdut.xin.dswp)={supply_start*guess_dswp}
 + v(xdut.xin.dn2)={supply_start*guess_dn2} v(xdut.xin.dp2)={supply_start*guess_dp2}
 + v(xdut.xin.refn)={supply_start*guess_refn} v(xdut.xin.refp)={supply_start*guess_refp}
++ v(xdut.xbias.nref)={supply_start*guess_nref} v(xdut.xbias.nswn)={supply_start*guess_nswn}
++ v(xdut.xbias.nswp)={supply_start*guess_nswp} v(xdut.xbias.pref)={supply_start*guess_pref}
++ v(xdut.xout.zpp)={supply_start*guess_zpp} v(xdut.xout.znp)={supply_start*guess_znp}
++ v(xdut.xout.zpn)={supply_start*guess_zpn} v(xdut.xout.znn)={supply_start*guess_znn}

@@ -50,13 +50,13 @@ xcswp  tp   swp  cap_cmim w=36u l=36u
 xmpd1  dswn dswn VDD  VDD  sg13_hv_pmos w=100u l=1u   ng=10   ; diode, Is_n up to 100 uA
 xmps1  tp   dswn VDD  VDD  sg13_hv_pmos w=250u l=1u   ng=25   ; r_n = 2.5 into the PMOS tail, set by UGB flatness
 xmpc1  dn2  dswn VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5    ; Is_n / 2 to the balance diode
-xmnd2  dn2  dn2  VSS  VSS  sg13_hv_nmos w=30u  l=2u   ng=5    ; balance diode
-xmnap  AP   dn2  VSS  VSS  sg13_hv_nmos w=30u  l=2u   ng=5    ; Is_n / 2, the current AP loses
-xmnan  AN   dn2  VSS  VSS  sg13_hv_nmos w=30u  l=2u   ng=5
-xmnbp  BP   dn2  VSS  VSS  sg13_hv_nmos w=83u  l=2u   ng=9    ; r_n x Is_n / 2 and the DAC P growth, set by simulation
-xmnbn  BN   dn2  VSS  VSS  sg13_hv_nmos w=83u  l=2u   ng=9
-xmnrn  refn dn2  VSS  VSS  sg13_hv_nmos w=7.2u l=2u   ng=1    ; Is_n / 10 plus 20 %, so the reference is surely off at low CM
-xmnrp  refp dn2  VSS  VSS  sg13_hv_nmos w=6u   l=2u   ng=1    ; Is_n / 10 into the DAC P reference
+xmnd2  dn2  dn2  VSS  VSS  sg13_hv_nmos w=15u  l=1u   ng=5    ; balance diode, short to keep its pole far above the CM crossover
+xmnap  AP   dn2  VSS  VSS  sg13_hv_nmos w=15u  l=1u   ng=5    ; Is_n / 2, the current AP loses
+xmnan  AN   dn2  VSS  VSS  sg13_hv_nmos w=15u  l=1u   ng=5
+xmnbp  BP   dn2  VSS  VSS  sg13_hv_nmos w=41.5u l=1u  ng=9    ; r_n x Is_n / 2 and the DAC P growth, set by simulation
+xmnbn  BN   dn2  VSS  VSS  sg13_hv_nmos w=41.5u l=1u  ng=9
+xmnrn  refn dn2  VSS  VSS  sg13_hv_nmos w=3.6u l=1u   ng=1    ; Is_n / 10 plus 20 %, so the reference is surely off at low CM
+xmnrp  refp dn2  VSS  VSS  sg13_hv_nmos w=3u   l=1u   ng=1    ; Is_n / 10 into the DAC P reference
 
 * ------------------------------------------------------------------------------
 * Steering P to N
@@ -64,13 +64,13 @@ xmnrp  refp dn2  VSS  VSS  sg13_hv_nmos w=6u   l=2u   ng=1    ; Is_n / 10 into t
 xmnd1  dswp dswp VSS  VSS  sg13_hv_nmos w=120u l=4u   ng=12   ; diode, Is_p up to 100 uA
 xmns1  tn   dswp VSS  VSS  sg13_hv_nmos w=260u l=4u   ng=26   ; r_p = 2.17 into the NMOS tail, set by UGB flatness
 xmnc1  dp2  dswp VSS  VSS  sg13_hv_nmos w=60u  l=4u   ng=6    ; Is_p / 2 to the balance diode
-xmpd2  dp2  dp2  VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5    ; balance diode
-xmpap  AP   dp2  VDD  VDD  sg13_hv_pmos w=113u l=1u   ng=12   ; r_p x Is_p / 2 and the DAC N growth, set by simulation
-xmpan  AN   dp2  VDD  VDD  sg13_hv_pmos w=113u l=1u   ng=12
-xmpbp  BP   dp2  VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5    ; Is_p / 2, the current BP loses
-xmpbn  BN   dp2  VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5
-xmprn  refn dp2  VDD  VDD  sg13_hv_pmos w=10u  l=1u   ng=1    ; Is_p / 10 into the DAC N reference
-xmprp  refp dp2  VDD  VDD  sg13_hv_pmos w=12u  l=1u   ng=2    ; Is_p / 10 plus 20 %, so the reference is surely off at high CM
+xmpd2  dp2  dp2  VDD  VDD  sg13_hv_pmos w=25u  l=0.5u ng=5    ; balance diode, short to keep its pole far above the CM crossover
+xmpap  AP   dp2  VDD  VDD  sg13_hv_pmos w=56.5u l=0.5u ng=12   ; r_p x Is_p / 2 and the DAC N growth, set by simulation
+xmpan  AN   dp2  VDD  VDD  sg13_hv_pmos w=56.5u l=0.5u ng=12
+xmpbp  BP   dp2  VDD  VDD  sg13_hv_pmos w=25u  l=0.5u ng=5    ; Is_p / 2, the current BP loses
+xmpbn  BN   dp2  VDD  VDD  sg13_hv_pmos w=25u  l=0.5u ng=5
+xmprn  refn dp2  VDD  VDD  sg13_hv_pmos w=5u   l=0.5u ng=1    ; Is_p / 10 into the DAC N reference
+xmprp  refp dp2  VDD  VDD  sg13_hv_pmos w=6u   l=0.5u ng=2    ; Is_p / 10 plus 20 %, so the reference is surely off at high CM
 
 * ------------------------------------------------------------------------------
 * Steering bleeds

@@ -19,23 +19,23 @@ set devices {
     mpd1     p   dswn   dswn   VDD    VDD    100   1     10
     mps1     p   tp     dswn   VDD    VDD    250   1     25
     mpc1     p   dn2    dswn   VDD    VDD    50    1     5
-    mnd2     n   dn2    dn2    VSS    VSS    30    2     5
-    mnap     n   AP     dn2    VSS    VSS    30    2     5
-    mnan     n   AN     dn2    VSS    VSS    30    2     5
-    mnbp     n   BP     dn2    VSS    VSS    83    2     9
-    mnbn     n   BN     dn2    VSS    VSS    83    2     9
-    mnrn     n   refn   dn2    VSS    VSS    7.2   2     1
-    mnrp     n   refp   dn2    VSS    VSS    6     2     1
+    mnd2     n   dn2    dn2    VSS    VSS    15    1     5
+    mnap     n   AP     dn2    VSS    VSS    15    1     5
+    mnan     n   AN     dn2    VSS    VSS    15    1     5
+    mnbp     n   BP     dn2    VSS    VSS    41.5  1     9
+    mnbn     n   BN     dn2    VSS    VSS    41.5  1     9
+    mnrn     n   refn   dn2    VSS    VSS    3.6   1     1
+    mnrp     n   refp   dn2    VSS    VSS    3     1     1
     mnd1     n   dswp   dswp   VSS    VSS    120   4     12
     mns1     n   tn     dswp   VSS    VSS    260   4     26
     mnc1     n   dp2    dswp   VSS    VSS    60    4     6
-    mpd2     p   dp2    dp2    VDD    VDD    50    1     5
-    mpap     p   AP     dp2    VDD    VDD    113   1     12
-    mpan     p   AN     dp2    VDD    VDD    113   1     12
-    mpbp     p   BP     dp2    VDD    VDD    50    1     5
-    mpbn     p   BN     dp2    VDD    VDD    50    1     5
-    mprn     p   refn   dp2    VDD    VDD    10    1     1
-    mprp     p   refp   dp2    VDD    VDD    12    1     2
+    mpd2     p   dp2    dp2    VDD    VDD    25    0.5   5
+    mpap     p   AP     dp2    VDD    VDD    56.5  0.5   12
+    mpan     p   AN     dp2    VDD    VDD    56.5  0.5   12
+    mpbp     p   BP     dp2    VDD    VDD    25    0.5   5
+    mpbn     p   BN     dp2    VDD    VDD    25    0.5   5
+    mprn     p   refn   dp2    VDD    VDD    5     0.5   1
+    mprp     p   refp   dp2    VDD    VDD    6     0.5   2
     mtrn     p   refn   VBP    VDD    VDD    10    1     1
     mtrp     n   refp   VBN    VSS    VSS    6     2     1
     mbln     n   dswn   VBN    VSS    VSS    0.6   4     1
