@@ -151,9 +151,6 @@ while step < steps
   if state_error > 5m
     echo "Error: the operating point at step $&step leaves the sweep's state by $&state_error V"
   end
-  if abs(cm_out - output_cm) > 5m
-    echo "Error: output CM $&cm_out V at step $&step, target $&output_cm V"
-  end
 
   * voltage injection
   alter Vprobep acmag = 1

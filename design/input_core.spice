@@ -50,13 +50,13 @@ xcswp  tp   swp  cap_cmim w=36u l=36u
 xmpd1  dswn dswn VDD  VDD  sg13_hv_pmos w=100u l=1u   ng=10   ; diode, Is_n up to 100 uA
 xmps1  tp   dswn VDD  VDD  sg13_hv_pmos w=250u l=1u   ng=25   ; r_n = 2.5 into the PMOS tail, set by UGB flatness
 xmpc1  dn2  dswn VDD  VDD  sg13_hv_pmos w=50u  l=1u   ng=5    ; Is_n / 2 to the balance diode
-xmnd2  dn2  dn2  VSS  VSS  sg13_hv_nmos w=15u  l=1u   ng=5    ; balance diode, short to keep its pole far above the CM crossover
-xmnap  AP   dn2  VSS  VSS  sg13_hv_nmos w=15u  l=1u   ng=5    ; Is_n / 2, the current AP loses
-xmnan  AN   dn2  VSS  VSS  sg13_hv_nmos w=15u  l=1u   ng=5
-xmnbp  BP   dn2  VSS  VSS  sg13_hv_nmos w=41.5u l=1u  ng=9    ; r_n x Is_n / 2 and the DAC P growth, set by simulation
-xmnbn  BN   dn2  VSS  VSS  sg13_hv_nmos w=41.5u l=1u  ng=9
-xmnrn  refn dn2  VSS  VSS  sg13_hv_nmos w=3.6u l=1u   ng=1    ; Is_n / 10 plus 20 %, so the reference is surely off at low CM
-xmnrp  refp dn2  VSS  VSS  sg13_hv_nmos w=3u   l=1u   ng=1    ; Is_n / 10 into the DAC P reference
+xmnd2  dn2  dn2  VSS  VSS  sg13_hv_nmos w=22.5u l=1.5u ng=5    ; balance diode, 1.5 um for CM margin, since 1 um lost the output CM at ss_cold
+xmnap  AP   dn2  VSS  VSS  sg13_hv_nmos w=22.5u l=1.5u ng=5    ; Is_n / 2, the current AP loses
+xmnan  AN   dn2  VSS  VSS  sg13_hv_nmos w=22.5u l=1.5u ng=5
+xmnbp  BP   dn2  VSS  VSS  sg13_hv_nmos w=62.3u l=1.5u ng=9    ; r_n x Is_n / 2 and the DAC P growth, set by simulation
+xmnbn  BN   dn2  VSS  VSS  sg13_hv_nmos w=62.3u l=1.5u ng=9
+xmnrn  refn dn2  VSS  VSS  sg13_hv_nmos w=5.4u l=1.5u ng=1    ; Is_n / 10 plus 20 %, so the reference is surely off at low CM
+xmnrp  refp dn2  VSS  VSS  sg13_hv_nmos w=4.5u l=1.5u ng=1    ; Is_n / 10 into the DAC P reference
 
 * ------------------------------------------------------------------------------
 * Steering P to N

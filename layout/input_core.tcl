@@ -19,13 +19,13 @@ set devices {
     mpd1     p   dswn   dswn   VDD    VDD    100   1     10
     mps1     p   tp     dswn   VDD    VDD    250   1     25
     mpc1     p   dn2    dswn   VDD    VDD    50    1     5
-    mnd2     n   dn2    dn2    VSS    VSS    15    1     5
-    mnap     n   AP     dn2    VSS    VSS    15    1     5
-    mnan     n   AN     dn2    VSS    VSS    15    1     5
-    mnbp     n   BP     dn2    VSS    VSS    41.5  1     9
-    mnbn     n   BN     dn2    VSS    VSS    41.5  1     9
-    mnrn     n   refn   dn2    VSS    VSS    3.6   1     1
-    mnrp     n   refp   dn2    VSS    VSS    3     1     1
+    mnd2     n   dn2    dn2    VSS    VSS    22.5  1.5   5
+    mnap     n   AP     dn2    VSS    VSS    22.5  1.5   5
+    mnan     n   AN     dn2    VSS    VSS    22.5  1.5   5
+    mnbp     n   BP     dn2    VSS    VSS    62.3  1.5   9
+    mnbn     n   BN     dn2    VSS    VSS    62.3  1.5   9
+    mnrn     n   refn   dn2    VSS    VSS    5.4   1.5   1
+    mnrp     n   refp   dn2    VSS    VSS    4.5   1.5   1
     mnd1     n   dswp   dswp   VSS    VSS    120   4     12
     mns1     n   tn     dswp   VSS    VSS    260   4     26
     mnc1     n   dp2    dswp   VSS    VSS    60    4     6

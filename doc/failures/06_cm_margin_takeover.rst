@@ -128,3 +128,49 @@ tt,ss_hot`, extracted core), so it was taken back, and start-up then read
 resistors, and the row stays on the pending list at 48.6 deg at ff_hot and
 51.3 deg at ff_cold (the 100 mV-step runs above), with no figure at
 ss_cold.
+
+Balance mirrors
+---------------
+
+The ac and cmloop benches were then changed to reach every operating point
+by continuation (see the idle steering diode note), which gave the first
+whole cmloop sweep at ff_hot on the extracted core with the 1 kOhm nulling
+resistors. In a scratch copy of that deck (100 mV steps, then 50 mV steps
+across each window) the CM UGB was about 6 MHz, the margin was 62 to 70 deg
+outside the windows, and it fell to 48.4 deg at 1.1 V and 59.1 deg at 2.7 V.
+The balance path of each steering mirror has two mirror poles (switch diode,
+then balance diode), while the steered tail current needs one, so the
+balance diodes and their copies were shortened at the same current density.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (ff_hot, 50 mV steps across the window)
+     - N takeover
+     - P takeover
+   * - None
+     - 48.4 deg
+     - 59.1 deg
+   * - NMOS balance mirror (dn2) at L = 1 um, half the width
+     - 57.6 deg
+     -
+   * - As above, and the NMOS switch diode mirror (dswn) at L = 0.5 um
+     - 57.7 deg
+     -
+   * - PMOS balance mirror (dp2) at L = 0.5 um, half the width
+     -
+     - 62.4 deg
+
+   * - NMOS balance mirror at L = 1.5 um, three quarters of the width
+     - 53.8 deg
+     -
+
+At L = 1 um the NMOS balance copies lost accuracy at the cold corners: a DC
+sweep of the ac fixture put the output CM 37.9 mV below VOCM at ss_cold with
+the P pair alone, beyond the range of the CMFB servo, and widening the
+copies by 10 % moved the error to 12.9 mV above VOCM at ff_hot. At 1.5 um
+the same sweeps stayed within 3.5 mV at every corner. The NMOS balance
+mirror was therefore set to L = 1.5 um (xmnd2 to xmnrp), the PMOS balance
+mirror to L = 0.5 um (xmpd2 to xmprp), and the switch diode mirrors were
+left as they were.
+
