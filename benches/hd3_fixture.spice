@@ -5,6 +5,12 @@
 * The supply, bias, reference and codes come from benches/fixture.spice, which
 * the deck includes ahead of this file.
 
+* Each run starts from a supply ramp with every node at 0 V, as the chip
+* does, so no operating point is solved. The ramp is short, and start-up
+* takes about 1 us more.
+.param supply_start = 0
+.param ramp         = 1u
+
 * ------------------------------------------------------------------------------
 * Differential source, 2 Vpp at 1 MHz
 * ------------------------------------------------------------------------------
@@ -31,27 +37,28 @@ xdut   vdd 0 inp inn outp outn vocm ibias
 * ------------------------------------------------------------------------------
 * Runs at input CM 0.9, 1.65 and 2.4 V
 * ------------------------------------------------------------------------------
-* The source common mode is 2 x Vicm - VOCM (0.15, 1.65 and 3.15 V). Three
-* periods settle and two are analysed by benches/hd3_post.py. Tolerances are
-* tight because the third harmonic sits near 0.1 mV, well inside the default
-* step error.
+* The source common mode is 2 x Vicm - VOCM (0.15, 1.65 and 3.15 V). Five
+* periods cover the ramp and settling, and two are analysed by
+* benches/hd3_post.py, which also checks that the output CM has settled.
+* Tolerances are tight because the third harmonic sits near 0.1 mV, well
+* inside the default step error.
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 method=gear
 
 .control
 save outp outn
 
 alter vscm dc = 0.15
-tran 1n 5u 0 1n
+tran 1n 7u 0 1n uic
 write hd3_0p9.raw v(outp) v(outn)
 destroy all
 
 alter vscm dc = 1.65
-tran 1n 5u 0 1n
+tran 1n 7u 0 1n uic
 write hd3_1p65.raw v(outp) v(outn)
 destroy all
 
 alter vscm dc = 3.15
-tran 1n 5u 0 1n
+tran 1n 7u 0 1n uic
 write hd3_2p4.raw v(outp) v(outn)
 destroy all
 .endc

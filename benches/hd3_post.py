@@ -7,16 +7,19 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from garnet.rawfile import RawFileError, read_raw                       # noqa: E402
 from garnet.spectrum import SpectrumError, measure, worst              # noqa: E402
 
 FREQUENCY           = 1e6
-SETTLE_CYCLES       = 3
+SETTLE_CYCLES       = 5
 CYCLES              = 2
 AMPLITUDE           = 1.0       # differential peak, 2 Vpp
 AMPLITUDE_TOLERANCE = 0.1
+SETTLED_CM          = 1e-3    # V, output CM change between the two analysed cycles
 
 # input common mode and the raw file that the fixture writes for it
 RUNS = {"0p9": "hd3_0p9.raw", "1p65": "hd3_1p65.raw", "2p4": "hd3_2p4.raw"}
@@ -26,20 +29,34 @@ class PostError(Exception):
     pass
 
 
-def differential(path):
+def outputs(path):
     plots = [plot for plot in read_raw(path) if plot.plotname.lower().startswith("transient")]
     if len(plots) != 1:
         raise PostError(f"{path}: expected one transient plot, found {len(plots)}")
     plot = plots[0]
-    return plot.get("time").real, (plot.get("v(outp)") - plot.get("v(outn)")).real
+    return plot.get("time").real, plot.get("v(outp)").real, plot.get("v(outn)").real
+
+
+def cycle_mean(time, values, cycle):
+    start = cycle / FREQUENCY
+    inside = (time >= start) & (time <= start + 1 / FREQUENCY)
+    if inside.sum() < 2:
+        raise PostError(f"no samples in cycle {cycle}")
+    return np.trapezoid(values[inside], time[inside]) * FREQUENCY
 
 
 def analyse(folder):
     """Per common mode, the fundamental in V and HD3 in dBc."""
     results = {}
     for label, name in RUNS.items():
-        time, output = differential(Path(folder) / name)
-        found = measure(time, output, FREQUENCY, SETTLE_CYCLES, CYCLES)
+        time, outp, outn = outputs(Path(folder) / name)
+        common_mode = (outp + outn) / 2
+        drift = (cycle_mean(time, common_mode, SETTLE_CYCLES + CYCLES - 1)
+                 - cycle_mean(time, common_mode, SETTLE_CYCLES))
+        if abs(drift) > SETTLED_CM:
+            raise PostError(f"{name}: output CM moves {1e3 * drift:.2f} mV between the analysed cycles, "
+                            f"so the stage has not settled from its supply ramp")
+        found = measure(time, outp - outn, FREQUENCY, SETTLE_CYCLES, CYCLES)
         if abs(found.fundamental - AMPLITUDE) > AMPLITUDE_TOLERANCE * AMPLITUDE:
             raise PostError(
                 f"{name}: fundamental is {found.fundamental:.4g} V, not {AMPLITUDE:g} V, "

@@ -8,6 +8,10 @@ garnet-rail stage: inverting unity-gain stage at 100 kHz
 .include benches/start.spice
 
 .param vicm=1.65
+
+* The run starts from a supply ramp with every node at 0 V, as the chip does,
+* so no operating point is solved.
+.param supply_start=0
 .param swing=0.5
 .param frequency=100k
 
@@ -38,7 +42,7 @@ Cloadn  OUTN    0       2p
 * whole periods, so a residual settling ramp or harmonics do not bias it.
 .control
 save v(drive_p) v(drive_n) v(OUTP) v(OUTN)
-tran 10n 50u 0 10n
+tran 10n 50u 0 10n uic
 
 let period       = 10u
 let wave_in      = v(drive_p) - v(drive_n)
@@ -53,6 +57,15 @@ meas tran in_s  integ in_sine    from=20u to=50u
 meas tran in_c  integ in_cosine  from=20u to=50u
 meas tran out_s integ out_sine   from=20u to=50u
 meas tran out_c integ out_cosine from=20u to=50u
+
+* The output CM of the first and last 15 us of the window must agree.
+let output_cm = (v(OUTP) + v(OUTN))/2
+meas tran cm_early avg output_cm from=20u to=35u
+meas tran cm_late  avg output_cm from=35u to=50u
+let cm_drift = abs(cm_late - cm_early)
+if cm_drift > 1m
+  echo "Error: output CM moves $&cm_drift V in the analysis window, the stage has not settled"
+end
 
 let amplitude_in  = sqrt(in_s^2 + in_c^2)/15u
 let amplitude_out = sqrt(out_s^2 + out_c^2)/15u
