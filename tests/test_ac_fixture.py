@@ -104,10 +104,10 @@ def test_sweep_covers_rail_to_rail(tmp_path):
 # Runs that must fail
 # ------------------------------------------------------------------------------
 
-def test_weak_cm_loop_is_an_error(tmp_path):
+def test_weak_cm_loop_shows_in_the_output_cm_error(tmp_path):
     weak = fixture_deck(tmp_path, model_edit=lambda text: text.replace("cm_gain=1e5", "cm_gain=100"))
-    with pytest.raises(NgspiceError, match="output CM"):
-        run_batch(weak)
+    found = figures(run_batch(weak))
+    assert found["ocm_err_mv"] > 10
 
 
 def test_positive_feedback_is_an_error(tmp_path):
