@@ -50,13 +50,13 @@ def analyse(folder):
     results = {}
     for label, name in RUNS.items():
         time, outp, outn = outputs(Path(folder) / name)
+        found = measure(time, outp - outn, FREQUENCY, SETTLE_CYCLES, CYCLES)
         common_mode = (outp + outn) / 2
         drift = (cycle_mean(time, common_mode, SETTLE_CYCLES + CYCLES - 1)
                  - cycle_mean(time, common_mode, SETTLE_CYCLES))
         if abs(drift) > SETTLED_CM:
             raise PostError(f"{name}: output CM moves {1e3 * drift:.2f} mV between the analysed cycles, "
                             f"so the stage has not settled from its supply ramp")
-        found = measure(time, outp - outn, FREQUENCY, SETTLE_CYCLES, CYCLES)
         if abs(found.fundamental - AMPLITUDE) > AMPLITUDE_TOLERANCE * AMPLITUDE:
             raise PostError(
                 f"{name}: fundamental is {found.fundamental:.4g} V, not {AMPLITUDE:g} V, "

@@ -75,7 +75,7 @@ def test_linear_stage_reads_below_floor(linear_run):
 
 @pytest.mark.parametrize("levels", [(-82.0, -71.0, -77.0), (-71.5, -82.0, -90.0), (-90.0, -82.0, -69.0)])
 def test_known_distortion(tmp_path, levels):
-    time = np.linspace(0, 5e-6, 5001)
+    time = np.linspace(0, 7e-6, 7001)
     for name, level in zip(RAW_FILES, levels):
         write_ascii_raw(tmp_path / name, time, *distorted_outputs(time, level))
     done, figures = post(tmp_path)
@@ -121,7 +121,7 @@ def test_missing_raw_fails(linear_run, tmp_path):
 
 
 def test_dead_stage_fails(tmp_path):
-    time = np.linspace(0, 5e-6, 5001)
+    time = np.linspace(0, 7e-6, 7001)
     for name in RAW_FILES:
         outp, outn = distorted_outputs(time, -80.0)
         write_ascii_raw(tmp_path / name, time, 1.65 + (outp - 1.65) / 100, 1.65 + (outn - 1.65) / 100)
@@ -132,9 +132,21 @@ def test_dead_stage_fails(tmp_path):
 
 
 def test_short_run_fails(tmp_path):
-    time = np.linspace(0, 4e-6, 4001)
+    time = np.linspace(0, 6e-6, 6001)
     for name in RAW_FILES:
         write_ascii_raw(tmp_path / name, time, *distorted_outputs(time, -80.0))
     done, figures = post(tmp_path)
     assert done.returncode != 0
     assert "outside the record" in done.stderr
+
+
+def test_unsettled_output_cm_fails(tmp_path):
+    time = np.linspace(0, 7e-6, 7001)
+    for name in RAW_FILES:
+        outp, outn = distorted_outputs(time, -90.0)
+        creep = 2e3 * time                           # 2 mV a microsecond
+        write_ascii_raw(tmp_path / name, time, outp + creep, outn + creep)
+    done, figures = post(tmp_path)
+    assert done.returncode != 0
+    assert "has not settled" in done.stderr
+    assert "hd3_dbc" not in figures
