@@ -62,11 +62,11 @@ xmnrp  refp dn2  VSS  VSS  sg13_hv_nmos w=4.5u l=1.5u ng=1    ; Is_n / 10 into t
 * Steering P to N
 * ------------------------------------------------------------------------------
 xmnd1  dswp dswp VSS  VSS  sg13_hv_nmos w=120u l=4u   ng=12   ; diode, Is_p up to 100 uA
-xmns1  tn   dswp VSS  VSS  sg13_hv_nmos w=260u l=4u   ng=26   ; r_p = 2.17 into the NMOS tail, set by UGB flatness
+xmns1  tn   dswp VSS  VSS  sg13_hv_nmos w=286u l=4u   ng=29   ; r_p = 2.39 into the NMOS tail, set by UGB flatness at the cold corners
 xmnc1  dp2  dswp VSS  VSS  sg13_hv_nmos w=60u  l=4u   ng=6    ; Is_p / 2 to the balance diode
 xmpd2  dp2  dp2  VDD  VDD  sg13_hv_pmos w=25u  l=0.5u ng=5    ; balance diode, short to keep its pole far above the CM crossover
-xmpap  AP   dp2  VDD  VDD  sg13_hv_pmos w=56.5u l=0.5u ng=12   ; r_p x Is_p / 2 and the DAC N growth, set by simulation
-xmpan  AN   dp2  VDD  VDD  sg13_hv_pmos w=56.5u l=0.5u ng=12
+xmpap  AP   dp2  VDD  VDD  sg13_hv_pmos w=62.2u l=0.5u ng=12   ; r_p x Is_p / 2 and the DAC N growth, set by simulation
+xmpan  AN   dp2  VDD  VDD  sg13_hv_pmos w=62.2u l=0.5u ng=12
 xmpbp  BP   dp2  VDD  VDD  sg13_hv_pmos w=25u  l=0.5u ng=5    ; Is_p / 2, the current BP loses
 xmpbn  BN   dp2  VDD  VDD  sg13_hv_pmos w=25u  l=0.5u ng=5
 xmprn  refn dp2  VDD  VDD  sg13_hv_pmos w=5u   l=0.5u ng=1    ; Is_p / 10 into the DAC N reference

@@ -27,11 +27,11 @@ set devices {
     mnrn     n   refn   dn2    VSS    VSS    5.4   1.5   1
     mnrp     n   refp   dn2    VSS    VSS    4.5   1.5   1
     mnd1     n   dswp   dswp   VSS    VSS    120   4     12
-    mns1     n   tn     dswp   VSS    VSS    260   4     26
+    mns1     n   tn     dswp   VSS    VSS    286   4     29
     mnc1     n   dp2    dswp   VSS    VSS    60    4     6
     mpd2     p   dp2    dp2    VDD    VDD    25    0.5   5
-    mpap     p   AP     dp2    VDD    VDD    56.5  0.5   12
-    mpan     p   AN     dp2    VDD    VDD    56.5  0.5   12
+    mpap     p   AP     dp2    VDD    VDD    62.2  0.5   12
+    mpan     p   AN     dp2    VDD    VDD    62.2  0.5   12
     mpbp     p   BP     dp2    VDD    VDD    25    0.5   5
     mpbn     p   BN     dp2    VDD    VDD    25    0.5   5
     mprn     p   refn   dp2    VDD    VDD    5     0.5   1

@@ -36,3 +36,57 @@ read 7.8 % at tt, 6.7 % at ss_hot (UGB 56.6 MHz or more, PM 70.0 deg) and
 8.6 % at ff_hot. At ss_cold and ff_cold it still loses some operating
 points (see the operating-point note). The raised ratios cost trim range and CM margin, which the trim
 range and CM margin notes cover.
+
+Cold corners
+------------
+
+Once the ac bench reached every operating point (see the idle steering
+diode note), the first whole sweeps at ss_cold and ff_cold on the extracted
+core read 15.4 % and 14.6 %. The window peaks are the larger deviation at
+both corners. Each attempt below scaled a steering mirror together with the
+balance copies that follow it, in a scratch copy of the ac deck stepped by
+50 mV, on the extracted core with the NMOS balance mirror at 1.5 um. The
+figure is the spread from the mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - r_n, r_p (times 2.5, 2.17)
+     - ss_cold
+     - ff_cold
+     - tt
+   * - 1.0, 1.0
+     - 15.9 %
+     - 14.6 %
+     -
+   * - 0.9, 1.0
+     - 15.2 %
+     - 13.0 %
+     -
+   * - 0.9, 0.9
+     - 17.3 %
+     - 14.6 %
+     -
+   * - 0.85, 0.9
+     - 16.7 %
+     - 13.7 %
+     -
+   * - 1.1, 1.1
+     - 14.7 %
+     - 15.2 %
+     - 11.9 %
+   * - 0.95, 1.15
+     - 15.9 %
+     - 12.7 %
+     - 12.6 %
+   * - 1.0, 1.1
+     - 13.7 %
+     - 13.1 %
+     - 10.6 %
+
+Lower ratios lower the window peaks, but they lower the ends and the mean
+as much, and the ends hold most of the points. A higher r_p lifts the
+high-CM end and the mean toward the N window peak, which is the largest
+deviation at both cold corners. r_p was raised to 2.39 (xmns1 286 um in 29
+fingers, xmpap and xmpan 62.2 um) and r_n kept at 2.5.
+
