@@ -3,10 +3,13 @@
 # fold_post.py    restarts of the fold bench's DC sweep
 # ------------------------------------------------------------------------------
 
-import os
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from garnet.benchlog import BenchLogError, bench_log                   # noqa: E402
 
 START = re.compile(r"^Note: Starting dynamic gmin stepping", re.MULTILINE)
 FALLBACK = re.compile(r"transient op", re.IGNORECASE)
@@ -30,15 +33,11 @@ def restarts(text):
 
 
 def main(arguments):
-    if arguments:
-        path = Path(arguments[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        raise FoldLogError("give the bench log, or run under signoff")
-    if not path.is_file():
-        raise FoldLogError(f"{path} not found")
-    count = restarts(path.read_text(errors="replace"))
+    try:
+        text = bench_log(arguments)
+    except BenchLogError as problem:
+        raise FoldLogError(str(problem)) from None
+    count = restarts(text)
     print(f"fold_restarts = {count}")
     if count:
         raise FoldLogError(f"the sweep was solved from scratch {count} times after its first point, "

@@ -2,10 +2,13 @@
 # noise_post.py    largest noise contributors of the noise bench
 # ------------------------------------------------------------------------------
 
-import os
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from garnet.benchlog import BenchLogError, bench_log                   # noqa: E402
 
 TOP = 5
 
@@ -76,15 +79,11 @@ def largest(block, count=TOP):
 
 
 def main(arguments):
-    if arguments:
-        path = Path(arguments[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        raise NoiseLogError("give the bench log, or run under signoff")
-    if not path.is_file():
-        raise NoiseLogError(f"{path} not found")
-    blocks = read_blocks(path.read_text(errors="replace"))
+    try:
+        text = bench_log(arguments)
+    except BenchLogError as problem:
+        raise NoiseLogError(str(problem)) from None
+    blocks = read_blocks(text)
     for level, block in blocks.items():
         print(f"input CM {float(level):.2f} V, {block['inoise'] * 1e9:.2f} nV/rtHz in all")
         for device, density, share in largest(block):

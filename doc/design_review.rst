@@ -154,17 +154,19 @@ signoff/pending.
        mid-rail.
      - high
      - The switch-diode subtraction devices were removed (S2), so the DC
-       state is unique. The ac, cmloop and noise fixtures hold the input CM
-       at DC through a 1e6 s low-pass of the output CM, so a transient
-       fallback can never pass a figure. Every bench starts Newton from
-       start guesses of the loop nodes (benches/start.spice), and the CM
-       sweeps carry them from step to step and solve a failed step again
-       from the default guesses and from half a step away.
+       state is unique. The remaining cause was the diode of a switch that
+       is off, a node with no current, and each switch diode now carries a
+       0.5 uA bleed (S4). The ac, cmloop and noise benches reach each
+       operating point by continuation: one DC sweep of the input CM, whose
+       solution at each step becomes the start guess of the step's own op.
+       Their fixtures hold the input CM at DC through a 1e6 s low-pass of
+       the output CM, so a transient fallback can never pass a figure. The
+       hd3 and stage benches start from a supply ramp and check that the
+       output CM has settled, so they solve no operating point.
      - fold bench and row (CM swept up and down, 1 mV or less, every
-       corner). Every deck's check of its settled input CM. The failure
-       notes on the operating point and the switch latch record the
-       attempts, and where the extracted core still loses a step at
-       ss_cold the row stands in signoff/pending.
+       corner). Every deck's check of its settled input CM, and the check
+       that each step's op lands in the sweep's state. Failure notes on the
+       operating point, the switch latch and the idle steering diode.
    * - C2
      - A step whose loop never crossed 0 dB reused the figures of the step
        before.
@@ -177,8 +179,9 @@ signoff/pending.
      - UGB peaked in the takeover windows (16.6 % at ff_hot), and the 100 mV
        grid under-sampled the window edges.
      - high
-     - Steering ratios raised to 2.5 (N to P) and 2.17 (P to N), set by
-       simulation at the corners. The ac and cmloop sweeps step by 25 mV.
+     - Steering ratios raised to 2.5 (N to P) and 2.39 (P to N), set by
+       simulation at the cold corners. The ac and cmloop sweeps step by
+       25 mV.
      - ugb_flatness row at every corner on the extracted core. Failure note
        on UGB flatness.
    * - C4
@@ -187,15 +190,18 @@ signoff/pending.
      - high
      - The NMOS switch gate filter returns to the inputs through two 1 pF
        caps, so the switch body effect no longer closes a CM path through
-       tn. The Miller nulling resistors were doubled. A slower CMFB servo
-       was tried and taken back, because it slowed start-up past 10 us.
+       tn. The Miller nulling resistors were doubled, and both balance
+       mirrors were shortened, which moves their poles away from the CM
+       crossover. A slower CMFB servo was tried and taken back, because it
+       slowed start-up past 10 us.
      - cm_loop_margin row at every corner. The 20 mV VOCM step across both
        windows is `make cmstep`, recorded in doc/records/cm_step.txt; it is
        not run in CI.
    * - C5
      - CI time grew with every failed operating point.
      - low
-     - Operating points converge by Newton from start guesses.
+     - Operating points are reached by continuation from a DC sweep, so
+       Newton starts at the solution and no step needs gmin stepping.
      - `make check` prints the time of each `signoff run`.
    * - C6
      - The outputs idled near 605 uA a side against 400 uA, and the excess
@@ -241,5 +247,7 @@ signoff/pending.
    * - S4
      - A bleed in a steering diode would reach the idle pair and its DAC.
      - medium
-     - No bleed is used.
+     - Each switch diode carries a bleed of 0.5 % of the tail (xmbln,
+       xmblp), under the 2 % that needs no cancelling. Its copies put at most
+       1.25 uA into the other tail and about 0.03 uA into a DAC reference.
      - trim bench cross terms (cross_n_mv, cross_p_mv) per sample.

@@ -114,3 +114,5 @@ over eight steps at ss_cold each added failures. vntol = 1e-5, KLU and
 rshunt = 1e12 each made one failing point converge, and none of them was run
 over a whole sweep. Where the extracted core still loses steps at ss_cold the
 rows stand in signoff/pending with this note as their record.
+
+Later a bleed in each switch diode removed the cause, a node with no current (see the idle steering diode note).
