@@ -104,12 +104,16 @@ layout-picture: build/layout/input_core.gds
 CROSSINGS := tt,ss_cold_3v0,ff_hot_3v0,tt_wcs,tt_bcs,ss_bcs,ff_wcs
 CROSSING_BENCHES := stage startup fold core_gm
 
+# The record is written whether or not a row was missed, and the target then
+# fails with the run's own status.
 crossings: deps layout
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)
+	@status=0; \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) || status=$$?; \
 	$(PYTHON) -m garnet.crossings benches/crossings.toml \
 		build/signoff/crossings.sim.$(subst $(space),+,$(CROSSING_BENCHES))/spec \
-		"$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)" doc/crossings.rst
-	@echo "crossings recorded in doc/crossings.rst"
+		"$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)" doc/crossings.rst && \
+	echo "crossings recorded in doc/crossings.rst"; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

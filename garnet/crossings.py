@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from garnet.results import ResultsError, limit_text, read_status, read_values, worst
+from garnet.results import ResultsError, drawn_cells, limit_text, read_status, read_values, source_text, worst
 
 TITLE = "Crossings"
 
@@ -17,13 +17,14 @@ def record(config, folder, command):
     corners = [corner["name"] for corner in data.get("corner", [])]
     specs = data.get("spec", [])
     values = read_values(Path(folder) / "values.csv")
+    drawn = drawn_cells(config)
     status = read_status(Path(folder) / "table.md")
 
     lines = [TITLE, "=" * len(TITLE), "",
              "Each block's shortest bench was run once at corners that the sign-off",
              "corners do not cross. The corners are set in benches/crossings.toml and",
-             "every figure below comes from the schematic unless its source says",
-             "otherwise. This file is written by `make crossings`, which ran:", "",
+             "the Source column says which blocks were simulated from their",
+             "extracted layout. This file is written by `make crossings`, which ran:", "",
              f"    {command}", "",
              "The table gives the worst figure of each row at each corner.", "",
              ".. list-table::", "   :header-rows: 1", "",
@@ -38,7 +39,7 @@ def record(config, folder, command):
         for corner in corners:
             if corner in found:
                 value, netlist = worst(spec, found[corner])
-                sources.add(netlist)
+                sources.add(source_text(netlist, drawn))
                 lines.append(f"     - {value:.4g}")
             else:
                 lines.append("     - no figure")

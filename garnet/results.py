@@ -68,7 +68,20 @@ def worst(spec, values):
     return max(values, key=lambda item: item[0]) if "max" in spec else values[0]
 
 
-def table(specs, values, status):
+def drawn_cells(config):
+    """Cells that a configuration simulates from their extracted layout."""
+    data = tomllib.loads(Path(config).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
+
+
+def source_text(netlist, drawn):
+    """signoff calls a netlist 'schematic' unless every cell is drawn, so the drawn cells are named."""
+    if netlist == "schematic" and drawn:
+        return f"extracted {', '.join(drawn)}, other blocks schematic"
+    return netlist
+
+
+def table(specs, values, status, drawn=()):
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source | Status |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for spec in specs:
@@ -78,7 +91,7 @@ def table(specs, values, status):
             if corner in found:
                 value, netlist = worst(spec, found[corner])
                 cells.append(f"{value:.4g}")
-                sources.add(netlist)
+                sources.add(source_text(netlist, drawn))
             else:
                 cells.append("")
         label = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
@@ -103,7 +116,8 @@ def main(arguments):
     if len(arguments) != 3:
         raise ResultsError("usage: python3 -m garnet.results CONFIG RUN_SPEC_FOLDER README")
     config, folder, readme = arguments
-    text = table(specs_of(config), read_values(Path(folder) / "values.csv"), read_status(Path(folder) / "table.md"))
+    text = table(specs_of(config), read_values(Path(folder) / "values.csv"), read_status(Path(folder) / "table.md"),
+                 drawn_cells(config))
     readme = Path(readme)
     document = readme.read_text()
     if BEGIN not in document or END not in document:

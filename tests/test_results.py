@@ -50,3 +50,9 @@ def test_missing_column_fails(tmp_path):
     path.write_text("row,value\nugb,5\n")
     with pytest.raises(results.ResultsError):
         results.read_values(path)
+
+
+def test_drawn_cells_are_named_in_the_source():
+    assert results.source_text("schematic", ["input_core"]) == "extracted input_core, other blocks schematic"
+    assert results.source_text("schematic", []) == "schematic"
+    assert results.source_text("extracted", ["input_core"]) == "extracted"
