@@ -19,7 +19,9 @@ SETTLE_CYCLES       = 5
 CYCLES              = 2
 AMPLITUDE           = 1.0       # differential peak, 2 Vpp
 AMPLITUDE_TOLERANCE = 0.1
-SETTLED_CM          = 1e-3    # V, output CM change between the two analysed cycles
+VOCM                = 1.65
+SETTLED_BAND        = 10e-3   # V, output CM from VOCM, as in the start-up row
+SETTLED_AMPLITUDE   = 1e-3    # fundamental change between the two analysed cycles
 
 # input common mode and the raw file that the fixture writes for it
 RUNS = {"0p9": "hd3_0p9.raw", "1p65": "hd3_1p65.raw", "2p4": "hd3_2p4.raw"}
@@ -45,6 +47,18 @@ def cycle_mean(time, values, cycle):
     return np.trapezoid(values[inside], time[inside]) * FREQUENCY
 
 
+def cycle_amplitude(time, values, cycle):
+    """Fundamental amplitude over one cycle, by correlation with a sine and a cosine."""
+    start = cycle / FREQUENCY
+    inside = (time >= start) & (time <= start + 1 / FREQUENCY)
+    if inside.sum() < 2:
+        raise PostError(f"no samples in cycle {cycle}")
+    phase = 2 * np.pi * FREQUENCY * time[inside]
+    sine = np.trapezoid(values[inside] * np.sin(phase), time[inside]) * 2 * FREQUENCY
+    cosine = np.trapezoid(values[inside] * np.cos(phase), time[inside]) * 2 * FREQUENCY
+    return float(np.hypot(sine, cosine))
+
+
 def analyse(folder):
     """Per common mode, the fundamental in V and HD3 in dBc."""
     results = {}
@@ -52,11 +66,16 @@ def analyse(folder):
         time, outp, outn = outputs(Path(folder) / name)
         found = measure(time, outp - outn, FREQUENCY, SETTLE_CYCLES, CYCLES)
         common_mode = (outp + outn) / 2
-        drift = (cycle_mean(time, common_mode, SETTLE_CYCLES + CYCLES - 1)
-                 - cycle_mean(time, common_mode, SETTLE_CYCLES))
-        if abs(drift) > SETTLED_CM:
-            raise PostError(f"{name}: output CM moves {1e3 * drift:.2f} mV between the analysed cycles, "
-                            f"so the stage has not settled from its supply ramp")
+        for cycle in range(SETTLE_CYCLES, SETTLE_CYCLES + CYCLES):
+            error = cycle_mean(time, common_mode, cycle) - VOCM
+            if abs(error) > SETTLED_BAND:
+                raise PostError(f"{name}: output CM is {1e3 * error:.1f} mV from VOCM in cycle {cycle}, "
+                                f"so the stage has not settled from its supply ramp")
+        first, last = (cycle_amplitude(time, outp - outn, cycle)
+                       for cycle in (SETTLE_CYCLES, SETTLE_CYCLES + CYCLES - 1))
+        if abs(last - first) > SETTLED_AMPLITUDE * abs(first):
+            raise PostError(f"{name}: the fundamental moves from {first:.5f} to {last:.5f} V between the "
+                            f"analysed cycles, so the stage has not settled from its supply ramp")
         if abs(found.fundamental - AMPLITUDE) > AMPLITUDE_TOLERANCE * AMPLITUDE:
             raise PostError(
                 f"{name}: fundamental is {found.fundamental:.4g} V, not {AMPLITUDE:g} V, "

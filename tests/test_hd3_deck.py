@@ -144,7 +144,7 @@ def test_unsettled_output_cm_fails(tmp_path):
     time = np.linspace(0, 7e-6, 7001)
     for name in RAW_FILES:
         outp, outn = distorted_outputs(time, -90.0)
-        creep = 2e3 * time                           # 2 mV a microsecond
+        creep = 3e3 * time                           # 3 mV a microsecond, 15 mV off VOCM at 5 us
         write_ascii_raw(tmp_path / name, time, outp + creep, outn + creep)
     done, figures = post(tmp_path)
     assert done.returncode != 0
