@@ -3,10 +3,13 @@
 # trim.py    offset trim and trimmed offset of one sample
 # ------------------------------------------------------------------------------
 
+import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -29,6 +32,13 @@ TEMPERATURES   = (-40, 25, 85)
 # The loop holds the differential output near the offset, so a larger swing
 # means the stage did not null its input and the reading is no offset.
 NULL_LIMIT     = 0.1       # V
+
+# Steps of the walks between operating points, and how far an op may land
+# from the end of its walk.
+CM_STEP          = 0.05    # V
+SUPPLY_STEP      = 0.05    # V
+TEMPERATURE_STEP = 5       # C
+STATE_LIMIT      = 0.005   # V
 
 
 class BenchError(Exception):
@@ -66,6 +76,15 @@ xdut   vdd 0 inp inn outp outn vocm ibias
 """
 
 
+# start.spice holds both outputs at VOCM, which is far from an open-loop
+# state, where the output sits at a rail. The later .nodeset takes their
+# guesses over, so they can be carried like the others.
+OUTPUT_GUESSES = """
+.param guess_outp = {vocm}  guess_outn = {vocm}
+.nodeset v(outp)={supply_start*guess_outp} v(outn)={supply_start*guess_outn}
+"""
+
+
 def top_level():
     """The top-level subcircuit without its includes, since the netlist holds the cells."""
     if not TOP.is_file():
@@ -86,6 +105,7 @@ def deck_text(header, netlist):
             f"{top_level()}\n"
             f".include {BENCH_FIXTURE}\n"
             f".include {START_GUESSES}\n"
+            f"{OUTPUT_GUESSES}\n"
             f".param vdd={TRIM_VDD}\n"
             f"{OFFSET_NETWORK.format(vocm=VOCM)}\n"
             ".end\n")
@@ -100,54 +120,168 @@ def write_deck(folder, header, netlist):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
+# ngspice solves every op from zero and the .nodeset values, and carries no
+# solution from one analysis to the next. Each op therefore starts from a
+# solution already found: its nets go into the guess parameters of
+# start.spice (alterparam and reset), and Newton starts at the answer. Where
+# no solution is at hand for the temperature, supply and input CM, the
+# nearest closed-loop one is walked there by DC sweeps, each point starting
+# from the one before, and the guesses are taken from the sweep's end.
+
+class Condition(NamedTuple):
+    common_mode: float
+    vdd: float
+    temperature: float
+    code_n: int
+    code_p: int
+    gain: int
+
+
+def guessed_nets(path=START_GUESSES):
+    """The nets that take a guess parameter, as (parameter, net)."""
+    found = re.findall(r"v\(([\w.]+)\)\s*=\s*\{\s*supply_start\s*\*\s*(guess_\w+)\s*\}",
+                       Path(path).read_text() + OUTPUT_GUESSES, re.IGNORECASE)
+    if len(found) < 3:
+        raise BenchError(f"{path} guesses no net")
+    return [(parameter.lower(), net.lower()) for net, parameter in found]
+
 
 class Bench(Tester):
-    def __init__(self, session):
+    def __init__(self, session, guesses=None):
         self.session = session
         self.codes = {"n": MID_CODE, "p": MID_CODE}
         self.vdd = TRIM_VDD
         self.temperature = TRIM_TEMP
         self.common_mode = VOCM
         self.gain = 0
+        self.guesses = guesses if guesses is not None else guessed_nets()
+        self.nets = [net for parameter, net in self.guesses]
+        self.solutions = []
+        self.loaded = None
         self.operating_points = 0
+        self.sweep_points = 0
 
     def alter(self, name, key, value):
         self.session.command(f"alter {name} {key} = {value:.9g}")
 
     def set_supply(self, vdd):
-        # The supply goes in as a parameter and the deck is read again, so that
-        # the start guesses follow it. reset drops every alter, and the mismatch
-        # of the sample stays, so the temperature, codes and feedback go back in.
         self.vdd = vdd
-        self.session.command(f"alterparam vdd = {vdd:.9g}")
-        self.session.command("reset")
-        self.set_temperature(self.temperature)
-        for pair in "np":
-            self.set_code(pair, self.codes[pair])
-        self.feedback(self.gain)
 
     def set_temperature(self, temperature):
         self.temperature = temperature
-        self.session.command(f"option temp = {temperature}")
 
     def feedback(self, gain):
         self.gain = gain
-        for name in ("efbp1", "efbn1"):
-            self.alter(name, "gain", 0.5 * gain)
-        for name in ("efbp2", "efbn2"):
-            self.alter(name, "gain", -0.5 * gain)
 
-    def where(self, common_mode):
-        return (f"input CM {common_mode:g} V, VDD {self.vdd} V, {self.temperature} C, "
-                f"codes {self.codes['n']} and {self.codes['p']}")
+    def condition(self, common_mode):
+        return Condition(common_mode, self.vdd, self.temperature, self.codes["n"], self.codes["p"], self.gain)
+
+    def where(self, condition):
+        return (f"input CM {condition.common_mode:g} V, VDD {condition.vdd:g} V, {condition.temperature:g} C, "
+                f"codes {condition.code_n} and {condition.code_p}, feedback {condition.gain}")
+
+    # deck
+    def apply(self, condition, solution=None):
+        """Sets the deck to one condition, with start guesses from a solution.
+
+        The supply and the guesses are parameters, so the deck is read again
+        unless it holds the same guesses already. reset drops every alter,
+        while the mismatch of the sample stays, so the temperature, codes,
+        feedback and input CM go back in every time.
+        """
+        if solution is None or solution is not self.loaded:
+            self.session.command(f"alterparam vdd = {condition.vdd:.9g}")
+            if solution is not None:
+                for parameter, net in self.guesses:
+                    self.session.command(f"alterparam {parameter} = {solution[1][net]:.9g}")
+            self.session.command("reset")
+            self.loaded = solution
+        self.session.command(f"option temp = {condition.temperature:.9g}")
+        for pair, code in (("n", condition.code_n), ("p", condition.code_p)):
+            for bit in range(5):
+                self.alter(f"e{pair}{bit}", "gain", (code >> bit) & 1)
+        for name in ("efbp1", "efbn1"):
+            self.alter(name, "gain", 0.5 * condition.gain)
+        for name in ("efbp2", "efbn2"):
+            self.alter(name, "gain", -0.5 * condition.gain)
+        self.alter("vcm", "dc", condition.common_mode)
+
+    # continuation
+    def origin(self, target):
+        """The solution to start from, and whether it must be walked to the target.
+
+        One at the target's temperature, supply and input CM is carried as it
+        stands, preferring the guesses in the deck and then its feedback mode,
+        because a code alone moves few nets. Else the nearest closed-loop one
+        is walked, because a sweep with the loop open crosses the comparator's
+        trip point, where the steps would be far too coarse.
+        """
+        if self.loaded and self.loaded[0][:3] == target[:3] and self.loaded[0].gain == target.gain:
+            return self.loaded, False
+        here = [(condition, voltages) for condition, voltages in self.solutions
+                if condition[:3] == target[:3]]
+        if here:
+            same = [solution for solution in here if solution[0].gain == target.gain]
+            return (same or here)[-1], False
+        closed = [(condition, voltages) for condition, voltages in self.solutions if condition.gain]
+        if not closed:
+            return None, False
+
+        def distance(solution):
+            condition = solution[0]
+            return (abs(condition.common_mode - target.common_mode) / CM_STEP
+                    + abs(condition.vdd - target.vdd) / SUPPLY_STEP
+                    + abs(condition.temperature - target.temperature) / TEMPERATURE_STEP)
+
+        nearest = min(reversed(closed), key=distance)
+        if self.loaded and self.loaded[0] == nearest[0]:
+            return self.loaded, True
+        return nearest, True
+
+    def walk(self, solution, target):
+        """Sweeps temperature, supply and input CM in turn from a solution to the target's."""
+        walks = (("temperature", "temp", TEMPERATURE_STEP),
+                 ("vdd", "vdd", SUPPLY_STEP),
+                 ("common_mode", "vcm", CM_STEP))
+        for field, source, step in walks:
+            start, stop = getattr(solution[0], field), getattr(target, field)
+            if start == stop:
+                continue
+            condition = solution[0]
+            steps = max(1, math.ceil(abs(stop - start) / step - 1e-9))
+            self.apply(condition, solution)
+            try:
+                values = self.session.sweep(source, start, stop, steps, *self.nets)
+            except NgspiceError as problem:
+                raise BenchError(f"the walk from {self.where(condition)} lost its way in "
+                                 f"{source} towards {stop:g}: {problem}") from None
+            self.sweep_points += steps + 1
+            solution = (condition._replace(**{field: stop}), dict(zip(self.nets, values)))
+        return solution
 
     def solve(self, common_mode, *nodes):
-        self.alter("vcm", "dc", common_mode)
+        target = self.condition(common_mode)
+        solution, far = self.origin(target)
+        if far:
+            solution = self.walk(solution, target)
+        self.apply(target, solution)
+        expected = solution[1] if solution and solution[0] == target else None
+
         self.operating_points += 1
         try:
-            return self.session.operating_point(*nodes)
+            values = self.session.operating_point(*self.nets, *nodes)
         except NgspiceError as problem:
-            raise BenchError(f"no operating point at {self.where(common_mode)}: {problem}") from None
+            raise BenchError(f"no operating point at {self.where(target)}: {problem}") from None
+        voltages = dict(zip(self.nets, values))
+
+        # An op that leaves the solution it started from found a second state.
+        if expected:
+            moved = max(abs(voltages[net] - expected[net]) for net in self.nets)
+            if moved > STATE_LIMIT:
+                raise BenchError(f"the op left the state it started from by {1e3 * moved:.1f} mV "
+                                 f"at {self.where(target)}")
+        self.solutions.append((target, voltages))
+        return values[len(self.nets):]
 
     # tester
     def tie_inputs(self, common_mode):
@@ -158,8 +292,6 @@ class Bench(Tester):
         if not 0 <= code < 32:
             raise BenchError(f"code {code} is outside 0 to 31")
         self.codes[pair] = code
-        for bit in range(5):
-            self.alter(f"e{pair}{bit}", "gain", (code >> bit) & 1)
 
     def output_sign(self):
         outp, outn = self.solve(self.common_mode, "outp", "outn")
@@ -171,10 +303,11 @@ class Bench(Tester):
         """Input-referred offset in mV: INP - INN once unity feedback nulls the output."""
         self.feedback(1)
         inp, inn, outp, outn = self.solve(common_mode, "inp", "inn", "outp", "outn")
+        where = self.where(self.condition(common_mode))
         if abs((inp + inn) / 2 - common_mode) > 1e-3:
-            raise BenchError(f"input common mode is {(inp + inn) / 2:.4f} V at {self.where(common_mode)}")
+            raise BenchError(f"input common mode is {(inp + inn) / 2:.4f} V at {where}")
         if abs(outp - outn) > NULL_LIMIT:
-            raise BenchError(f"output is {outp - outn:.3f} V, the loop did not null at {self.where(common_mode)}")
+            raise BenchError(f"output is {outp - outn:.3f} V, the loop did not null at {where}")
         return 1e3 * (inp - inn)
 
     def offset_at_code(self, pair, code, common_mode):
@@ -224,13 +357,17 @@ def run(bench):
                                 - bench.offset_at_code("p", 0, NMOS_TRIM_CM))
 
     # trimmed offset over supply and temperature
+    # Every other row runs down in input CM, so each row starts where the
+    # last one ended and only the supply or temperature is walked.
     offsets = {}
+    row = 0
     for temperature in TEMPERATURES:
         bench.set_temperature(temperature)
         for vdd in SUPPLIES:
             bench.set_supply(vdd)
-            for common_mode in COMMON_MODES:
+            for common_mode in (COMMON_MODES if row % 2 == 0 else COMMON_MODES[::-1]):
                 offsets[common_mode, vdd, temperature] = bench.offset(common_mode)
+            row += 1
             print(f"trimmed offset at {temperature:4d} C, VDD {vdd} V: " + ", ".join(
                 f"{offsets[cm, vdd, temperature]:+.3f} mV at {cm} V" for cm in COMMON_MODES))
 
@@ -270,7 +407,8 @@ def main():
         print(f"{name} = {figures[name]:.4f}")
     print(f"code_n = {figures['code_n']}")
     print(f"code_p = {figures['code_p']}")
-    print(f"{bench.operating_points} operating points in {time.monotonic() - started:.1f} s")
+    print(f"{bench.operating_points} operating points and {bench.sweep_points} sweep points "
+          f"in {time.monotonic() - started:.1f} s")
     return 0
 
 

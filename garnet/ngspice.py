@@ -206,12 +206,35 @@ class Session:
         name = self.library.ngSpice_CurPlot()
         return name.decode() if name else ""
 
+    def voltages(self, nodes):
+        """Voltage of each node at the last point of the current plot."""
+        return [self.vector(f"v({node})")[-1] for node in nodes]
+
     def operating_point(self, *nodes):
         """Solves one operating point and returns the node voltages."""
         self.command("op")
         if not self.plot().startswith("op"):
             raise NgspiceError(f"op left plot '{self.plot()}' current")
-        values = [self.vector(f"v({node})")[-1] for node in nodes]
+        values = self.voltages(nodes)
+        self.command("destroy all")
+        return values
+
+    def sweep(self, source, start, stop, steps, *nodes):
+        """DC sweep of a source or TEMP in equal steps, node voltages at its end.
+
+        Each point starts from the one before, so the end is reached by
+        continuation from the start. A sweep that stops early raises.
+        """
+        if steps < 1:
+            raise NgspiceError(f"a sweep of {source} needs at least one step")
+        step = (stop - start) / steps
+        self.command(f"dc {source} {start:.9g} {stop:.9g} {step:.9g}")
+        if not self.plot().startswith("dc"):
+            raise NgspiceError(f"dc left plot '{self.plot()}' current")
+        points = len(self.vector(f"v({nodes[0]})"))
+        if points != steps + 1:
+            raise NgspiceError(f"dc {source} {start:.9g} to {stop:.9g} gave {points} of {steps + 1} points")
+        values = self.voltages(nodes)
         self.command("destroy all")
         return values
 

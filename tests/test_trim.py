@@ -173,10 +173,12 @@ class RecordingSession:
     def __init__(self):
         self.values = {}
         self.resets = 0
+        self.commands = []
 
     def command(self, text):
         words = text.split()
         assert words[0] in ("alter", "alterparam", "option", "reset")
+        self.commands.append(text)
         if words[0] == "alter":
             self.values[words[1], words[2]] = float(words[4])
         elif words[0] == "alterparam":
@@ -187,6 +189,29 @@ class RecordingSession:
             self.resets += 1
 
 
+class SolvingSession(RecordingSession):
+    """Answers every op and sweep with node voltages that follow the input CM."""
+
+    def __init__(self, moved=0.0):
+        super().__init__()
+        self.moved = moved
+        self.sweeps = []
+
+    def level(self, node, common_mode):
+        return {"inp": common_mode, "inn": common_mode}.get(node, 1.0 + 0.1 * common_mode)
+
+    def operating_point(self, *nodes):
+        self.commands.append("op")
+        common_mode = self.values["vcm", "dc"]
+        return [self.level(node, common_mode) + (self.moved if node == "outp" else 0) for node in nodes]
+
+    def sweep(self, source, start, stop, steps, *nodes):
+        self.sweeps.append((source, start, stop, steps))
+        self.commands.append(f"dc {source}")
+        common_mode = stop if source == "vcm" else self.values["vcm", "dc"]
+        return [self.level(node, common_mode) for node in nodes]
+
+
 @pytest.mark.parametrize("code, high_bits", [(16, {4}), (5, {0, 2}), (31, {0, 1, 2, 3, 4}), (0, set())])
 def test_code_pins(code, high_bits):
     bench_module = load_bench()
@@ -194,12 +219,13 @@ def test_code_pins(code, high_bits):
     bench = bench_module.Bench(session)
     bench.set_supply(3.6)
     bench.set_code("p", code)
+    bench.apply(bench.condition(1.65))
     assert session.values["vdd", "param"] == 3.6
     for bit in range(5):
         assert session.values[f"ep{bit}", "gain"] == (1.0 if bit in high_bits else 0.0)
 
 
-def test_supply_change_keeps_codes_and_feedback():
+def test_reset_restores_codes_and_feedback():
     bench_module = load_bench()
     session = RecordingSession()
     bench = bench_module.Bench(session)
@@ -207,11 +233,80 @@ def test_supply_change_keeps_codes_and_feedback():
     bench.set_code("p", 26)
     bench.feedback(1)
     bench.set_supply(3.0)
+    bench.set_temperature(-40)
+    voltages = {net: 0.7 for parameter, net in bench.guesses}
+    bench.apply(bench.condition(2.8), (bench.condition(2.8), voltages))
     assert session.resets == 1
+    assert session.commands.index("reset") < session.commands.index("option temp = -40")
     assert session.values["vdd", "param"] == 3.0
+    assert session.values["guess_tail", "param"] == 0.7
+    assert session.values["vcm", "dc"] == 2.8
     assert [session.values[f"en{bit}", "gain"] for bit in range(5)] == [1, 0, 1, 0, 0]
     assert [session.values[f"ep{bit}", "gain"] for bit in range(5)] == [0, 1, 0, 1, 1]
     assert session.values["efbp1", "gain"] == 0.5 and session.values["efbn2", "gain"] == -0.5
+
+
+def test_every_guessed_net_is_carried():
+    bench_module = load_bench()
+    guesses = bench_module.guessed_nets()
+    nets = [net for parameter, net in guesses]
+    assert len(set(nets)) == len(nets) > 30
+    assert {"outp", "outn", "xdut.xin.dswn", "xdut.xcm.servo"} <= set(nets)
+    assert all(parameter == "guess_" + net.split(".")[-1] for parameter, net in guesses)
+
+
+# ------------------------------------------------------------------------------
+# Continuation
+# ------------------------------------------------------------------------------
+
+def test_code_change_keeps_the_guesses():
+    bench_module = load_bench()
+    session = SolvingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(2.8)
+    bench.set_code("n", 7)
+    bench.offset(2.8)
+    resets = session.resets
+    bench.set_code("n", 3)
+    bench.offset(2.8)
+    assert session.resets == resets
+    assert session.values["en0", "gain"] == 1 and session.values["en4", "gain"] == 0
+
+
+def test_far_condition_is_walked():
+    bench_module = load_bench()
+    session = SolvingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(1.65)
+    bench.set_temperature(-40)
+    bench.set_supply(3.6)
+    bench.offset(0.5)
+    assert session.sweeps == [("temp", 25, -40, 13), ("vdd", 3.3, 3.6, 6), ("vcm", 1.65, 0.5, 23)]
+    assert session.values["guess_outp", "param"] == pytest.approx(1.05)
+    assert bench.operating_points == 2
+    assert bench.sweep_points == 14 + 7 + 24
+
+
+def test_open_loop_walks_from_a_closed_loop_state():
+    bench_module = load_bench()
+    session = SolvingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(0.5)
+    bench.tie_inputs(2.8)
+    bench.output_sign()
+    bench.tie_inputs(0.5)
+    bench.output_sign()
+    assert session.sweeps == [("vcm", 0.5, 2.8, 46)]
+
+
+def test_op_away_from_its_walk_fails():
+    bench_module = load_bench()
+    session = SolvingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(1.65)
+    session.moved = 0.02
+    with pytest.raises(bench_module.BenchError, match="left the state"):
+        bench.offset(2.8)
 
 
 def test_code_sources_are_in_the_fixture():
@@ -226,7 +321,9 @@ def test_code_sources_are_in_the_fixture():
 def test_input_drive(gain):
     bench_module = load_bench()
     session = RecordingSession()
-    bench_module.Bench(session).feedback(gain)
+    bench = bench_module.Bench(session)
+    bench.feedback(gain)
+    bench.apply(bench.condition(2.8))
 
     # the VCVS lines of the deck, each adding gain x v(control) to its reference
     sources = {}
