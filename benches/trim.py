@@ -3,7 +3,6 @@
 # trim.py    offset trim and trimmed offset of one sample
 # ------------------------------------------------------------------------------
 
-import math
 import os
 import re
 import sys
@@ -33,12 +32,19 @@ TEMPERATURES   = (-40, 25, 85)
 # means the stage did not null its input and the reading is no offset.
 NULL_LIMIT     = 0.1       # V
 
-# Steps of the walks between operating points, and how far an op may land
-# from the end of its walk.
+# Steps of the sweeps between operating points, and how far a solve may land
+# from the solution it started at.
 CM_STEP          = 0.05    # V
 SUPPLY_STEP      = 0.05    # V
 TEMPERATURE_STEP = 5       # C
 STATE_LIMIT      = 0.005   # V
+
+# sweep source and step of each walked field, in walking order
+WALKS = {"temperature": ("temp", TEMPERATURE_STEP),
+         "vdd":         ("vdd",  SUPPLY_STEP),
+         "common_mode": ("vcm",  CM_STEP)}
+
+READ_NODES     = ("inp", "inn", "outp", "outn", "cm")
 
 
 class BenchError(Exception):
@@ -76,11 +82,11 @@ xdut   vdd 0 inp inn outp outn vocm ibias
 """
 
 
-# start.spice holds both outputs at VOCM, which is far from an open-loop
-# state, where the output sits at a rail. The later .nodeset takes their
+# start.spice holds both outputs at VOCM. The later .nodeset takes their
 # guesses over, so they can be carried like the others.
 OUTPUT_GUESSES = """
-.param guess_outp = {vocm}  guess_outn = {vocm}
+.param default_outp = {vocm}  default_outn = {vocm}
+.param guess_outp = {default_outp}  guess_outn = {default_outn}
 .nodeset v(outp)={supply_start*guess_outp} v(outn)={supply_start*guess_outn}
 """
 
@@ -121,12 +127,16 @@ def write_deck(folder, header, netlist):
 # Bench
 # ------------------------------------------------------------------------------
 # ngspice solves every op from zero and the .nodeset values, and carries no
-# solution from one analysis to the next. Each op therefore starts from a
-# solution already found: its nets go into the guess parameters of
-# start.spice (alterparam and reset), and Newton starts at the answer. Where
-# no solution is at hand for the temperature, supply and input CM, the
-# nearest closed-loop one is walked there by DC sweeps, each point starting
-# from the one before, and the guesses are taken from the sweep's end.
+# solution from one analysis to the next. A closed-loop op therefore starts
+# from a closed-loop solution already found: its nets go into the guess
+# parameters of start.spice (alterparam and reset), and Newton starts at the
+# answer. Where none is at hand for the temperature, supply and input CM, the
+# nearest one is walked there by DC sweeps, each point starting from the one
+# before, and the reading is taken at the end of the walk.
+#
+# Open-loop ops always start from the default guesses. Started from the
+# solution of another code, they failed at ss_hot, because the output has to
+# cross from one rail to the other.
 
 class Condition(NamedTuple):
     common_mode: float
@@ -139,11 +149,19 @@ class Condition(NamedTuple):
 
 def guessed_nets(path=START_GUESSES):
     """The nets that take a guess parameter, as (parameter, net)."""
-    found = re.findall(r"v\(([\w.]+)\)\s*=\s*\{\s*supply_start\s*\*\s*(guess_\w+)\s*\}",
-                       Path(path).read_text() + OUTPUT_GUESSES, re.IGNORECASE)
+    text = Path(path).read_text() + OUTPUT_GUESSES
+    found = re.findall(r"v\(([\w.]+)\)\s*=\s*\{\s*supply_start\s*\*\s*(guess_\w+)\s*\}", text, re.IGNORECASE)
     if len(found) < 3:
         raise BenchError(f"{path} guesses no net")
+    defaults = {name.lower() for name in re.findall(r"\b(default_\w+)\s*=", text, re.IGNORECASE)}
+    for net, parameter in found:
+        if default_name(parameter.lower()) not in defaults:
+            raise BenchError(f"{path} gives {parameter} no default")
     return [(parameter.lower(), net.lower()) for net, parameter in found]
+
+
+def default_name(parameter):
+    return "default_" + parameter[len("guess_"):]
 
 
 class Bench(Tester):
@@ -156,8 +174,10 @@ class Bench(Tester):
         self.gain = 0
         self.guesses = guesses if guesses is not None else guessed_nets()
         self.nets = [net for parameter, net in self.guesses]
+        self.nodes = self.nets + [node for node in READ_NODES if node not in self.nets]
         self.solutions = []
         self.loaded = None
+        self.loaded_vdd = TRIM_VDD
         self.operating_points = 0
         self.sweep_points = 0
 
@@ -182,20 +202,21 @@ class Bench(Tester):
 
     # deck
     def apply(self, condition, solution=None):
-        """Sets the deck to one condition, with start guesses from a solution.
+        """Sets the deck to one condition, with start guesses from a solution or the defaults.
 
         The supply and the guesses are parameters, so the deck is read again
-        unless it holds the same guesses already. reset drops every alter,
-        while the mismatch of the sample stays, so the temperature, codes,
-        feedback and input CM go back in every time.
+        unless it holds the same ones already. reset drops every alter, while
+        the mismatch of the sample stays, so the temperature, codes, feedback
+        and input CM go back in every time.
         """
-        if solution is None or solution is not self.loaded:
+        if solution is not self.loaded or condition.vdd != self.loaded_vdd:
             self.session.command(f"alterparam vdd = {condition.vdd:.9g}")
-            if solution is not None:
-                for parameter, net in self.guesses:
-                    self.session.command(f"alterparam {parameter} = {solution[1][net]:.9g}")
+            for parameter, net in self.guesses:
+                value = f"{solution[1][net]:.9g}" if solution else f"{{{default_name(parameter)}}}"
+                self.session.command(f"alterparam {parameter} = {value}")
             self.session.command("reset")
             self.loaded = solution
+            self.loaded_vdd = condition.vdd
         self.session.command(f"option temp = {condition.temperature:.9g}")
         for pair, code in (("n", condition.code_n), ("p", condition.code_p)):
             for bit in range(5):
@@ -206,82 +227,89 @@ class Bench(Tester):
             self.alter(name, "gain", -0.5 * condition.gain)
         self.alter("vcm", "dc", condition.common_mode)
 
-    # continuation
-    def origin(self, target):
-        """The solution to start from, and whether it must be walked to the target.
-
-        One at the target's temperature, supply and input CM is carried as it
-        stands, preferring the guesses in the deck and then its feedback mode,
-        because a code alone moves few nets. Else the nearest closed-loop one
-        is walked, because a sweep with the loop open crosses the comparator's
-        trip point, where the steps would be far too coarse.
-        """
-        if self.loaded and self.loaded[0][:3] == target[:3] and self.loaded[0].gain == target.gain:
-            return self.loaded, False
-        here = [(condition, voltages) for condition, voltages in self.solutions
-                if condition[:3] == target[:3]]
-        if here:
-            same = [solution for solution in here if solution[0].gain == target.gain]
-            return (same or here)[-1], False
-        closed = [(condition, voltages) for condition, voltages in self.solutions if condition.gain]
-        if not closed:
-            return None, False
-
-        def distance(solution):
-            condition = solution[0]
-            return (abs(condition.common_mode - target.common_mode) / CM_STEP
-                    + abs(condition.vdd - target.vdd) / SUPPLY_STEP
-                    + abs(condition.temperature - target.temperature) / TEMPERATURE_STEP)
-
-        nearest = min(reversed(closed), key=distance)
-        if self.loaded and self.loaded[0] == nearest[0]:
-            return self.loaded, True
-        return nearest, True
-
-    def walk(self, solution, target):
-        """Sweeps temperature, supply and input CM in turn from a solution to the target's."""
-        walks = (("temperature", "temp", TEMPERATURE_STEP),
-                 ("vdd", "vdd", SUPPLY_STEP),
-                 ("common_mode", "vcm", CM_STEP))
-        for field, source, step in walks:
-            start, stop = getattr(solution[0], field), getattr(target, field)
-            if start == stop:
-                continue
-            condition = solution[0]
-            steps = max(1, math.ceil(abs(stop - start) / step - 1e-9))
-            self.apply(condition, solution)
-            try:
-                values = self.session.sweep(source, start, stop, steps, *self.nets)
-            except NgspiceError as problem:
-                raise BenchError(f"the walk from {self.where(condition)} lost its way in "
-                                 f"{source} towards {stop:g}: {problem}") from None
-            self.sweep_points += steps + 1
-            solution = (condition._replace(**{field: stop}), dict(zip(self.nets, values)))
-        return solution
-
-    def solve(self, common_mode, *nodes):
-        target = self.condition(common_mode)
-        solution, far = self.origin(target)
-        if far:
-            solution = self.walk(solution, target)
-        self.apply(target, solution)
-        expected = solution[1] if solution and solution[0] == target else None
-
+    def operating_point(self, condition, solution=None):
+        self.apply(condition, solution)
         self.operating_points += 1
         try:
-            values = self.session.operating_point(*self.nets, *nodes)
+            values = self.session.operating_point(*self.nodes)
         except NgspiceError as problem:
-            raise BenchError(f"no operating point at {self.where(target)}: {problem}") from None
-        voltages = dict(zip(self.nets, values))
+            raise BenchError(f"no operating point at {self.where(condition)}: {problem}") from None
+        voltages = dict(zip(self.nodes, values))
+        if solution and solution[0] == condition:
+            self.check_state(condition, solution[1], voltages)
+        return voltages
 
-        # An op that leaves the solution it started from found a second state.
-        if expected:
-            moved = max(abs(voltages[net] - expected[net]) for net in self.nets)
-            if moved > STATE_LIMIT:
-                raise BenchError(f"the op left the state it started from by {1e3 * moved:.1f} mV "
-                                 f"at {self.where(target)}")
-        self.solutions.append((target, voltages))
-        return values[len(self.nets):]
+    def sweep(self, condition, solution, field, stop):
+        """Voltages at every point of a DC sweep of one field from a condition, with the step of that field."""
+        source, step = WALKS[field]
+        start = getattr(condition, field)
+        steps = max(1, round(abs(stop - start) / step))
+        if abs(abs(stop - start) - steps * step) > 1e-6 * step:
+            raise BenchError(f"{field} from {start:g} to {stop:g} is no whole number of {step:g} steps")
+        self.apply(condition, solution)
+        try:
+            vectors = self.session.sweep(source, start, stop, steps, *self.nodes)
+        except NgspiceError as problem:
+            raise BenchError(f"the sweep from {self.where(condition)} lost its way in "
+                             f"{source} towards {stop:g}: {problem}") from None
+        self.sweep_points += steps + 1
+        points = [dict(zip(self.nodes, values)) for values in zip(*vectors)]
+        if solution and solution[0] == condition:
+            self.check_state(condition, solution[1], points[0])
+        return points
+
+    def check_state(self, condition, expected, voltages):
+        """Fails where a solve left the solution it started from, since it found a second state."""
+        moved = max(abs(voltages[net] - expected[net]) for net in self.nets)
+        if moved > STATE_LIMIT:
+            raise BenchError(f"the solve left the state it started from by {1e3 * moved:.1f} mV "
+                             f"at {self.where(condition)}")
+
+    # continuation
+    def distance(self, solution, target):
+        condition = solution[0]
+        return (abs(condition.common_mode - target.common_mode) / CM_STEP
+                + abs(condition.vdd - target.vdd) / SUPPLY_STEP
+                + abs(condition.temperature - target.temperature) / TEMPERATURE_STEP)
+
+    def nearest(self, target):
+        """The closed-loop solution nearest the target, the one in the deck first on a tie, else the latest."""
+        candidates = ([self.loaded] if self.loaded else []) + self.solutions[::-1]
+        if not candidates:
+            return None
+        return min(candidates, key=lambda solution: round(self.distance(solution, target), 6))
+
+    def walk(self, solution, target):
+        """Sweeps temperature, supply and input CM in turn from a solution to the target's, at the target's codes."""
+        for field in WALKS:
+            stop = getattr(target, field)
+            if getattr(solution[0], field) == stop:
+                continue
+            condition = solution[0]._replace(code_n=target.code_n, code_p=target.code_p, gain=target.gain)
+            points = self.sweep(condition, solution, field, stop)
+            solution = (condition._replace(**{field: stop}), points[-1])
+        return solution
+
+    def closed_loop(self, common_mode):
+        """A closed-loop solution at the present temperature, supply, codes and input CM."""
+        target = self.condition(common_mode)
+        solution = self.nearest(target)
+        if solution and self.distance(solution, target) > 0:
+            solution = self.walk(solution, target)
+        else:
+            solution = (target, self.operating_point(target, solution))
+        self.solutions.append(solution)
+        return solution[1]
+
+    def reading(self, condition, voltages):
+        """Input-referred offset in mV of one closed-loop solution, INP - INN once the output is nulled."""
+        inp, inn, outp, outn = (voltages[node] for node in ("inp", "inn", "outp", "outn"))
+        where = self.where(condition)
+        if abs((inp + inn) / 2 - condition.common_mode) > 1e-3:
+            raise BenchError(f"input common mode is {(inp + inn) / 2:.4f} V at {where}")
+        if abs(outp - outn) > NULL_LIMIT:
+            raise BenchError(f"output is {outp - outn:.3f} V, the loop did not null at {where}")
+        return 1e3 * (inp - inn)
 
     # tester
     def tie_inputs(self, common_mode):
@@ -294,21 +322,44 @@ class Bench(Tester):
         self.codes[pair] = code
 
     def output_sign(self):
-        outp, outn = self.solve(self.common_mode, "outp", "outn")
-        difference = outp - outn
+        voltages = self.operating_point(self.condition(self.common_mode))
+        difference = voltages["outp"] - voltages["outn"]
         return (difference > 0) - (difference < 0)
 
     # offset
     def offset(self, common_mode):
-        """Input-referred offset in mV: INP - INN once unity feedback nulls the output."""
+        """Input-referred offset in mV in unity feedback."""
         self.feedback(1)
-        inp, inn, outp, outn = self.solve(common_mode, "inp", "inn", "outp", "outn")
-        where = self.where(self.condition(common_mode))
-        if abs((inp + inn) / 2 - common_mode) > 1e-3:
-            raise BenchError(f"input common mode is {(inp + inn) / 2:.4f} V at {where}")
-        if abs(outp - outn) > NULL_LIMIT:
-            raise BenchError(f"output is {outp - outn:.3f} V, the loop did not null at {where}")
-        return 1e3 * (inp - inn)
+        return self.reading(self.condition(common_mode), self.closed_loop(common_mode))
+
+    def offsets(self, common_modes):
+        """Offsets in mV at several input CMs, read off one DC sweep of the input CM.
+
+        The sweep runs from whichever end of the span has the nearer solution,
+        which the last sweep left at the same end of its own span.
+        """
+        self.feedback(1)
+        ends = (min(common_modes), max(common_modes))
+        if self.solutions:
+            first = min(ends, key=lambda common_mode: round(self.distance(
+                self.nearest(self.condition(common_mode)), self.condition(common_mode)), 6))
+        else:
+            first = ends[0]
+        last = ends[1] if first == ends[0] else ends[0]
+        start = self.condition(first)
+        solution = self.nearest(start)
+        if solution and self.distance(solution, start) > 0:
+            solution = self.walk(solution, start)
+        points = self.sweep(start, solution, "common_mode", last)
+        self.solutions += [(start, points[0]), (self.condition(last), points[-1])]
+
+        found = {}
+        for common_mode in common_modes:
+            index = round(abs(common_mode - first) / CM_STEP)
+            if abs(points[index]["cm"] - common_mode) > 1e-6:
+                raise BenchError(f"input CM {common_mode:g} V is no point of the sweep from {first:g} V")
+            found[common_mode] = self.reading(self.condition(common_mode), points[index])
+        return found
 
     def offset_at_code(self, pair, code, common_mode):
         kept = self.codes[pair]
@@ -344,30 +395,29 @@ def run(bench):
     figures["code_n"] = result.code_n
     figures["code_p"] = result.code_p
 
-    # trim range and cross-talk at the trim points
-    low = bench.offset_at_code("n", 0, NMOS_TRIM_CM)
-    high = bench.offset_at_code("n", 31, NMOS_TRIM_CM)
-    figures["range_n_mv"] = abs(high - low) / 2
-    low = bench.offset_at_code("p", 0, PMOS_TRIM_CM)
-    high = bench.offset_at_code("p", 31, PMOS_TRIM_CM)
-    figures["range_p_mv"] = abs(high - low) / 2
-    figures["cross_n_mv"] = abs(bench.offset_at_code("n", 31, PMOS_TRIM_CM)
-                                - bench.offset_at_code("n", 0, PMOS_TRIM_CM))
-    figures["cross_p_mv"] = abs(bench.offset_at_code("p", 31, NMOS_TRIM_CM)
-                                - bench.offset_at_code("p", 0, NMOS_TRIM_CM))
+    # trim range and cross-talk, grouped by input CM
+    range_n = [bench.offset_at_code("n", code, NMOS_TRIM_CM) for code in (0, 31)]
+    cross_p = [bench.offset_at_code("p", code, NMOS_TRIM_CM) for code in (0, 31)]
+    range_p = [bench.offset_at_code("p", code, PMOS_TRIM_CM) for code in (0, 31)]
+    cross_n = [bench.offset_at_code("n", code, PMOS_TRIM_CM) for code in (0, 31)]
+    figures["range_n_mv"] = abs(range_n[1] - range_n[0]) / 2
+    figures["range_p_mv"] = abs(range_p[1] - range_p[0]) / 2
+    figures["cross_n_mv"] = abs(cross_n[1] - cross_n[0])
+    figures["cross_p_mv"] = abs(cross_p[1] - cross_p[0])
 
     # trimmed offset over supply and temperature
-    # Every other row runs down in input CM, so each row starts where the
-    # last one ended and only the supply or temperature is walked.
+    # One CM sweep a row. The rows start at the trim temperature and snake
+    # through the supplies, so each is walked from the last in one variable.
     offsets = {}
-    row = 0
-    for temperature in TEMPERATURES:
+    order = (TRIM_TEMP,) + tuple(temperature for temperature in TEMPERATURES if temperature != TRIM_TEMP)
+    for index, temperature in enumerate(order):
         bench.set_temperature(temperature)
-        for vdd in SUPPLIES:
+        for vdd in (SUPPLIES if index % 2 == 0 else SUPPLIES[::-1]):
             bench.set_supply(vdd)
-            for common_mode in (COMMON_MODES if row % 2 == 0 else COMMON_MODES[::-1]):
-                offsets[common_mode, vdd, temperature] = bench.offset(common_mode)
-            row += 1
+            for common_mode, value in bench.offsets(COMMON_MODES).items():
+                offsets[common_mode, vdd, temperature] = value
+    for temperature in TEMPERATURES:
+        for vdd in SUPPLIES:
             print(f"trimmed offset at {temperature:4d} C, VDD {vdd} V: " + ", ".join(
                 f"{offsets[cm, vdd, temperature]:+.3f} mV at {cm} V" for cm in COMMON_MODES))
 

@@ -220,7 +220,7 @@ class Session:
         return values
 
     def sweep(self, source, start, stop, steps, *nodes):
-        """DC sweep of a source or TEMP in equal steps, node voltages at its end.
+        """DC sweep of a source or TEMP in equal steps, each node's voltage at every point.
 
         Each point starts from the one before, so the end is reached by
         continuation from the start. A sweep that stops early raises.
@@ -234,7 +234,7 @@ class Session:
         points = len(self.vector(f"v({nodes[0]})"))
         if points != steps + 1:
             raise NgspiceError(f"dc {source} {start:.9g} to {stop:.9g} gave {points} of {steps + 1} points")
-        values = self.voltages(nodes)
+        values = [self.vector(f"v({node})") for node in nodes]
         self.command("destroy all")
         return values
 

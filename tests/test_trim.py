@@ -182,7 +182,8 @@ class RecordingSession:
         if words[0] == "alter":
             self.values[words[1], words[2]] = float(words[4])
         elif words[0] == "alterparam":
-            self.values[words[1], "param"] = float(words[3])
+            value = words[3]
+            self.values[words[1], "param"] = value if value.startswith("{") else float(value)
         elif words[0] == "reset":
             # the deck is read again and loses every alter
             self.values = {key: value for key, value in self.values.items() if key[1] == "param"}
@@ -190,7 +191,10 @@ class RecordingSession:
 
 
 class SolvingSession(RecordingSession):
-    """Answers every op and sweep with node voltages that follow the input CM."""
+    """Answers every op and sweep with node voltages that follow the input CM.
+
+    The offset reads 0.2 mV per volt of input CM.
+    """
 
     def __init__(self, moved=0.0):
         super().__init__()
@@ -198,7 +202,8 @@ class SolvingSession(RecordingSession):
         self.sweeps = []
 
     def level(self, node, common_mode):
-        return {"inp": common_mode, "inn": common_mode}.get(node, 1.0 + 0.1 * common_mode)
+        levels = {"inp": common_mode * 1.0001, "inn": common_mode * 0.9999, "cm": common_mode}
+        return levels.get(node, 1.0 + 0.1 * common_mode)
 
     def operating_point(self, *nodes):
         self.commands.append("op")
@@ -208,8 +213,11 @@ class SolvingSession(RecordingSession):
     def sweep(self, source, start, stop, steps, *nodes):
         self.sweeps.append((source, start, stop, steps))
         self.commands.append(f"dc {source}")
-        common_mode = stop if source == "vcm" else self.values["vcm", "dc"]
-        return [self.level(node, common_mode) for node in nodes]
+        if source == "vcm":
+            points = [start + (stop - start) * index / steps for index in range(steps + 1)]
+        else:
+            points = [self.values["vcm", "dc"]] * (steps + 1)
+        return [[self.level(node, common_mode) for common_mode in points] for node in nodes]
 
 
 @pytest.mark.parametrize("code, high_bits", [(16, {4}), (5, {0, 2}), (31, {0, 1, 2, 3, 4}), (0, set())])
@@ -280,33 +288,79 @@ def test_far_condition_is_walked():
     bench.offset(1.65)
     bench.set_temperature(-40)
     bench.set_supply(3.6)
-    bench.offset(0.5)
+    assert bench.offset(0.5) == pytest.approx(0.1)
     assert session.sweeps == [("temp", 25, -40, 13), ("vdd", 3.3, 3.6, 6), ("vcm", 1.65, 0.5, 23)]
-    assert session.values["guess_outp", "param"] == pytest.approx(1.05)
-    assert bench.operating_points == 2
+    assert session.values["vcm", "dc"] == 1.65
+    assert bench.operating_points == 1
     assert bench.sweep_points == 14 + 7 + 24
 
 
-def test_open_loop_walks_from_a_closed_loop_state():
+def test_open_loop_starts_from_the_defaults():
+    bench_module = load_bench()
+    session = SolvingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(1.65)
+    bench.offset(0.5)
+    resets = session.resets
+    bench.tie_inputs(2.8)
+    bench.output_sign()
+    bench.set_code("n", 0)
+    bench.output_sign()
+    bench.tie_inputs(0.5)
+    bench.output_sign()
+    assert session.resets == resets + 1
+    assert session.sweeps == [("vcm", 1.65, 0.5, 23)]
+    for parameter, net in bench.guesses:
+        assert session.values[parameter, "param"] == "{default_" + parameter[len("guess_"):] + "}"
+    assert all(condition.gain == 1 for condition, voltages in bench.solutions)
+
+
+def test_closed_loop_after_open_loop_carries_again():
+    bench_module = load_bench()
+    session = SolvingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(2.8)
+    bench.tie_inputs(2.8)
+    bench.output_sign()
+    bench.set_code("n", 31)
+    bench.offset(2.8)
+    assert session.values["guess_outp", "param"] == pytest.approx(1.28)
+    assert bench.operating_points == 3
+
+
+def test_offsets_of_a_row_come_from_one_sweep():
     bench_module = load_bench()
     session = SolvingSession()
     bench = bench_module.Bench(session)
     bench.offset(0.5)
-    bench.tie_inputs(2.8)
-    bench.output_sign()
-    bench.tie_inputs(0.5)
-    bench.output_sign()
+    row = bench.offsets((0.5, 1.65, 2.8))
+    assert row == pytest.approx({0.5: 0.1, 1.65: 0.33, 2.8: 0.56})
     assert session.sweeps == [("vcm", 0.5, 2.8, 46)]
+    assert bench.operating_points == 1
+
+    # the next row is walked from the start of this one, which the deck holds
+    resets = session.resets
+    bench.set_supply(3.6)
+    bench.offsets((0.5, 1.65, 2.8))
+    assert session.sweeps[1:] == [("vdd", 3.3, 3.6, 6), ("vcm", 0.5, 2.8, 46)]
+    assert session.resets == resets + 1
 
 
-def test_op_away_from_its_walk_fails():
+def test_offsets_off_the_sweep_grid_fail():
+    bench_module = load_bench()
+    bench = bench_module.Bench(SolvingSession())
+    with pytest.raises(bench_module.BenchError, match="whole number"):
+        bench.offsets((0.5, 2.82))
+
+
+def test_solve_away_from_its_start_fails():
     bench_module = load_bench()
     session = SolvingSession()
     bench = bench_module.Bench(session)
     bench.offset(1.65)
     session.moved = 0.02
     with pytest.raises(bench_module.BenchError, match="left the state"):
-        bench.offset(2.8)
+        bench.offset(1.65)
 
 
 def test_code_sources_are_in_the_fixture():
