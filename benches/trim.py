@@ -134,9 +134,9 @@ def write_deck(folder, header, netlist):
 # nearest one is walked there by DC sweeps, each point starting from the one
 # before, and the reading is taken at the end of the walk.
 #
-# Open-loop ops always start from the default guesses. Started from the
-# solution of another code, they failed at ss_hot, because the output has to
-# cross from one rail to the other.
+# Open-loop ops start from the default guesses and are never carried, since
+# open-loop ops started from the solution of another code fell back to a
+# transient op at ss_hot.
 
 class Condition(NamedTuple):
     common_mode: float

@@ -263,6 +263,15 @@ def test_every_guessed_net_is_carried():
     assert all(parameter == "guess_" + net.split(".")[-1] for parameter, net in guesses)
 
 
+def test_guess_without_default_fails(tmp_path):
+    bench_module = load_bench()
+    guesses = tmp_path / "start.spice"
+    guesses.write_text(".param default_ap = 2.9  guess_ap = {default_ap}  guess_an = 2.9\n"
+                       ".nodeset v(xdut.ap)={supply_start*guess_ap} v(xdut.an)={supply_start*guess_an}\n")
+    with pytest.raises(bench_module.BenchError, match="guess_an no default"):
+        bench_module.guessed_nets(guesses)
+
+
 # ------------------------------------------------------------------------------
 # Continuation
 # ------------------------------------------------------------------------------
