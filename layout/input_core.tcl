@@ -19,19 +19,19 @@ set devices {
     mpd1     p   dswn   dswn   VDD    VDD    100   1     10
     mps1     p   tp     dswn   VDD    VDD    250   1     25
     mpc1     p   dn2    dswn   VDD    VDD    50    1     5
-    mnd2     n   dn2    dn2    VSS    VSS    15    1     5
-    mnap     n   AP     dn2    VSS    VSS    15    1     5
-    mnan     n   AN     dn2    VSS    VSS    15    1     5
-    mnbp     n   BP     dn2    VSS    VSS    41.5  1     9
-    mnbn     n   BN     dn2    VSS    VSS    41.5  1     9
-    mnrn     n   refn   dn2    VSS    VSS    3.6   1     1
-    mnrp     n   refp   dn2    VSS    VSS    3     1     1
+    mnd2     n   dn2    dn2    VSS    VSS    22.5  1.5   5
+    mnap     n   AP     dn2    VSS    VSS    22.5  1.5   5
+    mnan     n   AN     dn2    VSS    VSS    22.5  1.5   5
+    mnbp     n   BP     dn2    VSS    VSS    62.3  1.5   9
+    mnbn     n   BN     dn2    VSS    VSS    62.3  1.5   9
+    mnrn     n   refn   dn2    VSS    VSS    5.4   1.5   1
+    mnrp     n   refp   dn2    VSS    VSS    4.5   1.5   1
     mnd1     n   dswp   dswp   VSS    VSS    120   4     12
-    mns1     n   tn     dswp   VSS    VSS    260   4     26
+    mns1     n   tn     dswp   VSS    VSS    286   4     29
     mnc1     n   dp2    dswp   VSS    VSS    60    4     6
     mpd2     p   dp2    dp2    VDD    VDD    25    0.5   5
-    mpap     p   AP     dp2    VDD    VDD    56.5  0.5   12
-    mpan     p   AN     dp2    VDD    VDD    56.5  0.5   12
+    mpap     p   AP     dp2    VDD    VDD    62.2  0.5   12
+    mpan     p   AN     dp2    VDD    VDD    62.2  0.5   12
     mpbp     p   BP     dp2    VDD    VDD    25    0.5   5
     mpbn     p   BN     dp2    VDD    VDD    25    0.5   5
     mprn     p   refn   dp2    VDD    VDD    5     0.5   1
