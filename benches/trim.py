@@ -134,9 +134,9 @@ def write_deck(folder, header, netlist):
 # nearest one is walked there by DC sweeps, each point starting from the one
 # before, and the reading is taken at the end of the walk.
 #
-# Open-loop ops start from the default guesses and are never carried, since
-# open-loop ops started from the solution of another code fell back to a
-# transient op at ss_hot.
+# The tied-input sign of the search is read in unity feedback (output_sign),
+# so every op is closed-loop, and only the first starts from the default
+# guesses.
 
 class Condition(NamedTuple):
     common_mode: float
@@ -322,9 +322,17 @@ class Bench(Tester):
         self.codes[pair] = code
 
     def output_sign(self):
-        voltages = self.operating_point(self.condition(self.common_mode))
-        difference = voltages["outp"] - voltages["outn"]
-        return (difference > 0) - (difference < 0)
+        """Sign of the tied-input output, read from the offset in unity feedback at the same codes.
+
+        With the inputs tied the output is minus the open-loop gain times the
+        offset, so it takes the sign opposite to the offset. The two readings
+        can differ only within about 30 uV of zero (3.3 V over the gain), a
+        tenth of an LSB. The open-loop op itself, with the outputs at the
+        rails and the idle DAC off, failed to converge at ss_hot.
+        """
+        offset = self.offset(self.common_mode)
+        self.feedback(0)
+        return (offset < 0) - (offset > 0)
 
     # offset
     def offset(self, common_mode):

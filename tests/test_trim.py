@@ -304,23 +304,16 @@ def test_far_condition_is_walked():
     assert bench.sweep_points == 14 + 7 + 24
 
 
-def test_open_loop_starts_from_the_defaults():
+def test_output_sign_is_opposite_to_the_closed_loop_offset():
     bench_module = load_bench()
     session = SolvingSession()
     bench = bench_module.Bench(session)
-    bench.offset(1.65)
-    bench.offset(0.5)
-    resets = session.resets
     bench.tie_inputs(2.8)
-    bench.output_sign()
-    bench.set_code("n", 0)
-    bench.output_sign()
-    bench.tie_inputs(0.5)
-    bench.output_sign()
-    assert session.resets == resets + 1
-    assert session.sweeps == [("vcm", 1.65, 0.5, 23)]
-    for parameter, net in bench.guesses:
-        assert session.values[parameter, "param"] == "{default_" + parameter[len("guess_"):] + "}"
+    sign = bench.output_sign()
+    assert bench.gain == 0
+    offset = bench.offset(2.8)
+    assert offset != 0
+    assert sign == (offset < 0) - (offset > 0)
     assert all(condition.gain == 1 for condition, voltages in bench.solutions)
 
 
