@@ -38,6 +38,7 @@ CM_STEP          = 0.05    # V
 SUPPLY_STEP      = 0.05    # V
 TEMPERATURE_STEP = 5       # C
 STATE_LIMIT      = 0.005   # V
+REFINE           = 5       # finer steps of a sweep run again
 
 # sweep source and step of each walked field, in walking order
 WALKS = {"temperature": ("temp", TEMPERATURE_STEP),
@@ -246,14 +247,20 @@ class Bench(Tester):
         steps = max(1, round(abs(stop - start) / step))
         if abs(abs(stop - start) - steps * step) > 1e-6 * step:
             raise BenchError(f"{field} from {start:g} to {stop:g} is no whole number of {step:g} steps")
+        # A sweep that loses a point runs again in finer steps, and the points
+        # on its own grid are kept.
         self.apply(condition, solution)
-        try:
-            vectors = self.session.sweep(source, start, stop, steps, *self.nodes)
-        except NgspiceError as problem:
-            raise BenchError(f"the sweep from {self.where(condition)} lost its way in "
-                             f"{source} towards {stop:g}: {problem}") from None
-        self.sweep_points += steps + 1
-        points = [dict(zip(self.nodes, values)) for values in zip(*vectors)]
+        for refine in (1, REFINE):
+            try:
+                vectors = self.session.sweep(source, start, stop, steps * refine, *self.nodes)
+                break
+            except NgspiceError as problem:
+                if refine == REFINE:
+                    raise BenchError(f"the sweep from {self.where(condition)} lost its way in "
+                                     f"{source} towards {stop:g}, also in steps {REFINE} times finer: "
+                                     f"{problem}") from None
+        self.sweep_points += steps * refine + 1
+        points = [dict(zip(self.nodes, values)) for values in zip(*(vector[::refine] for vector in vectors))]
         if solution and solution[0] == condition:
             self.check_state(condition, solution[1], points[0])
         return points

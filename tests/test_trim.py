@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from garnet.ngspice import NgspiceError
+
 from garnet.trim import (NMOS_TRIM_CM, PMOS_TRIM_CM, Tester, TrimError,
                          search_pair, trim)
 
@@ -405,3 +407,27 @@ def test_top_level_loses_its_includes():
     text = bench_module.top_level()
     assert ".subckt garnet_rail" in text.lower()
     assert ".include" not in text.lower()
+
+
+class StumblingSession(SolvingSession):
+    """Loses the first sweep it is given, as a DC sweep that falls back to a transient op."""
+
+    def __init__(self):
+        super().__init__()
+        self.stumbled = False
+
+    def sweep(self, source, start, stop, steps, *nodes):
+        if not self.stumbled:
+            self.stumbled = True
+            raise NgspiceError("Transient op started")
+        return super().sweep(source, start, stop, steps, *nodes)
+
+
+def test_lost_sweep_runs_again_finer_and_keeps_its_grid():
+    bench_module = load_bench()
+    session = StumblingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(0.5)
+    row = bench.offsets((0.5, 1.65, 2.8))
+    assert row == pytest.approx({0.5: 0.1, 1.65: 0.33, 2.8: 0.56})
+    assert session.sweeps[-1] == ("vcm", 0.5, 2.8, 46 * bench_module.REFINE)
