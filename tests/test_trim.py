@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from garnet.ngspice import NgspiceError
+
 from garnet.trim import (NMOS_TRIM_CM, PMOS_TRIM_CM, Tester, TrimError,
                          search_pair, trim)
 
@@ -173,18 +175,51 @@ class RecordingSession:
     def __init__(self):
         self.values = {}
         self.resets = 0
+        self.commands = []
 
     def command(self, text):
         words = text.split()
         assert words[0] in ("alter", "alterparam", "option", "reset")
+        self.commands.append(text)
         if words[0] == "alter":
             self.values[words[1], words[2]] = float(words[4])
         elif words[0] == "alterparam":
-            self.values[words[1], "param"] = float(words[3])
+            value = words[3]
+            self.values[words[1], "param"] = value if value.startswith("{") else float(value)
         elif words[0] == "reset":
             # the deck is read again and loses every alter
             self.values = {key: value for key, value in self.values.items() if key[1] == "param"}
             self.resets += 1
+
+
+class SolvingSession(RecordingSession):
+    """Answers every op and sweep with node voltages that follow the input CM.
+
+    The offset reads 0.2 mV per volt of input CM.
+    """
+
+    def __init__(self, moved=0.0):
+        super().__init__()
+        self.moved = moved
+        self.sweeps = []
+
+    def level(self, node, common_mode):
+        levels = {"inp": common_mode * 1.0001, "inn": common_mode * 0.9999, "cm": common_mode}
+        return levels.get(node, 1.0 + 0.1 * common_mode)
+
+    def operating_point(self, *nodes):
+        self.commands.append("op")
+        common_mode = self.values["vcm", "dc"]
+        return [self.level(node, common_mode) + (self.moved if node == "outp" else 0) for node in nodes]
+
+    def sweep(self, source, start, stop, steps, *nodes):
+        self.sweeps.append((source, start, stop, steps))
+        self.commands.append(f"dc {source}")
+        if source == "vcm":
+            points = [start + (stop - start) * index / steps for index in range(steps + 1)]
+        else:
+            points = [self.values["vcm", "dc"]] * (steps + 1)
+        return [[self.level(node, common_mode) for common_mode in points] for node in nodes]
 
 
 @pytest.mark.parametrize("code, high_bits", [(16, {4}), (5, {0, 2}), (31, {0, 1, 2, 3, 4}), (0, set())])
@@ -194,12 +229,13 @@ def test_code_pins(code, high_bits):
     bench = bench_module.Bench(session)
     bench.set_supply(3.6)
     bench.set_code("p", code)
+    bench.apply(bench.condition(1.65))
     assert session.values["vdd", "param"] == 3.6
     for bit in range(5):
         assert session.values[f"ep{bit}", "gain"] == (1.0 if bit in high_bits else 0.0)
 
 
-def test_supply_change_keeps_codes_and_feedback():
+def test_reset_restores_codes_and_feedback():
     bench_module = load_bench()
     session = RecordingSession()
     bench = bench_module.Bench(session)
@@ -207,11 +243,128 @@ def test_supply_change_keeps_codes_and_feedback():
     bench.set_code("p", 26)
     bench.feedback(1)
     bench.set_supply(3.0)
+    bench.set_temperature(-40)
+    voltages = {net: 0.7 for parameter, net in bench.guesses}
+    bench.apply(bench.condition(2.8), (bench.condition(2.8), voltages))
     assert session.resets == 1
+    assert session.commands.index("reset") < session.commands.index("option temp = -40")
     assert session.values["vdd", "param"] == 3.0
+    assert session.values["guess_tail", "param"] == 0.7
+    assert session.values["vcm", "dc"] == 2.8
     assert [session.values[f"en{bit}", "gain"] for bit in range(5)] == [1, 0, 1, 0, 0]
     assert [session.values[f"ep{bit}", "gain"] for bit in range(5)] == [0, 1, 0, 1, 1]
     assert session.values["efbp1", "gain"] == 0.5 and session.values["efbn2", "gain"] == -0.5
+
+
+def test_every_guessed_net_is_carried():
+    bench_module = load_bench()
+    guesses = bench_module.guessed_nets()
+    nets = [net for parameter, net in guesses]
+    assert len(set(nets)) == len(nets) > 30
+    assert {"outp", "outn", "xdut.xin.dswn", "xdut.xcm.servo"} <= set(nets)
+    assert all(parameter == "guess_" + net.split(".")[-1] for parameter, net in guesses)
+
+
+def test_guess_without_default_fails(tmp_path):
+    bench_module = load_bench()
+    guesses = tmp_path / "start.spice"
+    guesses.write_text(".param default_ap = 2.9  guess_ap = {default_ap}  guess_an = 2.9\n"
+                       ".nodeset v(xdut.ap)={supply_start*guess_ap} v(xdut.an)={supply_start*guess_an}\n")
+    with pytest.raises(bench_module.BenchError, match="guess_an no default"):
+        bench_module.guessed_nets(guesses)
+
+
+# ------------------------------------------------------------------------------
+# Continuation
+# ------------------------------------------------------------------------------
+
+def test_code_change_keeps_the_guesses():
+    bench_module = load_bench()
+    session = SolvingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(2.8)
+    bench.set_code("n", 7)
+    bench.offset(2.8)
+    resets = session.resets
+    bench.set_code("n", 3)
+    bench.offset(2.8)
+    assert session.resets == resets
+    assert session.values["en0", "gain"] == 1 and session.values["en4", "gain"] == 0
+
+
+def test_far_condition_is_walked():
+    bench_module = load_bench()
+    session = SolvingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(1.65)
+    bench.set_temperature(-40)
+    bench.set_supply(3.6)
+    assert bench.offset(0.5) == pytest.approx(0.1)
+    assert session.sweeps == [("temp", 25, -40, 13), ("vdd", 3.3, 3.6, 6), ("vcm", 1.65, 0.5, 23)]
+    assert session.values["vcm", "dc"] == 1.65
+    assert bench.operating_points == 1
+    assert bench.sweep_points == 14 + 7 + 24
+
+
+def test_output_sign_is_opposite_to_the_closed_loop_offset():
+    bench_module = load_bench()
+    session = SolvingSession()
+    bench = bench_module.Bench(session)
+    bench.tie_inputs(2.8)
+    sign = bench.output_sign()
+    assert bench.gain == 0
+    offset = bench.offset(2.8)
+    assert offset != 0
+    assert sign == (offset < 0) - (offset > 0)
+    assert all(condition.gain == 1 for condition, voltages in bench.solutions)
+
+
+def test_closed_loop_after_open_loop_carries_again():
+    bench_module = load_bench()
+    session = SolvingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(2.8)
+    bench.tie_inputs(2.8)
+    bench.output_sign()
+    bench.set_code("n", 31)
+    bench.offset(2.8)
+    assert session.values["guess_outp", "param"] == pytest.approx(1.28)
+    assert bench.operating_points == 3
+
+
+def test_offsets_of_a_row_come_from_one_sweep():
+    bench_module = load_bench()
+    session = SolvingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(0.5)
+    row = bench.offsets((0.5, 1.65, 2.8))
+    assert row == pytest.approx({0.5: 0.1, 1.65: 0.33, 2.8: 0.56})
+    assert session.sweeps == [("vcm", 0.5, 2.8, 46)]
+    assert bench.operating_points == 1
+
+    # the next row is walked from the start of this one, which the deck holds
+    resets = session.resets
+    bench.set_supply(3.6)
+    bench.offsets((0.5, 1.65, 2.8))
+    assert session.sweeps[1:] == [("vdd", 3.3, 3.6, 6), ("vcm", 0.5, 2.8, 46)]
+    assert session.resets == resets + 1
+
+
+def test_offsets_off_the_sweep_grid_fail():
+    bench_module = load_bench()
+    bench = bench_module.Bench(SolvingSession())
+    with pytest.raises(bench_module.BenchError, match="whole number"):
+        bench.offsets((0.5, 2.82))
+
+
+def test_solve_away_from_its_start_fails():
+    bench_module = load_bench()
+    session = SolvingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(1.65)
+    session.moved = 0.02
+    with pytest.raises(bench_module.BenchError, match="left the state"):
+        bench.offset(1.65)
 
 
 def test_code_sources_are_in_the_fixture():
@@ -226,7 +379,9 @@ def test_code_sources_are_in_the_fixture():
 def test_input_drive(gain):
     bench_module = load_bench()
     session = RecordingSession()
-    bench_module.Bench(session).feedback(gain)
+    bench = bench_module.Bench(session)
+    bench.feedback(gain)
+    bench.apply(bench.condition(2.8))
 
     # the VCVS lines of the deck, each adding gain x v(control) to its reference
     sources = {}
@@ -252,3 +407,27 @@ def test_top_level_loses_its_includes():
     text = bench_module.top_level()
     assert ".subckt garnet_rail" in text.lower()
     assert ".include" not in text.lower()
+
+
+class StumblingSession(SolvingSession):
+    """Loses the first sweep it is given, as a DC sweep that falls back to a transient op."""
+
+    def __init__(self):
+        super().__init__()
+        self.stumbled = False
+
+    def sweep(self, source, start, stop, steps, *nodes):
+        if not self.stumbled:
+            self.stumbled = True
+            raise NgspiceError("Transient op started")
+        return super().sweep(source, start, stop, steps, *nodes)
+
+
+def test_lost_sweep_runs_again_finer_and_keeps_its_grid():
+    bench_module = load_bench()
+    session = StumblingSession()
+    bench = bench_module.Bench(session)
+    bench.offset(0.5)
+    row = bench.offsets((0.5, 1.65, 2.8))
+    assert row == pytest.approx({0.5: 0.1, 1.65: 0.33, 2.8: 0.56})
+    assert session.sweeps[-1] == ("vcm", 0.5, 2.8, 46 * bench_module.REFINE)
