@@ -174,3 +174,12 @@ mirror was therefore set to L = 1.5 um (xmnd2 to xmnrp), the PMOS balance
 mirror to L = 0.5 um (xmpd2 to xmprp), and the switch diode mirrors were
 left as they were.
 
+Result
+------
+
+With both balance mirrors shortened and r_p raised to 2.39 (see the UGB
+flatness note), the cmloop bench on the extracted core read 59.3 deg at tt,
+62.5 deg at ss_hot, 64.7 deg at ss_cold, 55.0 deg at ff_cold and 53.3 deg at
+ff_hot, the worst corner, in 25 mV steps with every operating point plain. The run was
+`signoff sim signoff/garnet_rail.toml ac cmloop noise hd3 stage startup power fold` at all five corners.
+

@@ -90,3 +90,7 @@ high-CM end and the mean toward the N window peak, which is the largest
 deviation at both cold corners. r_p was raised to 2.39 (xmns1 286 um in 29
 fingers, xmpap and xmpan 62.2 um) and r_n kept at 2.5.
 
+The ac bench then read 10.6 % at tt, 9.5 % at ss_hot, 13.8 % at ss_cold,
+13.7 % at ff_cold and 9.7 % at ff_hot in 25 mV steps on the extracted core
+(`signoff sim signoff/garnet_rail.toml ac cmloop noise hd3 stage startup power fold`, all five corners). The cold corners keep the least margin.
+

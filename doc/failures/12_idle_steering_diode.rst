@@ -42,3 +42,8 @@ and check that the step's own op lands in the same state, within 5 mV of
 the sweep's differential output. With both changes a scratch copy of the ac
 bench at ss_cold on the extracted core ran all 121 steps with no fallback in
 6 minutes, about a third of its earlier time.
+
+In the whole run of the benches on the extracted core (`signoff sim signoff/garnet_rail.toml ac cmloop noise hd3 stage startup power fold`, all five
+corners), no ac, cmloop or noise step fell back to a transient op, and the
+fold bench needed no restart after its first point.
+
