@@ -12,6 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 
 empty :=
 space := $(empty) $(empty)
+comma := ,
 
 .PHONY: all sim check deps test signoff pending crossings cmstep clean
 
@@ -38,21 +39,27 @@ sim: deps
 # ------------------------------------------------------------------------------
 # Recorded runs
 # ------------------------------------------------------------------------------
-# No row uses the cmstep bench, so signoff run leaves it out. Each corner's
-# figures are taken from its log at once, because the next run empties the
-# bench's folder. A step whose operating point came from a transient op is
-# marked, and its corner's figures are void, which fails the target after
-# the record is written.
-cmstep: deps
+# No row uses the cmstep bench, so signoff run leaves it out. One run takes
+# every corner, and each corner's figures are read from its own log. A log
+# with an error line or a transient op makes its corner void, which fails the
+# target after the record is written.
+CMSTEP_CORNERS := $(subst $(space),$(comma),$(CORNERS))
+CMSTEP_LOGS    := build/signoff/garnet_rail.sim.cmstep/spec/cmstep
+
+cmstep: deps layout
 	@mkdir -p build $(RECORDS)
-	@{ echo "VOCM step of 20 mV in the inverting unity-gain stage, per input CM:"; \
-	   echo "vicm, settled input CM, output CM step (mV), overshoot (%), settling to 1 % (ns)"; \
-	   for corner in $(CORNERS); do \
-		command="$(SIGNOFF) sim signoff/garnet_rail.toml cmstep --corner $$corner"; \
-		log=build/signoff/garnet_rail.sim.cmstep/spec/cmstep/$$corner/run.log; \
-		echo; echo "\$$ $$command"; \
-		$$command > build/cmstep_$$corner.txt 2>&1; \
-		grep '^Not a sign-off' build/cmstep_$$corner.txt; \
+	@command="$(SIGNOFF) sim signoff/garnet_rail.toml cmstep --corner $(CMSTEP_CORNERS)"; \
+	status=0; $$command > build/cmstep_run.txt 2>&1 || status=$$?; \
+	{ echo "VOCM step of 20 mV in the inverting unity-gain stage, per input CM,"; \
+	  echo "each run from a supply ramp, extracted input_core, other blocks schematic:"; \
+	  echo "vicm, settled input CM, output CM step (mV), overshoot (%), settling to 1 % (ns)"; \
+	  echo; echo "\$$ $$command"; \
+	  grep '^Not a sign-off' build/cmstep_run.txt; \
+	  [ $$status -eq 0 ] || echo "VOID: the run ended with status $$status"; \
+	  for corner in $(CORNERS); do \
+		log=$(CMSTEP_LOGS)/$$corner/run.log; \
+		echo; echo "corner $$corner"; \
+		if [ ! -f $$log ]; then echo "VOID: no log"; continue; fi; \
 		if grep -q -i -E '^error|transient op' $$log; then \
 			echo "VOID: the log holds errors or transient operating points"; \
 			grep -i -E '^error' $$log; \
@@ -60,7 +67,7 @@ cmstep: deps
 		awk '/Transient op started/ { fallback = 1 } \
 		     /^[0-9.]+( [-0-9.e+]+){4}$$/ { print $$0 (fallback ? "  (transient op)" : ""); fallback = 0 }' $$log; \
 		grep -E '^(overshoot_pct|settle_ns) = ' $$log || echo "VOID: no figures"; \
-	   done; } > build/cm_step.txt
+	  done; } > build/cm_step.txt
 	@mv build/cm_step.txt $(RECORDS)/cm_step.txt
 	@cat $(RECORDS)/cm_step.txt
 	@! grep -q '^VOID' $(RECORDS)/cm_step.txt || { echo "cmstep: some corners are void"; exit 1; }
@@ -102,7 +109,7 @@ layout-picture: build/layout/input_core.gds
 # Records too long for CI
 # ------------------------------------------------------------------------------
 CROSSINGS := tt,ss_cold_3v0,ff_hot_3v0,tt_wcs,tt_bcs,ss_bcs,ff_wcs
-CROSSING_BENCHES := stage startup fold core_gm
+CROSSING_BENCHES := stage startup fold core_gm ac
 
 # The record is written whether or not a row was missed, and the target then
 # fails with the run's own status.

@@ -8,7 +8,15 @@ garnet-rail cmstep: 20 mV VOCM step across the takeover windows
 .include benches/start.spice
 
 .param vocm_step=20m
-.param step_time=0.5u
+
+* Each run starts from a supply ramp with every node at 0 V, as the chip does,
+* so no operating point is solved: an op inside the takeover windows fell back
+* to a transient op at tt and ss_hot. The output CM comes within 10 mV of VOCM
+* by 1.2 us, but the CMFB servo takes it the last 8 mV with a time constant
+* near 0.7 us at tt and slower at ss_cold, so the step comes at 14 us.
+.param supply_start=0
+.param ramp=1u
+.param step_time=14u
 .csparam output_cm={vocm}
 .csparam step_size={vocm_step}
 .csparam step_start={step_time}
@@ -40,7 +48,9 @@ Cloadn  OUTN    0       2p
 * ------------------------------------------------------------------------------
 * Step at each input CM
 * ------------------------------------------------------------------------------
-* The overshoot is taken past the final value, which is the mean of the last
+* The output CM must hold still before the step: its means over the two
+* 250 ns ahead of the edge agree within a fifth of the 1 % band. The
+* overshoot is taken past the final value, which is the mean of the last
 * 200 ns. The settling time runs from the start of the edge to the last exit
 * from 1 % of the step, so a response still ringing at the end reads the
 * whole window.
@@ -73,15 +83,20 @@ while index < 19
   let step_ns   = 0
   alter Vsrcp dc = $&source_cm
   alter Vsrcn dc = $&source_cm
-  tran 1n 3u 0 2n
+  tran 1n 16.5u 0 2n uic
 
   let output_cm_wave = (v(OUTP) + v(OUTN))/2
   let input_cm_wave  = (v(INP) + v(INN))/2
-  meas tran before   avg output_cm_wave from=0.3u to=0.5u
-  meas tran after    avg output_cm_wave from=2.8u to=3u
-  meas tran input_cm avg input_cm_wave  from=0.3u to=0.5u
-  meas tran peak     max output_cm_wave from=0.5u to=3u
+  meas tran early    avg output_cm_wave from=13.5u to=13.75u
+  meas tran before   avg output_cm_wave from=13.75u to=14u
+  meas tran after    avg output_cm_wave from=16.3u to=16.5u
+  meas tran input_cm avg input_cm_wave  from=13.5u to=14u
+  meas tran peak     max output_cm_wave from=14u to=16.5u
   let moved = after - before
+  let drift = abs(before - early)
+  if drift > 0.002*step_size
+    echo "Error: output CM moves $&drift V before the step at input CM $&vicm V, not settled"
+  end
   if abs(moved - step_size) > 0.1*step_size
     echo "Error: output CM moved $&moved V for a $&step_size V step at input CM $&vicm V"
   end

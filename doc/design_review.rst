@@ -55,9 +55,8 @@ first-cut schematic.
        the switched-in current, with the subtracting copy 20 % large so the
        reference is surely off.
      - trim bench, which prints the 1.65 V residual and the offset moved
-       by the idle pair's DAC (cross_n_mv, cross_p_mv) per sample. It ran
-       only on an earlier schematic (cross terms 0.002 mV or less). On the
-       current schematic it finds no operating point (pending list).
+       by the idle pair's DAC (cross_n_mv, cross_p_mv) per sample, at tt,
+       ss_hot and ff_cold with the extracted input core, in CI.
    * - R4
      - A sign-only search leaves up to one LSB, and the drift term was sized
        from the wrong sigma, so the offset budget did not close.
@@ -71,18 +70,16 @@ first-cut schematic.
      - medium
      - The locked row names tt, ss_hot and ff_cold. One ngspice session a
        sample.
-     - trimmed_offset row at three corners with 30 samples. The bench does
-       not run on the current schematic (pending list).
+     - trimmed_offset row at three corners with 30 samples, in CI.
    * - R6
      - The takeover forms a positive CM loop, which a probe at the error
        amplifier misses.
      - high
      - R2 removes the imbalance. The cmloop probe sits in series with both
        outputs, ahead of loads, sense and feedback, over the whole sweep.
-     - cmloop bench at every corner. The margin is still below 50 degrees
-       inside the takeover windows (pending list). The 20 mV VOCM step at
-       the switch midpoint was run once as a scratch transient on an earlier
-       schematic (96 % overshoot), not on the current one.
+     - cm_loop_margin row at every corner in 25 mV steps of the input CM
+       (see C4). The 20 mV VOCM step across both takeover windows is the
+       record of `make cmstep` (doc/records/cm_step.txt), outside CI.
    * - R7
      - A high-impedance error amplifier driving the steering gates adds a
        second integrator, leaving about 7 degrees of CM margin.
@@ -112,8 +109,8 @@ first-cut schematic.
      - medium
      - 44 MHz or more at ss_hot and 60 degrees at every corner on the
        schematic.
-     - ac at every corner on the schematic. The extracted input_core is not
-       built yet.
+     - ac at every corner with the extracted input core. The margins left
+       after extraction are in the README results table.
    * - R11
      - The folding-source noise target conflicted with headroom at 3.0 V.
      - medium
@@ -126,8 +123,7 @@ first-cut schematic.
      - The trim bench measures each DAC at codes 0 and 31 at its own trim
        common mode, 25 C and 3.3 V.
      - Project rows trim_range_n and trim_range_p, 8 mV or more at tt,
-       ss_hot and ff_cold, 30 samples. The trim bench does not run on the
-       current schematic, so both rows are on the pending list.
+       ss_hot and ff_cold, 30 samples, in CI.
 
 3. Review of the first circuit
 ==============================
@@ -194,9 +190,10 @@ signoff/pending.
        mirrors were shortened, which moves their poles away from the CM
        crossover. A slower CMFB servo was tried and taken back, because it
        slowed start-up past 10 us.
-     - cm_loop_margin row at every corner. The 20 mV VOCM step across both
-       windows is `make cmstep`, recorded in doc/records/cm_step.txt; it is
-       not run in CI.
+     - cm_loop_margin row at every corner. The 20 mV VOCM step at 19 input
+       CMs across both windows is `make cmstep`, each run from a supply
+       ramp, recorded in doc/records/cm_step.txt with the command that made
+       it; it is not run in CI and has no row.
    * - C5
      - CI time grew with every failed operating point.
      - low
@@ -242,8 +239,9 @@ signoff/pending.
      - medium
      - The switch gate filter holds the switch current still well below
        the balance poles.
-     - cm_loop_margin at every corner. The VOCM step record
-       (`make cmstep`) was run on an earlier netlist only.
+     - cm_loop_margin at every corner, and the VOCM step record of
+       `make cmstep` (doc/records/cm_step.txt) on the final netlist with the
+       extracted input core, outside CI.
    * - S4
      - A bleed in a steering diode would reach the idle pair and its DAC.
      - medium

@@ -21,10 +21,13 @@ def record(config, folder, command):
     status = read_status(Path(folder) / "table.md")
 
     lines = [TITLE, "=" * len(TITLE), "",
-             "Each block's shortest bench was run once at corners that the sign-off",
-             "corners do not cross. The corners are set in benches/crossings.toml and",
-             "the Source column says which blocks were simulated from their",
-             "extracted layout. This file is written by `make crossings`, which ran:", "",
+             "Each block's shortest bench, and the ac bench of the whole OTA, was run",
+             "once at corners that the sign-off corners do not cross. The corners are",
+             "set in benches/crossings.toml and the Source column says which blocks",
+             "were simulated from their extracted layout. The Status column is the",
+             "sign-off command's own wording for a simulation run, which says 'on the",
+             "schematic' also where the input core is extracted. This file is written",
+             "by `make crossings`, which ran:", "",
              f"    {command}", "",
              "The table gives the worst figure of each row at each corner.", "",
              ".. list-table::", "   :header-rows: 1", "",
