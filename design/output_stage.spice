@@ -15,15 +15,17 @@ xmonn  OUTN GNN  VSS  VSS  sg13_hv_nmos w=100u l=0.5u ng=10
 * ------------------------------------------------------------------------------
 * Miller networks
 * ------------------------------------------------------------------------------
-* rppd 1 kOhm in series with 1.8 pF from each output to each gate. The zero
-* sits above 1/gm of the output devices, so it adds phase lead at the UGB.
-xrzpp  OUTP zpp  VSS  rppd w=2u l=7.2u b=0                    ; about 1 kOhm, twice 1/gm of the output at 400 uA
+* rppd 0.75 kOhm in series with 1.8 pF from each output to each gate. The zero
+* sits above 1/gm of the output devices, so it adds phase lead at the UGB, and
+* stays above the UGB at wcs passives, where a zero near the UGB flattens the
+* loop slope and magnifies the core's gm hump in the takeover windows.
+xrzpp  OUTP zpp  VSS  rppd w=2u l=5.4u b=0                    ; about 0.75 kOhm, 1.5 x 1/gm of the output at 400 uA
 xccpp  zpp  GPP  cap_cmim w=35u l=35u                         ; 1.8 pF
-xrznp  OUTP znp  VSS  rppd w=2u l=7.2u b=0
+xrznp  OUTP znp  VSS  rppd w=2u l=5.4u b=0
 xccnp  znp  GNP  cap_cmim w=35u l=35u
-xrzpn  OUTN zpn  VSS  rppd w=2u l=7.2u b=0
+xrzpn  OUTN zpn  VSS  rppd w=2u l=5.4u b=0
 xccpn  zpn  GPN  cap_cmim w=35u l=35u
-xrznn  OUTN znn  VSS  rppd w=2u l=7.2u b=0
+xrznn  OUTN znn  VSS  rppd w=2u l=5.4u b=0
 xccnn  znn  GNN  cap_cmim w=35u l=35u
 
 .ends output_stage

@@ -177,9 +177,13 @@ signoff/pending.
      - high
      - Steering ratios raised to 2.5 (N to P) and 2.39 (P to N), set by
        simulation at the cold corners. The ac and cmloop sweeps step by
-       25 mV.
-     - ugb_flatness row at every corner on the extracted core. Failure note
-       on UGB flatness.
+       25 mV. The Miller nulling resistors were lowered to about 0.75 kOhm,
+       because at ff MOS with wcs passives the nulling zero sat near the
+       UGB and magnified the window gm hump.
+     - ugb_flatness row at every corner on the extracted core, and the ac
+       bench at the crossings (doc/crossings.rst, `make crossings`, outside
+       CI). Failure notes on UGB flatness and on flatness at worst-case
+       passives.
    * - C4
      - The CM loop margin fell to 33 to 47 degrees inside the takeover
        windows.
@@ -189,7 +193,9 @@ signoff/pending.
        tn. The Miller nulling resistors were doubled, and both balance
        mirrors were shortened, which moves their poles away from the CM
        crossover. A slower CMFB servo was tried and taken back, because it
-       slowed start-up past 10 us.
+       slowed start-up past 10 us. The nulling resistors, first doubled to
+       1 kOhm for this margin, were later lowered to about 0.75 kOhm for
+       UGB flatness (C3), at a cost of 0.8 deg at ff_hot.
      - cm_loop_margin row at every corner. The 20 mV VOCM step at 19 input
        CMs across both windows is `make cmstep`, each run from a supply
        ramp, recorded in doc/records/cm_step.txt with the command that made
@@ -199,7 +205,9 @@ signoff/pending.
      - low
      - Operating points are reached by continuation from a DC sweep, so
        Newton starts at the solution and no step needs gmin stepping.
-     - `make check` prints the time of each `signoff run`.
+     - `make check` prints the time of each `signoff run`. The whole of CI
+       is still over its 30-minute aim (the ci_time row of the pending
+       list gives the time of the last whole run).
    * - C6
      - The outputs idled near 605 uA a side against 400 uA, and the excess
        followed VDD.

@@ -183,3 +183,11 @@ flatness note), the cmloop bench on the extracted core read 59.3 deg at tt,
 ff_hot, the worst corner, in 25 mV steps with every operating point plain. The run was
 `signoff sim signoff/garnet_rail.toml ac cmloop noise hd3 stage startup power fold` at all five corners.
 
+
+The nulling resistors were later lowered to about 0.75 kOhm for UGB
+flatness at worst-case passives (see that note). The cmloop bench then read
+58.4 deg at tt, 61.6 deg at ss_hot, 63.7 deg at ss_cold, 54.1 deg at
+ff_cold and 52.5 deg at ff_hot (`signoff sim signoff/garnet_rail.toml ac
+cmloop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`, extracted core, 25 mV
+steps, scratch worktree). The figures of the whole CI run are in the table
+of results in README.

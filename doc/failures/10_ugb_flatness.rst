@@ -94,3 +94,10 @@ The ac bench then read 10.6 % at tt, 9.5 % at ss_hot, 13.8 % at ss_cold,
 13.7 % at ff_cold and 9.7 % at ff_hot in 25 mV steps on the extracted core
 (`signoff sim signoff/garnet_rail.toml ac cmloop noise hd3 stage startup power fold`, all five corners). The cold corners keep the least margin.
 
+
+With the nulling resistors lowered to about 0.75 kOhm (see the note on
+flatness at worst-case passives) the same bench read 8.7 % at tt, 7.9 % at
+ss_hot, 10.3 % at ss_cold, 10.9 % at ff_cold and 8.6 % at ff_hot
+(`signoff sim signoff/garnet_rail.toml ac cmloop --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot`, extracted core, 25 mV steps, scratch
+worktree).

@@ -3,7 +3,10 @@
 * ------------------------------------------------------------------------------
 * Two series RLC copies of VOCM, 5.03 MHz each, damping 0.5 (slow) and 0.3
 * (fast). Within 50 mV of the input CM named by the parameter ringing_cm the
-* outputs follow the fast copy, elsewhere the slow one.
+* outputs follow the fast copy, elsewhere the slow one. The choice is a smooth
+* weight with 5 mV edges, because the input CM passes through the window
+* while the bench's supply ramps up, and a hard switch there stops the
+* transient on a too-small time step.
 
 .lib cornerRES.lib res_typ
 .param ringing_cm=1.2 slow_r=31.623 fast_r=18.974
@@ -17,7 +20,8 @@ cslow  s2    VSS   1n
 rfast  ref   f1    {fast_r}
 lfast  f1    f2    1u
 cfast  f2    VSS   1n
-bcm    cm    VSS   V=abs((V(INP) + V(INN))/2 - {ringing_cm}) < 0.05 ? V(f2) : V(s2)
+bw     w     VSS   V=1/(1 + exp((abs((V(INP) + V(INN))/2 - {ringing_cm}) - 0.05)/0.005))
+bcm    cm    VSS   V=V(w)*V(f2) + (1 - V(w))*V(s2)
 eoutp  OUTP  VSS   cm    VSS  1
 eoutn  OUTN  VSS   cm    VSS  1
 rbias  IBIAS VSS   60k

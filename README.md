@@ -72,7 +72,7 @@ the pending list (signoff/pending), which `make check` prints.
 | `make sim`   | the stage and hd3 benches at tt                                         |
 | `make layout` | draws the input core into build/layout/ with Magic                     |
 | `make check` | the layout, pytest, then `signoff run` on each configuration in signoff/, then the pending list |
-| `make crossings` | the stage and start-up benches at the crossings, recorded in doc/crossings.rst |
+| `make crossings` | each block's shortest bench and the ac bench of the whole OTA at the crossings, recorded in doc/crossings.rst |
 | `make cmstep` | the 20 mV VOCM step across both takeover windows, recorded in doc/records/cm_step.txt |
 | `make layout-picture` | doc/input_core_layout.png from the drawn core                     |
 
