@@ -205,9 +205,11 @@ signoff/pending.
      - low
      - Operating points are reached by continuation from a DC sweep, so
        Newton starts at the solution and no step needs gmin stepping.
-     - `make check` prints the time of each `signoff run`. The whole of CI
-       is still over its 30-minute aim (the ci_time row of the pending
-       list gives the time of the last whole run).
+     - `make check` prints the time of each `signoff run`. The last whole
+       CI run (.ci/run on a clean clone with an empty HOME, the run of the
+       table of results in README) took 1668 s on 8 cores, under the
+       30-minute aim by less than 3 minutes; signoff run on the OTA took
+       1624 s of it.
    * - C6
      - The outputs idled near 605 uA a side against 400 uA, and the excess
        followed VDD.

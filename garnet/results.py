@@ -32,7 +32,9 @@ def read_values(path):
                 value = float(line["value"])
             except ValueError:
                 raise ResultsError(f"{path}: '{line['value']}' of {line['row']} is not a number") from None
-            corner = line["where"].split()[0].split("/")[0]
+            corner = re.match(r"[A-Za-z0-9_]*", line["where"].strip()).group(0)
+            if not corner:
+                raise ResultsError(f"{path}: '{line['where']}' of {line['row']} names no corner")
             rows.setdefault(line["row"], {}).setdefault(corner, []).append((value, line["netlist"]))
     if not rows:
         raise ResultsError(f"{path} holds no figure")
@@ -46,7 +48,8 @@ def read_status(path):
         raise ResultsError(f"{path} not found")
     status = {}
     for line in path.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # a '|' inside a cell is written '\|'
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) >= 8:
             status[cells[0]] = cells[-1]
     return status

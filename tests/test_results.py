@@ -56,3 +56,23 @@ def test_drawn_cells_are_named_in_the_source():
     assert results.source_text("schematic", ["input_core"]) == "extracted input_core, other blocks schematic"
     assert results.source_text("schematic", []) == "schematic"
     assert results.source_text("extracted", ["input_core"]) == "extracted"
+
+
+def test_corner_followed_by_a_comma_or_a_word(tmp_path):
+    path = write(tmp_path, 'sigma,"tt, sigma of 30 samples",0.9,mV,schematic\n'
+                           "trimmed_offset,ss_hot sample 5,1.3,mV,schematic\n")
+    values = results.read_values(path)
+    assert values["sigma"]["tt"] == [(0.9, "schematic")]
+    assert values["trimmed_offset"]["ss_hot"] == [(1.3, "schematic")]
+
+
+def test_where_with_no_corner_fails(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.read_values(write(tmp_path, "ugb, ,5.1,MHz,schematic\n"))
+
+
+def test_status_of_a_row_whose_text_holds_a_bar(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Worst | Unit | Where | Min | Max | Status |\n|---|---|---|---|---|---|---|---|\n"
+                    "| Largest \\|offset\\| after trim | at most 1.5 | 1.29 | mV | ss_hot sample 5 | 0.3 | 1.29 | met on the schematic |\n")
+    assert results.read_status(path) == {"Largest |offset| after trim": "met on the schematic"}
