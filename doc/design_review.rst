@@ -205,11 +205,12 @@ signoff/pending.
      - low
      - Operating points are reached by continuation from a DC sweep, so
        Newton starts at the solution and no step needs gmin stepping.
-     - `make check` prints the time of each `signoff run`. The last whole
-       CI run (.ci/run on a clean clone with an empty HOME, the run of the
-       table of results in README) took 1668 s on 8 cores, under the
-       30-minute aim by less than 3 minutes; signoff run on the OTA took
-       1624 s of it.
+     - `make check` prints the time of each `signoff run`. Two whole CI
+       runs (.ci/run on clean clones with an empty HOME, the first of them
+       the run of the table of results in README) took 1668 s and 1834 s
+       on 8 cores with the same figures, so CI sits at its 30-minute aim,
+       not under it; the ci_time row of the pending list says where the
+       time goes.
    * - C6
      - The outputs idled near 605 uA a side against 400 uA, and the excess
        followed VDD.

@@ -49,7 +49,7 @@ The pins are listed in the table below, in subcircuit port order.
 
 ## 2. Results
 
-The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification: the run of `make check` by .ci/run on a clean clone of commit 4de33b7 with an empty HOME, whose design is the design of this commit (the later commit changed only this table, the table script and its tests). That run ended SIGNOFF OPEN with model_hd3 as its one open item, since the model is not built yet, and the whole of CI took 1668 s on 8 cores. Every bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. Limits are the specification's, and project rows carry the project's own bounds. No run was voided. A corner left empty has no figure because the row names fewer corners (the trim rows, power and the rows held at typical), or, for the two model rows, because the model is not built yet; signoff/pending gives the reason for every row that is not met. The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample; the untrimmed row gives the sigma of its 30 samples at tt.
+The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification: the run of `make check` by .ci/run on a clean clone of commit 4de33b7 with an empty HOME, whose design is the design of this commit (the later commit changed only this table, the table script and its tests). That run ended SIGNOFF OPEN with model_hd3 as its one open item, since the model is not built yet, and the whole of CI took 1668 s on 8 cores (a second run, on the commit of this table, took 1834 s with the same figures). Every bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. Limits are the specification's, and project rows carry the project's own bounds. No run was voided. A corner left empty has no figure because the row names fewer corners (the trim rows, power and the rows held at typical), or, for the two model rows, because the model is not built yet; signoff/pending gives the reason for every row that is not met. The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample; the untrimmed row gives the sigma of its 30 samples at tt.
 
 <!-- results table: written by python3 -m garnet.results -->
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source | Status |
