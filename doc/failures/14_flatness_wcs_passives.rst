@@ -94,8 +94,9 @@ The input core's own row (core_gm, 1.15 to 2.4 mS, a project bound in the
 input core's configuration) reads 2.443 mS at ff_wcs at its 2.4 V sample.
 The wcs rppd in the window references (xr_swn, xr_swp in bias) shifts the
 P takeover window by about 50 mV, so the 2.4 V sample lands on its gm
-hump. A scratch sweep of the core_gm deck in fine steps showed that the
-hump already reaches 2.49 to 2.55 mS above 2.45 V at ff_cold, a sign-off
+hump. A scratch copy of the core_gm deck stepped in fine input CM steps,
+whose exact command and netlist (schematic or extracted core) were not
+kept, showed that the hump already reaches 2.49 to 2.55 mS above 2.45 V at ff_cold, a sign-off
 corner, between the row's three samples (0.9, 1.65, 2.4 V). The bound
 stands for the UGB flatness of the whole OTA, which the ac bench judges
 directly in 25 mV steps and which is met at every sign-off corner and
