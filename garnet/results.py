@@ -66,7 +66,9 @@ def limit_text(spec):
 
 def worst(spec, values):
     """The value that sits nearest its limit, with its netlist."""
-    if "min" in spec and "max" not in spec:
+    if "min" in spec and "max" in spec:
+        return min(values, key=lambda item: min(item[0] - spec["min"], spec["max"] - item[0]))
+    if "min" in spec:
         return min(values)
     return max(values, key=lambda item: item[0]) if "max" in spec else values[0]
 

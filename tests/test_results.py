@@ -29,6 +29,14 @@ def test_worst_of_a_maximum_row_in_both_orders(tmp_path, order):
     assert results.worst({"max": -66}, values["hd3"]["ss_hot"]) == (-70.0, "extracted")
 
 
+@pytest.mark.parametrize("order", [("1.2", "2.1", "2.5"), ("2.5", "2.1", "1.2"), ("2.1", "1.2", "2.5")])
+def test_worst_of_a_two_sided_row_is_nearest_either_bound(tmp_path, order):
+    path = write(tmp_path, "".join(f"core_gm,tt,{value},mS,extracted\n" for value in order))
+    values = results.read_values(path)
+    assert results.worst({"min": 1.6, "max": 2.4}, values["core_gm"]["tt"]) == (1.2, "extracted")
+    assert results.worst({"min": 1.0, "max": 2.4}, values["core_gm"]["tt"]) == (2.5, "extracted")
+
+
 def test_sample_rows_fold_into_their_corner(tmp_path):
     path = write(tmp_path, "trimmed_offset,tt/3,0.8,mV,schematic\ntrimmed_offset,tt/4,1.1,mV,schematic\n")
     values = results.read_values(path)
