@@ -14,7 +14,7 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-.PHONY: all sim check deps test signoff pending crossings cmstep clean
+.PHONY: all sim check deps test signoff pending crossings cmstep offset-histogram clean
 
 all: sim
 
@@ -120,6 +120,19 @@ crossings: deps layout
 		build/signoff/crossings.sim.$(subst $(space),+,$(CROSSING_BENCHES))/spec \
 		"$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)" doc/crossings.rst && \
 	echo "crossings recorded in doc/crossings.rst"; \
+	exit $$status
+
+# 300 mismatch samples of the trim bench at tt. The record is written whether
+# or not a sample failed, and the target then fails.
+OFFSET_COMMAND := $(SIGNOFF) sim signoff/garnet_rail.toml trim --corner tt --samples 300
+
+offset-histogram: deps layout
+	@mkdir -p $(RECORDS)
+	@status=0; \
+	$(OFFSET_COMMAND) > build/offset_run.txt 2>&1 || status=$$?; \
+	$(PYTHON) -m garnet.offset_record build/signoff/garnet_rail.sim.trim/spec/trim \
+		"$(OFFSET_COMMAND)" $(RECORDS)/untrimmed_offset.txt || status=1; \
+	echo "offset record in $(RECORDS)/untrimmed_offset.txt"; \
 	exit $$status
 
 pending:
