@@ -50,7 +50,10 @@ Esignaln INP    shiftn  signal  0       0.5
 * Three common modes
 * ------------------------------------------------------------------------------
 * Each run prints every noise source at 1 MHz for benches/noise_post.py, which
-* lists the largest contributors.
+* lists the largest contributors. A second noise run at the same operating
+* point then writes the input noise density from 1 kHz to 1 GHz to a raw file
+* in the run folder for the datasheet curve. It comes after the printed block,
+* so the 1 MHz figures are those of the first run alone.
 .control
 save v(INP) v(INN) v(OUTP) v(OUTN)
 + v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn) v(xdut.gpp) v(xdut.gpn) v(xdut.gnp) v(xdut.gnn)
@@ -64,6 +67,8 @@ let levels[0] = 0.9
 let levels[1] = 1.65
 let levels[2] = 2.4
 let density     = vector(3)
+set raw_files   = ( noise_0p9.raw noise_1p65.raw noise_2p4.raw )
+let slot        = 0
 let index       = 0
 let fine        = 0.00625
 let top         = levels[2]
@@ -134,6 +139,19 @@ while index < 3
   echo "noise at input CM $&vicm V: input $&cm_in V, output $&cm_out V, $&step_nv nV/rtHz"
   print all
   echo "end of noise at input CM $&vicm V"
+
+  * density curve
+  * A swept noise run leaves its integrated-noise plot current, and the
+  * spectrum is the plot before it.
+  set spot_plot = $curplot
+  noise v(OUTP,OUTN) Vsignal dec 10 1k 1g
+  set total_plot = $curplot
+  setplot previous
+  let slot = index + 1
+  write $raw_files[$&slot] inoise_spectrum
+  destroy $curplot $total_plot
+  setplot $spot_plot
+
   destroy $op_plot $curplot
   let index = index + 1
 end
