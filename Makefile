@@ -122,6 +122,27 @@ crossings: deps layout
 	echo "crossings recorded in doc/crossings.rst"; \
 	exit $$status
 
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# RUN is the folder that signoff run left, and LABEL names the design that it
+# ran (a commit), which every table and caption of the datasheet repeats.
+RUN   ?= build/signoff
+LABEL ?=
+
+.PHONY: datasheet plots
+
+datasheet:
+	@[ -n "$(LABEL)" ] || { echo "datasheet: give LABEL, the commit or run label of the run in $(RUN)"; exit 1; }
+	$(PYTHON) -m garnet.datasheet --run "$(LABEL)" \
+		signoff/garnet_rail.toml $(RUN)/garnet_rail/spec \
+		signoff/input_core.toml $(RUN)/input_core/spec doc/datasheet.rst
+
+plots:
+	@[ -n "$(LABEL)" ] || { echo "plots: give LABEL, the commit or run label of the run in $(RUN)"; exit 1; }
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m garnet.plots --run "$(LABEL)" $(RUN)/garnet_rail/spec doc/plots doc/datasheet.rst
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
