@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import sys
 from abc import ABC, abstractmethod
 from dataclasses import dataclass, field
 
@@ -125,3 +126,76 @@ def trim(tester):
     tester.tie_inputs(PMOS_TRIM_CM)
     pmos = search_pair(tester, "p")
     return TrimResult(nmos, pmos)
+
+
+# ------------------------------------------------------------------------------
+# Line protocol
+# ------------------------------------------------------------------------------
+# The search writes one pin command a line and reads the tester's answer:
+#   drive INP INN 2.800     ok      inputs tied at this common mode (V)
+#   drive NTRIM 10000       ok      code pins, bit 4 first, 1 is VDD and 0 is 0 V
+#   read OUTP OUTN          + or -  sign of OUTP - OUTN
+# and ends with 'done NTRIM bbbbb PTRIM bbbbb', or 'reject' in place of 'done'
+# where an offset lies outside the trim range.
+
+CODE_PINS = {"n": "NTRIM", "p": "PTRIM"}
+EXIT_DONE, EXIT_ERROR, EXIT_REJECT = 0, 1, 2
+
+
+def code_bits(code):
+    return format(code, "05b")
+
+
+class LineTester(Tester):
+    """A production tester that answers pin commands on a text stream."""
+
+    def __init__(self, replies, commands):
+        self.replies = replies
+        self.commands = commands
+
+    def ask(self, line):
+        self.commands.write(line + "\n")
+        self.commands.flush()
+        reply = self.replies.readline()
+        if not reply:
+            raise TrimError(f"the tester closed without answering '{line}'")
+        return reply.strip()
+
+    def drive(self, line):
+        reply = self.ask(line)
+        if reply != "ok":
+            raise TrimError(f"the tester answered '{reply}' to '{line}', not 'ok'")
+
+    def tie_inputs(self, common_mode):
+        self.drive(f"drive INP INN {common_mode:.3f}")
+
+    def set_code(self, pair, code):
+        self.drive(f"drive {CODE_PINS[pair]} {code_bits(code)}")
+
+    def output_sign(self):
+        line = "read OUTP OUTN"
+        reply = self.ask(line)
+        if reply not in ("+", "-"):
+            raise TrimError(f"the tester answered '{reply}' to '{line}', not '+' or '-'")
+        return 1 if reply == "+" else -1
+
+
+def main(replies=sys.stdin, commands=sys.stdout, errors=sys.stderr):
+    """Trims one part through the line protocol and returns the exit status."""
+    try:
+        result = trim(LineTester(replies, commands))
+    except TrimError as problem:
+        print(f"trim: {problem}", file=errors)
+        return EXIT_ERROR
+
+    outside = [pair for pair in (result.nmos, result.pmos) if not pair.in_range]
+    word = "reject" if outside else "done"
+    commands.write(f"{word} NTRIM {code_bits(result.code_n)} PTRIM {code_bits(result.code_p)}\n")
+    commands.flush()
+    for pair in outside:
+        print(f"trim: the {pair.pair.upper()}MOS offset lies outside the trim range", file=errors)
+    return EXIT_REJECT if outside else EXIT_DONE
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -3,14 +3,18 @@
 # ------------------------------------------------------------------------------
 
 import importlib.util
+import io
 import math
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from garnet.ngspice import NgspiceError
 
+from garnet import trim as trim_module
 from garnet.trim import (NMOS_TRIM_CM, PMOS_TRIM_CM, Tester, TrimError,
                          search_pair, trim)
 
@@ -157,6 +161,118 @@ def test_tester_without_sign_fails(answer):
 def test_unknown_pair_fails():
     with pytest.raises(TrimError, match="no DAC"):
         search_pair(PairTester(0.0, 0.0), "x")
+
+
+# ------------------------------------------------------------------------------
+# Line protocol
+# ------------------------------------------------------------------------------
+
+class PinDevice:
+    """A part on a tester: takes the search's pin commands and answers each one.
+
+    Its offsets follow a table of 32 values per pair, and each pair is seen
+    only at its own trim common mode. 'garble' replaces the answer to the
+    n-th command.
+    """
+
+    def __init__(self, offset_n, offset_p, direction=1, garble=None):
+        self.part = PairTester(offset_n, offset_p, direction)
+        self.garble = garble or {}
+        self.answers = []
+        self.lines = []
+
+    def answer(self, line):
+        words = line.split()
+        if words[:3] == ["drive", "INP", "INN"]:
+            self.part.tie_inputs(float(words[3]))
+            return "ok"
+        if words[0] == "drive" and words[1] in ("NTRIM", "PTRIM"):
+            self.part.set_code(words[1][0].lower(), int(words[2], 2))
+            return "ok"
+        if words == ["read", "OUTP", "OUTN"]:
+            return "+" if self.part.output_sign() > 0 else "-"
+        raise AssertionError(f"unknown command '{line}'")
+
+    # the search's output stream
+    def write(self, text):
+        for line in text.splitlines():
+            self.lines.append(line)
+            if not line.startswith(("done", "reject")):
+                reply = self.garble.get(len(self.lines), self.answer(line))
+                self.answers.append(reply)
+
+    def flush(self):
+        pass
+
+    # the search's input stream
+    def readline(self):
+        return self.answers.pop(0) + "\n" if self.answers else ""
+
+
+def bits(code):
+    return format(code, "05b")
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("offset_n, offset_p", [(2.1e-3, -3.4e-3), (-5.2e-3, 0.7e-3)])
+def test_entry_point_finds_known_codes(direction, offset_n, offset_p):
+    device = PinDevice(offset_n, offset_p, direction)
+    errors = io.StringIO()
+    assert trim_module.main(device, device, errors) == trim_module.EXIT_DONE
+    code_n = expected_code(device.part.tables["n"])
+    code_p = expected_code(device.part.tables["p"])
+    assert device.lines[-1] == f"done NTRIM {bits(code_n)} PTRIM {bits(code_p)}"
+    assert device.part.codes == {"n": code_n, "p": code_p}
+    assert device.lines[:3] == ["drive NTRIM 10000", "drive PTRIM 10000", "drive INP INN 2.800"]
+    assert "drive INP INN 0.500" in device.lines
+    assert errors.getvalue() == ""
+
+
+def test_entry_point_rejects_an_offset_beyond_the_range():
+    device = PinDevice(9e-3, 0.0)
+    errors = io.StringIO()
+    assert trim_module.main(device, device, errors) == trim_module.EXIT_REJECT
+    assert device.lines[-1].startswith("reject NTRIM 00000 PTRIM ")
+    assert "NMOS offset lies outside the trim range" in errors.getvalue()
+
+
+@pytest.mark.parametrize("command, reply", [(1, "yes"), (3, ""), (4, "+"), (5, "0"), (5, "ok"), (6, "+1")])
+def test_garbled_reply_fails(command, reply):
+    # commands 1 to 4 drive pins (4 sets NTRIM to 0), 5 reads the sign, 6 sets NTRIM to 31
+    device = PinDevice(1e-3, 1e-3, garble={command: reply})
+    errors = io.StringIO()
+    assert trim_module.main(device, device, errors) == trim_module.EXIT_ERROR
+    assert not any(line.startswith(("done", "reject")) for line in device.lines)
+    assert "trim: the tester" in errors.getvalue()
+
+
+def test_closed_tester_fails():
+    errors = io.StringIO()
+    assert trim_module.main(io.StringIO(""), io.StringIO(), errors) == trim_module.EXIT_ERROR
+    assert "closed without answering 'drive NTRIM 10000'" in errors.getvalue()
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_module_runs_as_a_program(direction):
+    device = PinDevice(-2.3e-3, 4.4e-3, direction)
+    root = Path(__file__).resolve().parent.parent
+    process = subprocess.Popen([sys.executable, "-m", "garnet.trim"], cwd=root, text=True,
+                               stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    last = None
+    for count in range(100):
+        line = process.stdout.readline().strip()
+        if not line or line.startswith(("done", "reject")):
+            last = line
+            break
+        process.stdin.write(device.answer(line) + "\n")
+        process.stdin.flush()
+    process.stdin.close()
+    assert process.wait(timeout=30) == 0, process.stderr.read()
+    process.stdout.close()
+    process.stderr.close()
+    code_n = expected_code(device.part.tables["n"])
+    code_p = expected_code(device.part.tables["p"])
+    assert last == f"done NTRIM {bits(code_n)} PTRIM {bits(code_p)}"
 
 
 # ------------------------------------------------------------------------------
