@@ -11,6 +11,9 @@ stage with translinear class-AB control drives Miller-compensated class-AB
 outputs. A continuous-time CMFB holds the output common mode at VOCM, and
 two 5-bit current DACs trim the offset of each input pair.
 
+The [garnet-rail datasheet](doc/datasheet.rst) gives the pins, every figure
+with its source and run, the typical curves, the trim procedure and the layout.
+
 ## 1. Block diagram
 
 The macro is built from five leaf blocks, one SPICE subcircuit each in
@@ -84,7 +87,7 @@ The drawn input core is signed off alone by `signoff run signoff/input_core.toml
 ## 3. Tools and commands
 
 The project needs ngspice and Magic with the IHP SG13G2 PDK under PDK_ROOT,
-Python 3 with NumPy, pytest and the klayout module, and `signoff`, the
+Python 3 with NumPy, pytest and the klayout module (matplotlib for `make plots`), and `signoff`, the
 sign-off command installed on the design machines. `signoff` runs every bench at every corner of the
 specification and judges each figure. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
@@ -98,6 +101,8 @@ the pending list (signoff/pending), which `make check` prints.
 | `make crossings` | each block's shortest bench and the ac bench of the whole OTA at the crossings, recorded in doc/crossings.rst |
 | `make cmstep` | the 20 mV VOCM step across both takeover windows, recorded in doc/records/cm_step.txt |
 | `make layout-picture` | doc/input_core_layout.png from the drawn core                     |
+| `make datasheet LABEL=...` | the electrical characteristics of the datasheet from the runs in build/signoff (or RUN=folder), LABEL naming the commit they ran |
+| `make plots LABEL=...` | the datasheet's curves in doc/plots/ from the same runs, with matplotlib |
 
 Every command installs the Python packages it misses. CI runs .ci/run, which
 installs what it uses and calls `make check`.
@@ -112,4 +117,4 @@ installs what it uses and calls `make check`.
 | garnet/  | raw-file reader, spectrum and HD3, trim search              |
 | signoff/ | sign-off configuration, locked limits copy, pending list    |
 | tests/   | pytest suite, tests/cases/ for inputs written here          |
-| doc/     | design review table and design failure notes                |
+| doc/     | datasheet and its curves, design review table, design failure notes |
