@@ -158,7 +158,13 @@ def figure(plt, rows=1):
 
 
 def save(fig, path):
+    from PIL import Image
+
+    # A 64-colour palette keeps a PNG of many anti-aliased curves to about a quarter of its size.
     fig.savefig(path, dpi=DPI)
+    with Image.open(path) as image:
+        palette = image.convert("RGB").quantize(colors=64)
+    palette.save(path, optimize=True)
     size = Path(path).stat().st_size
     if size > MAX_BYTES:
         raise PlotError(f"{path} is {size} bytes, more than {MAX_BYTES}")
@@ -208,7 +214,7 @@ def plot_noise(plt, spec, path):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
     axis.legend(fontsize=7, ncol=5)
-    axis.grid(linewidth=0.3, which="both")
+    axis.grid(linewidth=0.3)
     save(fig, path)
 
 
