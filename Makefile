@@ -14,7 +14,7 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-.PHONY: all sim check deps test signoff pending crossings cmstep clean
+.PHONY: all sim check deps test signoff pending crossings cmstep model clean
 
 all: sim
 
@@ -75,18 +75,28 @@ cmstep: deps layout
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-check: layout test signoff pending
+check: layout model test signoff pending
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps model
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		$(SIGNOFF) run $$config || exit 1; \
 		echo "$$config: signoff run took $$(( $$(date +%s) - start )) s" | tee -a build/signoff_times.txt; \
 	done
+
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+model: build/garnet_rail.osdi
+
+build/garnet_rail.osdi: model/garnet_rail.va
+	@mkdir -p build
+	@command -v openvaf >/dev/null || { echo "openvaf not found"; exit 1; }
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Layout
