@@ -9,8 +9,6 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -20,7 +18,7 @@ from garnet import model_fit                                           # noqa: E
 from garnet.model_fit import ModelFitError                             # noqa: E402
 from garnet.ngspice import NgspiceError, run_batch                     # noqa: E402
 from garnet.rawfile import RawFileError, read_raw                      # noqa: E402
-from garnet.spectrum import SpectrumError, resample                    # noqa: E402
+from garnet.spectrum import SpectrumError, two_tone                     # noqa: E402
 
 TOP           = ROOT / "design" / "garnet_rail.spice"
 BENCH_FIXTURE = ROOT / "benches" / "fixture.spice"
@@ -28,6 +26,7 @@ START_GUESSES = ROOT / "benches" / "start.spice"
 HD3_FIXTURE   = ROOT / "benches" / "hd3_fixture.spice"
 OSDI          = ROOT / "build" / "garnet_rail.osdi"
 SOURCE        = ROOT / "model" / "garnet_rail.va"
+MODEL_WRAPPER = ROOT / "model" / "garnet_rail.spice"
 
 VOCM          = 1.65
 
@@ -43,6 +42,7 @@ BIQUAD_SETTLE = 5e-6
 BIQUAD_RECORD = 1 / TONE_SPACING
 BIQUAD_POINTS = 16384
 LEAKAGE_LIMIT_DBC = -100.0
+CUBIC_PARAMETERS = ("a3_low", "a3_mid", "a3_high", "a3_out")
 
 
 class BenchError(Exception):
@@ -69,22 +69,10 @@ def transistors(header, netlist):
             f".include {BENCH_FIXTURE}\n")
 
 
-# The wrapper keeps the pins of garnet_rail, so the hd3 fixture takes the model
-# unchanged. IBIAS ends in a resistor at the bias diode's voltage, and the trim
-# pins are left open because the trimmed offset is a parameter.
-MODEL_WRAPPER = """
-.subckt garnet_rail VDD VSS INP INN OUTP OUTN VOCM IBIAS
-+ NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0 PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0
-nota    VDD VSS INP INN OUTP OUTN VOCM garnet_rail_model
-rbias   IBIAS VSS 86k
-.ends garnet_rail
-"""
-
-
 def model_parts(header, parameters):
     return (f".include {header}\n"
             f"{model_fit.model_card(parameters)}"
-            f"{MODEL_WRAPPER}\n"
+            f".include {MODEL_WRAPPER}\n"
             f".include {BENCH_FIXTURE}\n")
 
 
@@ -245,9 +233,8 @@ xrin2p  bpp     ip2     r20k
 xrin2n  bpn     in2     r20k
 xcf2p   lpn     ip2     cap_cmim w={side2}u l={side2}u
 xcf2n   lpp     in2     cap_cmim w={side2}u l={side2}u
-xota2   VDD 0 ip2 in2 lpp lpn VOCM IBIAS2 NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0
+xota2   VDD 0 ip2 in2 lpp lpn VOCM IBIAS NTRIM4 NTRIM3 NTRIM2 NTRIM1 NTRIM0
 +       PTRIM4 PTRIM3 PTRIM2 PTRIM1 PTRIM0 garnet_rail
-Ibias2  0       IBIAS2  10u
 
 .options reltol=1e-6 vntol=1e-10 abstol=1e-14 method=gear
 
@@ -285,27 +272,12 @@ def biquad_deck(header, parameters):
             + body + load_model() + ".end\n")
 
 
-def two_tone(path):
-    """Tone amplitudes and IM3 in dBc of the biquad output over the coherent record."""
+def biquad_output(path):
     plots = [plot for plot in read_raw(path) if plot.plotname.lower().startswith("transient")]
     if len(plots) != 1:
         raise BenchError(f"{path}: expected one transient plot, found {len(plots)}")
     plot = plots[0]
-    time_axis = plot.get("time").real
-    output = plot.get("v(lpp)").real - plot.get("v(lpn)").real
-    record = resample(time_axis, output, BIQUAD_SETTLE, BIQUAD_SETTLE + BIQUAD_RECORD, BIQUAD_POINTS)
-    magnitude = 2 * np.abs(np.fft.rfft(record)) / len(record)
-    bins = [round(tone / TONE_SPACING) for tone in TONES]
-    lower, upper = 2 * bins[0] - bins[1], 2 * bins[1] - bins[0]
-    tones = [magnitude[index] for index in bins]
-    if min(tones) <= 0:
-        raise BenchError(f"{path}: a tone is missing from the output")
-    empty = [bins[0] - 1, (bins[0] + bins[1]) // 2, bins[1] + 1]
-    leakage = 20 * math.log10(max(magnitude[empty]) / min(tones))
-    if leakage > LEAKAGE_LIMIT_DBC:
-        raise BenchError(f"{path}: record is not coherent, empty bins read {leakage:.1f} dBc")
-    im3 = 20 * math.log10(max(magnitude[lower], magnitude[upper]) / min(tones))
-    return tones, im3, leakage
+    return plot.get("time").real, plot.get("v(lpp)").real - plot.get("v(lpn)").real
 
 
 # ------------------------------------------------------------------------------
@@ -335,10 +307,11 @@ def main():
         print("model: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the header and the cells", file=sys.stderr)
         return 2
 
+    started = time.monotonic()
     try:
         if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
             raise BenchError(f"{OSDI.relative_to(ROOT)} is missing or older than its source: run make model")
-        for path in (header, netlist, BENCH_FIXTURE, START_GUESSES, HD3_FIXTURE):
+        for path in (header, netlist, BENCH_FIXTURE, START_GUESSES, HD3_FIXTURE, MODEL_WRAPPER):
             if not Path(path).is_file():
                 raise BenchError(f"{path} not found")
 
@@ -350,9 +323,10 @@ def main():
         print(f"loop gain, output stage, slew and clipping on transistors: {seconds:.1f} s")
         parameters, figures, (vicm, gm) = model_fit.fit_folder(blocks)
 
-        print("fit figures from the transistor block benches")
+        print("figures from the transistor block benches (input_core extracted, other blocks schematic), "
+              "and the largest error of the fitted loop gain up to 100 MHz")
         for name, value in figures.items():
-            print(f"fit_{name} = {value:.6g}")
+            print(f"block_{name} = {value:.6g}")
         print("gm table of the input core on transistors: " + ", ".join(
             f"{cm:.2f} V {1e3 * value:.4f} mS" for cm, value in zip(vicm, gm)))
         print("parameters of the Verilog-A model, fitted from the block benches")
@@ -364,8 +338,15 @@ def main():
         seconds = run(model_hd3_deck(header, parameters), folder / "model_hd3", "hd3_model")
         model = hd3_figures(folder / "model_hd3")
         print(f"model hd3 run: {seconds:.1f} s")
+
+        # The same run without the cubic terms shows how far the fitted figures
+        # sit above what the fixture, the limiters and the time steps leave.
+        linear = dict(parameters, **{name: 0.0 for name in CUBIC_PARAMETERS})
+        run(model_hd3_deck(header, linear), folder / "model_hd3_linear", "hd3_model_linear")
+        floor = hd3_figures(folder / "model_hd3_linear")
         seconds = run(biquad_deck(header, parameters), folder / "biquad", "biquad")
-        tones, im3, leakage = two_tone(folder / "biquad" / "biquad.raw")
+        found = two_tone(*biquad_output(folder / "biquad" / "biquad.raw"), TONES, TONE_SPACING,
+                         BIQUAD_SETTLE, BIQUAD_POINTS, LEAKAGE_LIMIT_DBC)
         print(f"model biquad run: {seconds:.1f} s")
 
         # transistor hd3, same fixture and post-processing
@@ -386,14 +367,18 @@ def main():
         print(f"model_hd3_{name}_dbc = {value:.3f}")
     for name in model:
         print(f"model_hd3_error_{name}_db = {abs(model[name] - extracted[name]):.3f}")
+    print("figures from the Verilog-A model with every cubic term at zero, hd3 bench fixture")
+    for name, value in floor.items():
+        print(f"model_linear_hd3_{name}_dbc = {value:.3f}")
     print(f"worst model error at input CM {label.replace('p', '.')} V")
     print(f"hd3_error_db = {error:.3f}")
     print("figures from the Verilog-A model in the 1 MHz Tow-Thomas biquad, two tones at "
           f"{TONES[0] / 1e6:g} and {TONES[1] / 1e6:g} MHz")
-    print(f"model_biquad_tone_low_v = {tones[0]:.5f}")
-    print(f"model_biquad_tone_high_v = {tones[1]:.5f}")
-    print(f"model_biquad_leakage_dbc = {leakage:.1f}")
-    print(f"im3_dbc = {im3:.3f}")
+    print(f"model_biquad_tone_low_v = {found.tones[0]:.5f}")
+    print(f"model_biquad_tone_high_v = {found.tones[1]:.5f}")
+    print(f"model_biquad_leakage_dbc = {found.leakage_dbc:.1f}")
+    print(f"im3_dbc = {found.im3_dbc:.3f}")
+    print(f"model bench took {time.monotonic() - started:.0f} s")
     return 0
 
 

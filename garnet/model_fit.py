@@ -308,8 +308,8 @@ def loop_fit(frequency, gain, gm1, output_gain):
     ratio = fitted / gain
     return ({"r1": r1, "c1": c1, "cc": cc, "rz": rz, "gm2": gm2, "ro": ro},
             {"unity_mhz": unity / 1e6, "dc_gain_db": 20 * math.log10(dc_gain),
-             "fit_gain_db": float(np.max(np.abs(20 * np.log10(np.abs(ratio))))),
-             "fit_phase_deg": float(np.max(np.abs(np.degrees(np.angle(ratio)))))})
+             "loop_error_db": float(np.max(np.abs(20 * np.log10(np.abs(ratio))))),
+             "loop_error_deg": float(np.max(np.abs(np.degrees(np.angle(ratio)))))})
 
 
 # ------------------------------------------------------------------------------

@@ -141,3 +141,50 @@ def worst(figures):
             raise SpectrumError(f"figure {label} is not a number: {value!r}")
     label = max(figures, key=lambda name: figures[name])
     return label, figures[label]
+
+
+# ------------------------------------------------------------------------------
+# Two tones
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Intermodulation:
+    tones: tuple                # peak amplitudes of the lower and upper tone
+    products: tuple             # peak amplitudes at 2 f1 - f2 and 2 f2 - f1
+    leakage_dbc: float
+
+    @property
+    def im3_dbc(self):
+        """Larger third-order product against the smaller tone."""
+        if max(self.products) <= 0:
+            return -math.inf
+        return 20 * math.log10(max(self.products) / min(self.tones))
+
+
+def two_tone(time, values, tones, spacing, start, points=16384, leakage_limit_dbc=-100.0):
+    """Tones and third-order products of a record one period of spacing long from start.
+
+    Both tones must be whole multiples of spacing. The bins beside each tone
+    and midway between them hold no product of order five or less, so they
+    show leakage alone.
+    """
+    bins = [tone / spacing for tone in tones]
+    if len(bins) != 2 or any(abs(value - round(value)) > 1e-9 for value in bins):
+        raise SpectrumError(f"tones {tones} are not two whole multiples of {spacing:g} Hz")
+    low, high = sorted(round(value) for value in bins)
+    if high - low < 2 or (high - low) % 2:
+        raise SpectrumError("tones must sit an even number of bins apart, two or more")
+    record = resample(time, values, start, start + 1 / spacing, points)
+    if 2 * high - low >= points // 2:
+        raise SpectrumError(f"a record of {points} points is too short for the upper product")
+    magnitude = 2 * np.abs(np.fft.rfft(record)) / len(record)
+    found = (magnitude[low], magnitude[high])
+    if min(found) <= 0:
+        raise SpectrumError("a tone is missing from the record")
+    empty = [low - 1, (low + high) // 2, high + 1]
+    leakage = 20 * math.log10(max(max(magnitude[empty]), 1e-300) / min(found))
+    if leakage > leakage_limit_dbc:
+        raise SpectrumError(f"record is not coherent: empty bins read {leakage:.1f} dBc "
+                            f"(limit {leakage_limit_dbc:g} dBc)")
+    return Intermodulation(tones=found, products=(magnitude[2 * low - high], magnitude[2 * high - low]),
+                           leakage_dbc=leakage)

@@ -58,13 +58,27 @@ def load_trim_bench():
     return module
 
 
+def load_model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", BENCHES / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def bench_texts(folder):
-    """Every deck and fixture in benches/, and the deck that trim.py writes."""
+    """Every deck and fixture in benches/, and the decks that trim.py and model.py write."""
     texts = {path.name: path.read_text() for path in sorted(BENCHES.glob("*.sp")) + sorted(BENCHES.glob("*.spice"))}
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text("* kit header\n")
     netlist.write_text("* cells\n")
     texts["trim deck"] = load_trim_bench().deck_text(header, netlist)
+    model = load_model_bench()
+    parameters = {"gm_mid": 2e-3}
+    texts["model core deck"] = model.core_deck(header, netlist)
+    texts["model loop deck"] = model.loop_deck(header, netlist)
+    texts["model hd3 deck on transistors"] = model.transistor_hd3_deck(header, netlist)
+    texts["model hd3 deck on the model"] = model.model_hd3_deck(header, parameters)
+    texts["model biquad deck"] = model.biquad_deck(header, parameters)
     return texts
 
 

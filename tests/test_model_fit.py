@@ -156,7 +156,7 @@ def test_loop_fit_recovers_the_miller_elements():
         assert found[key] == pytest.approx(KNOWN[key], rel=0.02), key
     parallel = found["ro"] * model_fit.LOAD_RESISTANCE / (found["ro"] + model_fit.LOAD_RESISTANCE)
     assert found["gm2"] * parallel == pytest.approx(OUTPUT_GAIN, rel=1e-6)
-    assert check["fit_gain_db"] < 0.05 and check["fit_phase_deg"] < 0.5
+    assert check["loop_error_db"] < 0.05 and check["loop_error_deg"] < 0.5
     # UGB is gm1 / (2 pi cc)
     assert check["unity_mhz"] == pytest.approx(KNOWN["gm1"] / (2 * math.pi * KNOWN["cc"]) / 1e6, rel=0.1)
 

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from garnet.spectrum import SpectrumError, harmonics, measure, resample, worst
+from garnet.spectrum import SpectrumError, harmonics, measure, resample, two_tone, worst
 
 
 def tone(time, frequency, levels_dbc, amplitude=1.0, offset=0.3):
@@ -130,3 +130,34 @@ def test_time_going_back_fails():
     time[2000] = time[1990]
     with pytest.raises(SpectrumError, match="does not increase"):
         measure(time, tone(time, 1e6, {}), 1e6, settle_cycles=3, cycles=2)
+
+
+# ------------------------------------------------------------------------------
+# Two tones
+# ------------------------------------------------------------------------------
+
+def two_tone_record(level_low_dbc, level_high_dbc, spacing=50e3, tones=(0.95e6, 1.05e6), length=1.2):
+    time = np.linspace(0, length / spacing, 30001)
+    signal = 0.5 * np.sin(2 * np.pi * tones[0] * time + 0.3) + 0.5 * np.sin(2 * np.pi * tones[1] * time + 1.9)
+    products = (2 * tones[0] - tones[1], 2 * tones[1] - tones[0])
+    for frequency, level in zip(products, (level_low_dbc, level_high_dbc)):
+        signal += 0.5 * 10 ** (level / 20) * np.sin(2 * np.pi * frequency * time + 0.7)
+    return time, signal
+
+
+def test_two_tone_reads_the_larger_product():
+    time, signal = two_tone_record(-84.0, -90.0)
+    found = two_tone(time, signal, (0.95e6, 1.05e6), 50e3, start=0.1 / 50e3)
+    assert found.tones == pytest.approx((0.5, 0.5), rel=1e-6)
+    assert found.im3_dbc == pytest.approx(-84.0, abs=0.02)
+    time, signal = two_tone_record(-90.0, -84.0)
+    assert two_tone(time, signal, (1.05e6, 0.95e6), 50e3, start=0.1 / 50e3).im3_dbc == pytest.approx(-84.0, abs=0.02)
+
+
+def test_two_tone_record_off_the_grid_fails():
+    time, signal = two_tone_record(-84.0, -90.0, tones=(0.96e6, 1.04e6))
+    with pytest.raises(SpectrumError, match="whole multiples"):
+        two_tone(time, signal, (0.96e6, 1.04e6), 50e3, start=0.0)
+    time, signal = two_tone_record(-84.0, -90.0, tones=(0.951e6, 1.051e6))
+    with pytest.raises(SpectrumError, match="not coherent"):
+        two_tone(time, signal, (0.95e6, 1.05e6), 50e3, start=0.0)
