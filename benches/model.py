@@ -43,6 +43,7 @@ BIQUAD_RECORD = 1 / TONE_SPACING
 BIQUAD_POINTS = 16384
 LEAKAGE_LIMIT_DBC = -100.0
 CUBIC_PARAMETERS = ("a3_low", "a3_mid", "a3_high", "a3_out")
+VARIANTS         = {"input_cubic": ("a3_low", "a3_mid", "a3_high"), "output_cubic": ("a3_out",), "linear": ()}
 
 
 class BenchError(Exception):
@@ -339,11 +340,14 @@ def main():
         model = hd3_figures(folder / "model_hd3")
         print(f"model hd3 run: {seconds:.1f} s")
 
-        # The same run without the cubic terms shows how far the fitted figures
-        # sit above what the fixture, the limiters and the time steps leave.
-        linear = dict(parameters, **{name: 0.0 for name in CUBIC_PARAMETERS})
-        run(model_hd3_deck(header, linear), folder / "model_hd3_linear", "hd3_model_linear")
-        floor = hd3_figures(folder / "model_hd3_linear")
+        # The same run with each stage's cubic alone tells which stage sets
+        # HD3, and with none shows what the fixture, the limiters and the time
+        # steps leave.
+        variants = {}
+        for variant, kept in VARIANTS.items():
+            changed = dict(parameters, **{name: 0.0 for name in CUBIC_PARAMETERS if name not in kept})
+            run(model_hd3_deck(header, changed), folder / f"model_hd3_{variant}", f"hd3_model_{variant}")
+            variants[variant] = hd3_figures(folder / f"model_hd3_{variant}")
         seconds = run(biquad_deck(header, parameters), folder / "biquad", "biquad")
         found = two_tone(*biquad_output(folder / "biquad" / "biquad.raw"), TONES, TONE_SPACING,
                          BIQUAD_SETTLE, BIQUAD_POINTS, LEAKAGE_LIMIT_DBC)
@@ -367,9 +371,11 @@ def main():
         print(f"model_hd3_{name}_dbc = {value:.3f}")
     for name in model:
         print(f"model_hd3_error_{name}_db = {abs(model[name] - extracted[name]):.3f}")
-    print("figures from the Verilog-A model with every cubic term at zero, hd3 bench fixture")
-    for name, value in floor.items():
-        print(f"model_linear_hd3_{name}_dbc = {value:.3f}")
+    print("figures from the Verilog-A model with the input-stage cubic alone, the output-stage cubic alone, "
+          "and neither, hd3 bench fixture")
+    for variant, figures in variants.items():
+        for name, value in figures.items():
+            print(f"model_{variant}_hd3_{name}_dbc = {value:.3f}")
     print(f"worst model error at input CM {label.replace('p', '.')} V")
     print(f"hd3_error_db = {error:.3f}")
     print("figures from the Verilog-A model in the 1 MHz Tow-Thomas biquad, two tones at "

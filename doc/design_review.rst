@@ -93,7 +93,9 @@ first-cut schematic.
      - The model's HD3 agreement was circular.
      - high
      - The fit reads block benches only.
-     - Not built yet: the model and its fit are on the pending list.
+     - tests/test_model_fit.py fits a case folder with no hd3 result, then
+       with an hd3 figure added and changed, and the parameters stay the
+       same. The model bench reads its hd3 figures only after the fit.
    * - R9
      - Default tolerances leave the hd3 bench's numerical floor near the
        figure that it reads.
