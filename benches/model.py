@@ -18,32 +18,32 @@ from garnet import model_fit                                           # noqa: E
 from garnet.model_fit import ModelFitError                             # noqa: E402
 from garnet.ngspice import NgspiceError, run_batch                     # noqa: E402
 from garnet.rawfile import RawFileError, read_raw                      # noqa: E402
-from garnet.spectrum import SpectrumError, two_tone                     # noqa: E402
+from garnet.spectrum import SpectrumError, two_tone                    # noqa: E402
 
-TOP           = ROOT / "design" / "garnet_rail.spice"
-BENCH_FIXTURE = ROOT / "benches" / "fixture.spice"
-START_GUESSES = ROOT / "benches" / "start.spice"
-HD3_FIXTURE   = ROOT / "benches" / "hd3_fixture.spice"
-OSDI          = ROOT / "build" / "garnet_rail.osdi"
-SOURCE        = ROOT / "model" / "garnet_rail.va"
-MODEL_WRAPPER = ROOT / "model" / "garnet_rail.spice"
+TOP               = ROOT / "design" / "garnet_rail.spice"
+BENCH_FIXTURE     = ROOT / "benches" / "fixture.spice"
+START_GUESSES     = ROOT / "benches" / "start.spice"
+HD3_FIXTURE       = ROOT / "benches" / "hd3_fixture.spice"
+OSDI              = ROOT / "build" / "garnet_rail.osdi"
+SOURCE            = ROOT / "model" / "garnet_rail.va"
+MODEL_WRAPPER     = ROOT / "model" / "garnet_rail.spice"
 
-VOCM          = 1.65
+VOCM              = 1.65
 
 # biquad, 20 kOhm everywhere, Q set by the capacitor ratio
-BIQUAD_F0     = 1e6
-BIQUAD_Q      = 1 / math.sqrt(2)
-BIQUAD_R      = 20e3
-TONES         = (0.95e6, 1.05e6)
-TONE_SPACING  = 50e3       # every tone and product is a whole number of this
-OUTPUT_PEAK   = 1.0        # V differential, two tones together, 2 Vpp
-CMIM_DENSITY  = 1.5e-15    # F/um2 of cap_cmim, typical
-BIQUAD_SETTLE = 5e-6
-BIQUAD_RECORD = 1 / TONE_SPACING
-BIQUAD_POINTS = 16384
+BIQUAD_F0         = 1e6
+BIQUAD_Q          = 1 / math.sqrt(2)
+BIQUAD_R          = 20e3
+TONES             = (0.95e6, 1.05e6)
+TONE_SPACING      = 50e3       # every tone and product is a whole number of this
+OUTPUT_PEAK       = 1.0        # V differential, two tones together, 2 Vpp
+CMIM_DENSITY      = 1.5e-15    # F/um2 of cap_cmim, typical
+BIQUAD_SETTLE     = 5e-6
+BIQUAD_RECORD     = 1 / TONE_SPACING
+BIQUAD_POINTS     = 16384
 LEAKAGE_LIMIT_DBC = -100.0
-CUBIC_PARAMETERS = ("a3_low", "a3_mid", "a3_high", "a3_out")
-VARIANTS         = {"input_cubic": ("a3_low", "a3_mid", "a3_high"), "output_cubic": ("a3_out",), "linear": ()}
+CUBIC_PARAMETERS  = ("a3_low", "a3_mid", "a3_high", "a3_out")
+VARIANTS          = {"input_cubic": ("a3_low", "a3_mid", "a3_high"), "output_cubic": ("a3_out",), "linear": ()}
 
 
 class BenchError(Exception):
@@ -135,8 +135,9 @@ def core_deck(header, netlist):
 # difference, so the input CM stays at VOCM whatever the outputs do. Each
 # output carries 2 pF and 20 kOhm to that source, the load of the hd3 bench at
 # 1.65 V. The output-stage transfer is read between the mean of each side's
-# two gates and the outputs. reltol stays at 1e-4, because the closed-loop
-# operating point is not found from the start guesses at 1e-5.
+# two gates and the outputs. A first form of this deck, whose input CM
+# followed the outputs, at reltol 1e-5, lost its operating point at tt, so
+# this one keeps the trim bench's network and its reltol of 1e-4.
 LOOP_BENCH = """
 .include {start}
 

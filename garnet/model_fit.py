@@ -20,31 +20,28 @@ class ModelFitError(Exception):
 # ------------------------------------------------------------------------------
 # The decks in benches/model.py and the readers below share these values.
 
-CORE_CMS        = {"low": 0.9, "mid": 1.65, "high": 2.4}
-CORE_SWEEP      = 0.04      # V, each input moves by this much, so vid spans twice it
-CORE_STEP       = 0.0005    # V
-CUBIC_SPAN      = 0.03      # V of vid about the zero-current point
-CUBIC_DEGREE    = 7
+CORE_CMS         = {"low": 0.9, "mid": 1.65, "high": 2.4}
+CORE_SWEEP       = 0.04      # V, each input moves by this much, so vid spans twice it
+CORE_STEP        = 0.0005    # V
+CUBIC_SPAN       = 0.03      # V of vid about the zero-current point
+CUBIC_DEGREE     = 7
 
-LOAD_RESISTANCE = 20e3      # each output, to the load return
+LOAD_RESISTANCE  = 20e3      # each output, to the load return
 LOAD_CAPACITANCE = 2e-12
-AC_FIT_BAND     = (1e3, 100e6)
-PRIOR_WEIGHT    = 1e-3
+AC_FIT_BAND      = (1e3, 100e6)
+PRIOR_WEIGHT     = 1e-3
 
-OUTPUT_SWEEP    = 1.3       # V differential, each direction from zero
-OUTPUT_STEP     = 0.02
-OUTPUT_SPAN     = 1.0       # V differential output that the hd3 bench swings
+OUTPUT_SWEEP     = 1.3       # V differential, each direction from zero
+OUTPUT_STEP      = 0.02
+OUTPUT_SPAN      = 1.0       # V differential output that the hd3 bench swings
 
 # differential signal of the step run as (time, level) corners of a PWL
-EDGE            = 5e-9
-STEP_LEVEL      = 1.0       # V differential, the slew steps
-OVERDRIVE_LEVEL = 6.0       # V differential, drives both outputs into the rails
-STEP_TIMES      = {"rise": 0.2e-6, "fall": 0.7e-6, "back": 1.2e-6,
-                   "clip_high": 1.5e-6, "clip_low": 2.0e-6, "end": 2.5e-6}
-PLATEAU         = 0.2e-6    # s at the end of each overdriven level that is averaged
-
-# values that no block bench gives, kept at the model's defaults
-FIXED = {"c1_floor": 1e-15, "i2max": 2e-3, "co": 0.0}
+EDGE             = 5e-9
+STEP_LEVEL       = 1.0       # V differential, the slew steps
+OVERDRIVE_LEVEL  = 6.0       # V differential, drives both outputs into the rails
+STEP_TIMES       = {"rise": 0.2e-6, "fall": 0.7e-6, "back": 1.2e-6,
+                    "clip_high": 1.5e-6, "clip_low": 2.0e-6, "end": 2.5e-6}
+PLATEAU          = 0.2e-6    # s at the end of each overdriven level that is averaged
 
 
 def step_source():
