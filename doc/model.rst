@@ -48,7 +48,7 @@ The pins are listed in the table below.
    * - Pin
      - Function in the model
    * - VDD, VSS
-     - rails of the output clamps, no supply current
+     - rails of the output clamps, VDD draws no current
    * - INP, INN
      - differential and common-mode input, no input current
    * - OUTP, OUTN
@@ -320,4 +320,46 @@ The model bench runs only at tt in sign-off, because both model rows are
 held at typical. In the run above it took 211 s, of which the block benches
 took 31 s, the five model runs about 3 s and the transistor hd3 run 177 s.
 At any other corner the same command fits the model from that corner's block
-benches.
+benches. It was run once outside sign-off at the two corners that reach both
+ends of the temperature range, with
+`signoff sim signoff/garnet_rail.toml model --corner ss_cold,ff_hot`, and
+gave the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hd3_error_db
+     - Worst CM
+     - Transistors
+     - Model
+     - im3_dbc
+   * - tt
+     - 0.61 dB
+     - 0.9 V
+     - -107.83 dBc
+     - -107.22 dBc
+     - -84.06 dBc
+   * - ss_cold
+     - 2.35 dB
+     - 0.9 V
+     - -103.62 dBc
+     - -105.97 dBc
+     - -83.86 dBc
+   * - ff_hot
+     - 5.20 dB
+     - 0.9 V
+     - -111.08 dBc
+     - -105.87 dBc
+     - -83.61 dBc
+
+The specification compares the model with the transistors at typical only,
+so the two other corners gate nothing. At ff_hot the model is pessimistic by
+5.2 dB at 0.9 V and by 4.1 dB at 2.4 V, and within 1.4 dB at 1.65 V. There
+the model's output-stage cubic alone reads -107.2 dBc at 0.9 V, as much as
+its input-stage cubic alone (-107.7 dBc), so the figure depends on the
+output stage at the two CMs where the fit's output-stage transfer, taken
+with its loads returned to 1.65 V, does not carry the static load current of
+the hd3 bench. That cause is not confirmed by a run. The biquad's tone levels
+are set for typical passives, so at ss_cold and ff_hot its output tones read
+0.39 to 0.61 V instead of 0.5 V.
