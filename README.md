@@ -84,7 +84,7 @@ The drawn input core is signed off alone by `signoff run signoff/input_core.toml
 ## 3. Tools and commands
 
 The project needs ngspice and Magic with the IHP SG13G2 PDK under PDK_ROOT,
-Python 3 with NumPy, pytest and the klayout module, and `signoff`, the
+OpenVAF for the Verilog-A model, Python 3 with NumPy, pytest and the klayout module, and `signoff`, the
 sign-off command installed on the design machines. `signoff` runs every bench at every corner of the
 specification and judges each figure. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
@@ -94,7 +94,8 @@ the pending list (signoff/pending), which `make check` prints.
 |--------------|------------------------------------------------------------------------|
 | `make sim`   | the stage and hd3 benches at tt                                         |
 | `make layout` | draws the input core into build/layout/ with Magic                     |
-| `make check` | the layout, pytest, then `signoff run` on each configuration in signoff/, then the pending list |
+| `make model` | compiles the Verilog-A model into build/garnet_rail.osdi with OpenVAF |
+| `make check` | the layout, the model, pytest, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make crossings` | each block's shortest bench and the ac bench of the whole OTA at the crossings, recorded in doc/crossings.rst |
 | `make cmstep` | the 20 mV VOCM step across both takeover windows, recorded in doc/records/cm_step.txt |
 | `make layout-picture` | doc/input_core_layout.png from the drawn core                     |
@@ -109,7 +110,8 @@ installs what it uses and calls `make check`.
 | design/  | one hand-written SPICE subcircuit a file, and the top level |
 | layout/  | Magic Tcl script of the input core and its GDS touch-up     |
 | benches/ | ngspice decks and their Python post-processors              |
-| garnet/  | raw-file reader, spectrum and HD3, trim search              |
+| garnet/  | raw-file reader, spectrum and HD3, trim search, model fit   |
+| model/   | Verilog-A model of the OTA and its pin wrapper              |
 | signoff/ | sign-off configuration, locked limits copy, pending list    |
 | tests/   | pytest suite, tests/cases/ for inputs written here          |
-| doc/     | design review table and design failure notes                |
+| doc/     | design review table, model datasheet, failure notes         |
