@@ -102,6 +102,8 @@ module garnet_rail(VDD, VSS, INP, INN, OUTP, OUTN, VOCM);
         vicm_held = vicm_low - 0.4 + 0.05 * (softplus((vicm - vicm_low + 0.4) / 0.05)
                                            - softplus((vicm - vicm_high - 0.4) / 0.05));
         gm1       = table3(vicm_held, vicm_low, vicm_mid, vicm_high, gm_low, gm_mid, gm_high);
+
+        // smooth floor at gm_mid / 100
         gm1       = 0.5 * (gm1 + sqrt(gm1 * gm1 + 1e-4 * gm_mid * gm_mid));
         a3_in     = table3(vicm_held, vicm_low, vicm_mid, vicm_high, a3_low, a3_mid, a3_high);
 
