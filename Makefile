@@ -14,7 +14,7 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-.PHONY: all sim check deps test signoff pending crossings cmstep offset-histogram model clean
+.PHONY: all sim check deps test signoff pending crossings cmstep offset-histogram model model-run model-hd3-sweep biquad-im3-sweep clean
 
 all: sim
 
@@ -144,6 +144,27 @@ offset-histogram: deps layout
 		"$(OFFSET_COMMAND)" $(RECORDS)/untrimmed_offset.txt || status=1; \
 	echo "offset record in $(RECORDS)/untrimmed_offset.txt"; \
 	exit $$status
+
+# The model records take their parameters from one model bench run at tt,
+# whose folder also holds the kit header. Each record is written with its void
+# lines whatever happens, and the target then fails if any were void.
+MODEL_COMMAND := $(SIGNOFF) sim signoff/garnet_rail.toml model --corner tt
+MODEL_RUN     := build/signoff/garnet_rail.sim.model/spec/model/tt
+
+model-run: deps layout model
+	$(MODEL_COMMAND)
+
+model-hd3-sweep: model-run
+	@mkdir -p $(RECORDS)
+	$(PYTHON) benches/model_records.py hd3 $(MODEL_RUN) \
+		"make model-hd3-sweep: $(MODEL_COMMAND), then benches/model_records.py hd3 on its tt folder" $(RECORDS)/model_hd3_sweep.txt; \
+	status=$$?; echo "model HD3 record in $(RECORDS)/model_hd3_sweep.txt"; exit $$status
+
+biquad-im3-sweep: model-run
+	@mkdir -p $(RECORDS)
+	$(PYTHON) benches/model_records.py im3 $(MODEL_RUN) \
+		"make biquad-im3-sweep: $(MODEL_COMMAND), then benches/model_records.py im3 on its tt folder" $(RECORDS)/biquad_im3_sweep.txt; \
+	status=$$?; echo "biquad IM3 record in $(RECORDS)/biquad_im3_sweep.txt"; exit $$status
 
 # ------------------------------------------------------------------------------
 # Datasheet

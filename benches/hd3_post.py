@@ -59,10 +59,10 @@ def cycle_amplitude(time, values, cycle):
     return float(np.hypot(sine, cosine))
 
 
-def analyse(folder):
+def analyse(folder, runs=RUNS):
     """Per common mode, the fundamental in V and HD3 in dBc."""
     results = {}
-    for label, name in RUNS.items():
+    for label, name in runs.items():
         time, outp, outn = outputs(Path(folder) / name)
         found = measure(time, outp - outn, FREQUENCY, SETTLE_CYCLES, CYCLES)
         common_mode = (outp + outn) / 2

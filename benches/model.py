@@ -261,10 +261,10 @@ def biquad_gain(frequency):
     return 1 / (s * s * BIQUAD_R ** 2 * c1 * c2 + s * BIQUAD_R * c2 + 1)
 
 
-def biquad_deck(header, parameters):
+def biquad_deck(header, parameters, output_peak=OUTPUT_PEAK):
     c1, c2 = biquad_capacitors()
     side1, side2 = (math.sqrt(value / CMIM_DENSITY) for value in (c1, c2))
-    amplitudes = [OUTPUT_PEAK / 2 / abs(biquad_gain(tone)) for tone in TONES]
+    amplitudes = [output_peak / 2 / abs(biquad_gain(tone)) for tone in TONES]
     body = BIQUAD_BENCH.format(vocm=VOCM, f1=TONES[0], f2=TONES[1],
                                half1=amplitudes[0] / 2, half2=amplitudes[1] / 2,
                                minus_half1=-amplitudes[0] / 2, minus_half2=-amplitudes[1] / 2,
