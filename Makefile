@@ -14,7 +14,7 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-.PHONY: all sim check deps test signoff pending crossings cmstep offset-histogram model model-run model-hd3-sweep biquad-im3-sweep clean
+.PHONY: all sim check deps test signoff pending crossings cmstep offset-histogram model model-run model-hd3-sweep biquad-im3-sweep fault-model clean
 
 all: sim
 
@@ -150,6 +150,7 @@ offset-histogram: deps layout
 # lines whatever happens, and the target then fails if any were void.
 MODEL_COMMAND := $(SIGNOFF) sim signoff/garnet_rail.toml model --corner tt
 MODEL_RUN     := build/signoff/garnet_rail.sim.model/spec/model/tt
+COMMIT        := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes')
 
 model-run: deps layout model
 	$(MODEL_COMMAND)
@@ -157,14 +158,30 @@ model-run: deps layout model
 model-hd3-sweep: model-run
 	@mkdir -p $(RECORDS)
 	$(PYTHON) benches/model_records.py hd3 $(MODEL_RUN) \
-		"make model-hd3-sweep: $(MODEL_COMMAND), then benches/model_records.py hd3 on its tt folder" $(RECORDS)/model_hd3_sweep.txt; \
+		"make model-hd3-sweep at $(COMMIT): $(MODEL_COMMAND), then benches/model_records.py hd3 on its tt folder" $(RECORDS)/model_hd3_sweep.txt; \
 	status=$$?; echo "model HD3 record in $(RECORDS)/model_hd3_sweep.txt"; exit $$status
 
 biquad-im3-sweep: model-run
 	@mkdir -p $(RECORDS)
 	$(PYTHON) benches/model_records.py im3 $(MODEL_RUN) \
-		"make biquad-im3-sweep: $(MODEL_COMMAND), then benches/model_records.py im3 on its tt folder" $(RECORDS)/biquad_im3_sweep.txt; \
+		"make biquad-im3-sweep at $(COMMIT): $(MODEL_COMMAND), then benches/model_records.py im3 on its tt folder" $(RECORDS)/biquad_im3_sweep.txt; \
 	status=$$?; echo "biquad IM3 record in $(RECORDS)/biquad_im3_sweep.txt"; exit $$status
+
+# The replica ratio fault applied to a copy of the committed files, whose model
+# bench run is set beside the design's.
+FAULT_PATCH := tests/faults/replica_ratio_hundredth.patch
+FAULT_COPY  := build/fault_copy
+
+fault-model: model-run
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY)
+	git archive HEAD | tar -x -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && git apply $(CURDIR)/$(FAULT_PATCH)
+	$(MAKE) -C $(FAULT_COPY) layout model
+	cd $(FAULT_COPY) && $(MODEL_COMMAND)
+	$(PYTHON) benches/model_records.py fault $(MODEL_RUN) $(FAULT_COPY)/$(MODEL_RUN) \
+		"make fault-model at $(COMMIT): $(MODEL_COMMAND) on the design and on a copy patched with $(FAULT_PATCH)" \
+		$(RECORDS)/fault_model.txt
 
 # ------------------------------------------------------------------------------
 # Datasheet

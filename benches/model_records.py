@@ -167,9 +167,43 @@ def im3_record(folder, work):
     return title, lines, void
 
 
+# ------------------------------------------------------------------------------
+# Model figures under a planted fault
+# ------------------------------------------------------------------------------
+FAULT_FIGURES = ("block_unity_mhz", "block_dc_gain_db", "block_output_gain", "block_slew_v_per_us",
+                 "extracted_hd3_0p9_dbc", "extracted_hd3_1p65_dbc", "extracted_hd3_2p4_dbc",
+                 "model_hd3_0p9_dbc", "model_hd3_1p65_dbc", "model_hd3_2p4_dbc",
+                 "model_output_cubic_hd3_1p65_dbc", "hd3_error_db", "im3_dbc")
+
+
+def fault_record(clean, faulty):
+    """Model bench figures of the design and of a patched copy, side by side."""
+    before, after = bench_figures(clean), bench_figures(faulty)
+    title = ["Model bench figures at tt of the design and of a copy with a planted",
+             "fault, each from its own model bench run. The model is fitted from each",
+             "copy's own block benches."]
+    lines = ["figure                                   design      fault"]
+    for name in FAULT_FIGURES:
+        if name not in before or name not in after:
+            raise RecordError(f"{name} is missing from a model bench run")
+        lines.append(f"{name:36s} {before[name]:10.3f} {after[name]:10.3f}")
+    return title, lines, []
+
+
 def main(arguments):
+    if len(arguments) == 5 and arguments[0] == "fault":
+        kind, clean, faulty, command, path = arguments
+        try:
+            title, lines, void = fault_record(clean, faulty)
+        except RecordError as problem:
+            print(f"model_records: {problem}", file=sys.stderr)
+            return 1
+        Path(path).write_text("\n".join(title + ["", f"$ {command}", ""] + lines) + "\n")
+        print(f"model fault record written to {path}")
+        return 0
     if len(arguments) != 4 or arguments[0] not in ("hd3", "im3"):
-        print("usage: model_records.py hd3|im3 MODEL_RUN_FOLDER COMMAND RECORD", file=sys.stderr)
+        print("usage: model_records.py hd3|im3 MODEL_RUN_FOLDER COMMAND RECORD\n"
+              "       model_records.py fault MODEL_RUN_FOLDER FAULT_RUN_FOLDER COMMAND RECORD", file=sys.stderr)
         return 2
     kind, folder, command, path = arguments
     work = Path(folder).parent / f"record_{kind}"
