@@ -176,7 +176,8 @@ fault-model: model-run
 	rm -rf $(FAULT_COPY)
 	mkdir -p $(FAULT_COPY)
 	git archive HEAD | tar -x -C $(FAULT_COPY)
-	cd $(FAULT_COPY) && git apply $(CURDIR)/$(FAULT_PATCH)
+	@command -v patch >/dev/null || { echo "patch not found"; exit 1; }
+	patch -p1 -d $(FAULT_COPY) < $(FAULT_PATCH)
 	$(MAKE) -C $(FAULT_COPY) layout model
 	cd $(FAULT_COPY) && $(MODEL_COMMAND)
 	$(PYTHON) benches/model_records.py fault $(MODEL_RUN) $(FAULT_COPY)/$(MODEL_RUN) \

@@ -56,7 +56,7 @@ def parameters_of(folder):
 
 
 def header_of(folder):
-    path = Path(folder) / "header.spice"
+    path = Path(folder).resolve() / "header.spice"
     if not path.is_file():
         raise RecordError(f"{path} not found: run the model bench first")
     return path
