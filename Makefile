@@ -179,7 +179,9 @@ fault-model: model-run
 	@command -v patch >/dev/null || { echo "patch not found"; exit 1; }
 	patch -p1 -d $(FAULT_COPY) < $(FAULT_PATCH)
 	$(MAKE) -C $(FAULT_COPY) layout model
-	cd $(FAULT_COPY) && $(MODEL_COMMAND)
+	@# A row that the fault makes the copy miss ends its run with an error, so
+	@# the status is left to the record, which fails on a run that did not finish.
+	-cd $(FAULT_COPY) && $(MODEL_COMMAND)
 	$(PYTHON) benches/model_records.py fault $(MODEL_RUN) $(FAULT_COPY)/$(MODEL_RUN) \
 		"make fault-model at $(COMMIT): $(MODEL_COMMAND) on the design and on a copy patched with $(FAULT_PATCH)" \
 		$(RECORDS)/fault_model.txt
