@@ -78,6 +78,11 @@ Cheld   held_cm 0       1
 * Newton step does not throw the inputs a whole VOCM off their target.
 .nodeset v(held_cm)={vocm} v(output_cm_now)={vocm}
 
+* Each ac run keeps its own operating point as a plot, and the voltage run's
+* is the step's operating point. A separate op would solve the same point a
+* third time.
+.options keepopinfo
+
 
 * ------------------------------------------------------------------------------
 * Sweep
@@ -160,11 +165,26 @@ while step < steps
   let guess = v(OUTP)[point] - v(OUTN)[point]
   reset
   alter Vreturn dc = $&vicm
-  op
-  set op_plot = $curplot
   let step_gain   = 0
   let step_ugb    = 0
   let step_margin = 0
+
+  * voltage injection
+  * The CM crossover lies at 20 MHz or less, far below 1 GHz. meas
+  * interpolates linearly in frequency, so at 20 points a decade it reads a
+  * crossover at most 0.17 % high.
+  alter Vprobep acmag = 1
+  alter Vproben acmag = 1
+  alter Iprobep acmag = 0
+  alter Iproben acmag = 0
+  ac dec 20 1 1g
+  let vx = (v(OUTP_DRIVE) + v(OUTN_DRIVE))/2
+  let vy = (v(OUTP) + v(OUTN))/2
+  set voltage_plot = $curplot
+
+  * operating point of the voltage run
+  setplot previous
+  set op_plot = $curplot
   let cm_in  = (v(INP) + v(INN))/2
   let cm_out = (v(OUTP) + v(OUTN))/2
   let state_error = abs(v(OUTP) - v(OUTN) - guess)
@@ -180,22 +200,16 @@ while step < steps
     echo "Error: the operating point at step $&step leaves the sweep's state by $&state_error V"
   end
 
-  * voltage injection
-  alter Vprobep acmag = 1
-  alter Vproben acmag = 1
-  alter Iprobep acmag = 0
-  alter Iproben acmag = 0
-  ac dec 40 1 10g
-  let vx = (v(OUTP_DRIVE) + v(OUTN_DRIVE))/2
-  let vy = (v(OUTP) + v(OUTN))/2
-  set voltage_plot = $curplot
-
   * current injection
   alter Vprobep acmag = 0
   alter Vproben acmag = 0
   alter Iprobep acmag = 1
   alter Iproben acmag = 1
-  ac dec 40 1 10g
+  ac dec 20 1 1g
+  set current_plot = $curplot
+  setplot previous
+  set current_op_plot = $curplot
+  setplot $current_plot
   let iy = -(i(Vprobep) + i(Vproben))/2
   let tv = -{$voltage_plot}.vx/{$voltage_plot}.vy
   let ti = (1 - iy)/iy
@@ -221,7 +235,7 @@ while step < steps
   let ugb[step]    = step_ugb
   let margin[step] = step_margin
   echo "$&step $&vicm $&cm_in $&cm_out $&step_gain $&step_ugb $&step_margin"
-  destroy $op_plot $voltage_plot $curplot
+  destroy $op_plot $voltage_plot $current_op_plot $current_plot
   let step = step + 1
 end
 

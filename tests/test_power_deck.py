@@ -55,3 +55,11 @@ def test_missing_output_device_fails(tmp_path):
     deck = stand_in_deck(tmp_path, lambda text: text.replace("xmonn  dnn", "xmother dnn"))
     with pytest.raises(NgspiceError):
         run_batch(deck)
+
+
+def test_current_still_settling_fails(tmp_path):
+    def slow(text):
+        return text.replace("I=100u*(1 + (V(VDD) - 3)/6)", "I=100u*(1 + (V(VDD) - 3)/6)*(1 + 0.1*exp(-time/10u))")
+    deck = stand_in_deck(tmp_path, slow)
+    with pytest.raises(NgspiceError, match="not settled"):
+        run_batch(deck)
