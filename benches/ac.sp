@@ -104,11 +104,16 @@ end
 
 echo "step  vicm  input_cm  output_cm  gain_dB  ugb_MHz  pm_deg"
 while step < steps
-  * Every guessed net starts at its value in the sweep, so Newton starts at
-  * the solution and the step's own operating point only confirms it.
+  * Two neighbouring steps share one reset, because reading the deck again
+  * takes longer than both ac runs of a step. Every guessed net starts at
+  * its value in the sweep halfway between them, 12.5 mV from either, so
+  * Newton starts next to the solution and each step's own operating point
+  * only confirms it. A last step without a neighbour starts at its own point.
   setplot $sweep_plot
-  let vicm  = grid*step
-  let point = substeps*step
+  let point = substeps*step + substeps/2
+  if step = steps - 1
+    let point = substeps*step
+  end
   foreach net ap an bp bn gpp gpn gnp gnn vbn vbnc vbp vbpc vswn vswp
     let guess = v(xdut.$net)[point]
     alterparam guess_$net = $&guess
@@ -133,82 +138,91 @@ while step < steps
     let guess = v(xdut.xout.$net)[point]
     alterparam guess_$net = $&guess
   end
-  let guess = v(OUTP)[point] - v(OUTN)[point]
   reset
-  alter Vreturn dc = $&vicm
-  let step_gain   = 0
-  let step_ugb    = 0
-  let step_margin = 0
+  let pair_end = step + 2
+  while step < pair_end and step < steps
+    setplot $sweep_plot
+    let vicm  = grid*step
+    let point = substeps*step
+    let guess = v(OUTP)[point] - v(OUTN)[point]
+    alter Vreturn dc = $&vicm
+    let step_gain   = 0
+    let step_ugb    = 0
+    let step_margin = 0
 
-  * voltage injection
-  * The differential UGB lies a decade or more below 1 GHz at every corner.
-  * meas interpolates linearly in frequency, so at 20 points a decade it
-  * reads a crossover at most 0.17 % high.
-  alter Vprobep acmag = 1
-  alter Vproben acmag = 1
-  alter Iprobep acmag = 0
-  alter Iproben acmag = 0
-  ac dec 20 1 1g
-  let vx = (v(shiftp) - v(shiftn))/2
-  let vy = (v(INN) - v(INP))/2
-  set voltage_plot = $curplot
+    * voltage injection
+    * The differential UGB lies a decade or more below 1 GHz at every corner.
+    * meas interpolates linearly in frequency, so at 30 points a decade it
+    * reads a crossover at most 0.07 % high.
+    alter Vprobep acmag = 1
+    alter Vproben acmag = 1
+    alter Iprobep acmag = 0
+    alter Iproben acmag = 0
+    ac dec 30 1 1g
+    let vx = (v(shiftp) - v(shiftn))/2
+    let vy = (v(INN) - v(INP))/2
+    set voltage_plot = $curplot
 
-  * operating point of the voltage run
-  setplot previous
-  set op_plot = $curplot
-  let cm_in  = (v(INP) + v(INN))/2
-  let cm_out = (v(OUTP) + v(OUTN))/2
-  let state_error = abs(v(OUTP) - v(OUTN) - guess)
-  let cm_error[step] = abs(cm_out - output_cm)
-  if abs(cm_in - vicm) > 5m
-    echo "Error: input CM $&cm_in V at step $&step, target $&vicm V"
-    let lost = lost + 1
-    if lost > 3
-      echo "Error: more than three steps lost, the sweep stops at step $&step"
-      break
+    * operating point of the voltage run
+    setplot previous
+    set op_plot = $curplot
+    let cm_in  = (v(INP) + v(INN))/2
+    let cm_out = (v(OUTP) + v(OUTN))/2
+    let state_error = abs(v(OUTP) - v(OUTN) - guess)
+    let cm_error[step] = abs(cm_out - output_cm)
+    if abs(cm_in - vicm) > 5m
+      echo "Error: input CM $&cm_in V at step $&step, target $&vicm V"
+      let lost = lost + 1
+      if lost > 3
+        echo "Error: more than three steps lost, the sweep stops at step $&step"
+        break
+      end
     end
-  end
-  if state_error > 5m
-    echo "Error: the operating point at step $&step leaves the sweep's state by $&state_error V"
-  end
+    if state_error > 5m
+      echo "Error: the operating point at step $&step leaves the sweep's state by $&state_error V"
+    end
 
-  * current injection
-  alter Vprobep acmag = 0
-  alter Vproben acmag = 0
-  alter Iprobep acmag = 1
-  alter Iproben acmag = 1
-  ac dec 20 1 1g
-  set current_plot = $curplot
-  setplot previous
-  set current_op_plot = $curplot
-  setplot $current_plot
-  let iy = -(i(Vprobep) + i(Vproben))/2
-  let tv = -{$voltage_plot}.vx/{$voltage_plot}.vy
-  let ti = (1 - iy)/iy
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_phase = 180/pi*cph(loop)
-  if real(loop[0]) < 0
-    echo "Error: differential loop gain is positive feedback at step $&step"
+    * current injection
+    alter Vprobep acmag = 0
+    alter Vproben acmag = 0
+    alter Iprobep acmag = 1
+    alter Iproben acmag = 1
+    ac dec 30 1 1g
+    set current_plot = $curplot
+    setplot previous
+    set current_op_plot = $curplot
+    setplot $current_plot
+    let iy = -(i(Vprobep) + i(Vproben))/2
+    let tv = -{$voltage_plot}.vx/{$voltage_plot}.vy
+    let ti = (1 - iy)/iy
+    let loop = (tv*ti - 1)/(tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_phase = 180/pi*cph(loop)
+    if real(loop[0]) < 0
+      echo "Error: differential loop gain is positive feedback at step $&step"
+    end
+    * A failed meas keeps the value of the last one, so the crossover is
+    * cleared in this plot first and checked after.
+    let crossover       = 0
+    let crossover_phase = 0
+    meas ac crossover when loop_db=0 fall=1
+    if crossover <= 0
+      echo "Error: no 0 dB crossover at step $&step, input CM $&vicm V"
+    end
+    meas ac crossover_phase find loop_phase at=$&crossover
+    let step_gain   = loop_db[0]
+    let step_ugb    = crossover/1e6
+    let step_margin = 180 + crossover_phase
+    let gain[step]   = step_gain
+    let ugb[step]    = step_ugb
+    let margin[step] = step_margin
+    echo "$&step $&vicm $&cm_in $&cm_out $&step_gain $&step_ugb $&step_margin"
+    destroy $op_plot $voltage_plot $current_op_plot $current_plot
+    let step = step + 1
   end
-  * A failed meas keeps the value of the last one, so the crossover is
-  * cleared in this plot first and checked after.
-  let crossover       = 0
-  let crossover_phase = 0
-  meas ac crossover when loop_db=0 fall=1
-  if crossover <= 0
-    echo "Error: no 0 dB crossover at step $&step, input CM $&vicm V"
+  if lost > 3
+    break
   end
-  meas ac crossover_phase find loop_phase at=$&crossover
-  let step_gain   = loop_db[0]
-  let step_ugb    = crossover/1e6
-  let step_margin = 180 + crossover_phase
-  let gain[step]   = step_gain
-  let ugb[step]    = step_ugb
-  let margin[step] = step_margin
-  echo "$&step $&vicm $&cm_in $&cm_out $&step_gain $&step_ugb $&step_margin"
-  destroy $op_plot $voltage_plot $current_op_plot $current_plot
-  let step = step + 1
 end
 
 * ------------------------------------------------------------------------------
