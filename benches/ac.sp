@@ -72,6 +72,7 @@ save v(INP) v(INN) v(OUTP) v(OUTN) v(shiftp) v(shiftn) i(Vprobep) i(Vproben)
 
 let grid        = 0.025
 let substeps    = 4
+let shared      = 4
 let steps       = floor(supply/grid + 0.5) + 1
 let fine        = grid/substeps
 let top         = grid*(steps - 1)
@@ -104,16 +105,17 @@ end
 
 echo "step  vicm  input_cm  output_cm  gain_dB  ugb_MHz  pm_deg"
 while step < steps
-  * Two neighbouring steps share one reset, because reading the deck again
+  * Four neighbouring steps share one reset, because reading the deck again
   * takes longer than both ac runs of a step. Every guessed net starts at
-  * its value in the sweep halfway between them, 12.5 mV from either, so
-  * Newton starts next to the solution and each step's own operating point
-  * only confirms it. A last step without a neighbour starts at its own point.
+  * its value in the sweep halfway across the group, at most 37.5 mV from a
+  * step, so Newton starts next to the solution and each step's own
+  * operating point only confirms it.
   setplot $sweep_plot
-  let point = substeps*step + substeps/2
-  if step = steps - 1
-    let point = substeps*step
+  let group_end = step + shared
+  if group_end > steps
+    let group_end = steps
   end
+  let point = substeps*(step + group_end - 1)/2
   foreach net ap an bp bn gpp gpn gnp gnn vbn vbnc vbp vbpc vswn vswp
     let guess = v(xdut.$net)[point]
     alterparam guess_$net = $&guess
@@ -139,8 +141,7 @@ while step < steps
     alterparam guess_$net = $&guess
   end
   reset
-  let pair_end = step + 2
-  while step < pair_end and step < steps
+  while step < group_end
     setplot $sweep_plot
     let vicm  = grid*step
     let point = substeps*step

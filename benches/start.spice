@@ -7,9 +7,9 @@
 * loop's state is given a guess. The guesses name nets inside xdut, which a stand-in for the OTA or a bench
 * of one block lacks, so they sit apart from the fixture. ngspice also holds
 * the first point of a uic transient to the guesses, so they scale with
-* supply_start and read zero where the supply ramps from zero. A sweep that
-* steps the input CM moves the guesses of the top-level nets to the solution
-* of the step before (alterparam and reset), so Newton starts 25 mV away.
+* supply_start and read zero where the supply ramps from zero. A deck that
+* steps the input CM moves the guesses to the solution of its own DC sweep of
+* the input CM (alterparam and reset), so Newton starts next to the solution.
 .param default_ap = {vdd-0.42}  default_an = {vdd-0.42}  default_bp = 0.35  default_bn = 0.35
 .param default_gpp = {vdd-0.85}  default_gpn = {vdd-0.85}  default_gnp = 0.84  default_gnn = 0.84
 .param default_vbn = 0.88  default_vbnc = 1.25  default_vbp = {vdd-0.9}  default_vbpc = {vdd-1.39}
