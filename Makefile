@@ -205,7 +205,8 @@ datasheet:
 plots:
 	@[ -n "$(LABEL)" ] || { echo "plots: give LABEL, the commit or run label of the run in $(RUN)"; exit 1; }
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) -m garnet.plots --run "$(LABEL)" $(RUN)/garnet_rail/spec doc/plots doc/datasheet.rst
+	$(PYTHON) -m garnet.plots --run "$(LABEL)" --model-record $(RECORDS)/model_hd3_sweep.txt \
+		$(RUN)/garnet_rail/spec doc/plots doc/datasheet.rst
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -902,7 +902,9 @@ configurations, the whole OTA (signoff/garnet_rail.toml, kind models, whose
 rows are the specification's locked limits and the project's own rows) and
 the drawn input core (signoff/input_core.toml, kind analog). The benches
 are plain ngspice decks except trim, a Python command that drives one
-ngspice session per mismatch sample. Each bench drives IBIAS through
+ngspice session per mismatch sample, and model, a Python command that fits
+the behavioural model from block benches and compares it with the
+transistors. Each bench drives IBIAS through
 10 MOhm and 1 pF, signals through 50 Ohm and code pins through 1 kOhm. The
 benches and their rows are listed below.
 
@@ -940,20 +942,47 @@ benches and their rows are listed below.
    * - trim
      - trimmed_offset, untrimmed_offset_sigma, trim_range_n, trim_range_p
      - 30 fixed-seed mismatch samples at tt, ss_hot and ff_cold, trim at 25 C and 3.3 V, then 27 offsets over CM, supply and temperature
+   * - model
+     - model_hd3, model_biquad_im3
+     - at tt only, block benches on transistors fit the Verilog-A model, then the model and the transistors run the hd3 fixture, and the model alone runs the two-tone biquad
    * - core_gm, core_bw
      - core_gm, core_bw, core_bw_fast
      - the extracted input core alone into held folded nodes and into the summing cascodes with 30 fF of wire
 
-Each configuration carries a planted fault that its run must catch. In the
+Each configuration carries planted faults that its run must catch. In the
 whole OTA the CMFB error amplifier inputs are swapped, which the
-function_typical row catches. In the input core the Metal4 trunks of the
-folded nodes are carried round the whole block, which passes LVS and is
-caught by the core_bw_fast row. Each block's shortest bench and the ac
+function_typical row catches, and both translinear replicas of the output
+stage are drawn at a hundredth of the output devices in place of a tenth,
+which the power row catches. The second fault also moves the model's
+figures, as the model document shows in its section on that fault. In the
+input core the Metal4 trunks of the folded nodes are carried round the whole
+block, which passes LVS and is caught by the core_bw_fast row. Each block's shortest bench and the ac
 bench of the whole OTA are also run by ``make crossings`` at corners that
 CI does not run (among them fast and hot at 3.0 V, and passives set against
 the MOS corner), and the 20 mV VOCM step across both takeover windows is
 run by ``make cmstep``. Both are recorded in the project, in the Crossings
-record and the VOCM step record.
+record and the VOCM step record. The records that are too long for CI are
+listed below, each written by its make target with the command and commit
+that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Target
+     - Record
+   * - ``make crossings``
+     - each block's shortest bench and the ac bench at seven crossings of process, supply, temperature and passives
+   * - ``make cmstep``
+     - 20 mV VOCM step at 19 input CMs across both takeover windows, at every corner
+   * - ``make model-hd3-sweep``
+     - model HD3 over input CM from 0.9 to 2.4 V in 50 mV steps, at tt
+   * - ``make biquad-im3-sweep``
+     - model biquad IM3 over nine tone levels, at tt
+   * - ``make fault-model``
+     - model bench figures of the design and of a copy with the replica ratio fault, at tt
+   * - ``make offset-histogram``
+     - untrimmed and trimmed offset of 300 fixed-seed mismatch samples, at tt
 
 The following was not run.
 
@@ -966,8 +995,12 @@ The following was not run.
   configuration, and the project writes no check that the sign-off command
   makes. The DRC logs of the input_core run of commit f37f666 list LU.b,
   M1.e, M2.e to M5.e and TM2.bR among the rules executed.
-- Mismatch is simulated only in the trim bench. Every other row is taken
-  on the nominal devices.
+- Mismatch is simulated only in the trim bench, with 30 samples a corner
+  in CI and 300 at tt in ``make offset-histogram``. Every other row is
+  taken on the nominal devices.
+- The model is compared with the transistors at tt only, as the
+  specification asks. Its fit at other corners was run once outside CI and
+  is reported in the model document.
 - The 1.2 V sg13_lv variant with a programmable bias is later work, and
   nothing of it is here.
 
@@ -977,7 +1010,17 @@ its reason, and ``make check`` prints that list.
 9. Behavioural model
 ====================
 
-The Verilog-A model of the OTA, its fit to block benches and the model
-bench are not written yet, so the model_hd3 and model_biquad_im3 rows of
-section 4 have no figure. The model will be described in its own document
-once it exists.
+The Verilog-A model of the OTA (model/garnet_rail.va) is a two-stage Miller
+amplifier with an input transconductance that depends on the input common
+mode, two poles and a zero, a soft slew limit, soft clipping to the rails, a
+cubic term in each stage and the trimmed offset as parameters. It is
+compiled by OpenVAF with ``make model``. The model bench fits every
+parameter from block benches on transistors at the corner being judged
+(input core DC transfer, open-loop gain of the whole OTA, output-stage
+transfer into its load, a slew step and an overdriven run), never from the
+hd3 result that it is compared with. It then runs the model and the
+transistors in the same hd3 fixture and the model alone in the 1 MHz
+Tow-Thomas biquad with 20 kOhm resistors. The model_hd3 and
+model_biquad_im3 rows of section 4 give its figures. The equations, the
+fitted parameters, the parameters that no block bench gives and the records
+too long for CI are in the garnet-rail Verilog-A model document.

@@ -65,8 +65,10 @@ The pins are listed in the table below.
 
 The fit in garnet/model_fit.py sets every parameter below from block benches
 on transistors at the corner being judged. The values are from
-`signoff sim signoff/garnet_rail.toml model --corner tt`, with the extracted
-input core and the other blocks as schematics.
+`signoff sim signoff/garnet_rail.toml model --corner tt` at commit 792eb29,
+with the extracted input core and the other blocks as schematics. The same
+command at commit 44c5bd4, the run behind the records of section 8, printed
+the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -223,8 +225,8 @@ fixture (benches/hd3_fixture.spice, same tolerances) and reads both with
 the post-processing of benches/hd3_post.py. Its figure hd3_error_db is the
 largest difference over the three input CMs, against the specification's
 limit of 3 dB at typical. The results of
-`signoff sim signoff/garnet_rail.toml model --corner tt` are in the table
-below.
+`signoff sim signoff/garnet_rail.toml model --corner tt` at commit 792eb29
+are in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +365,77 @@ with its loads returned to 1.65 V, does not carry the static load current of
 the hd3 bench. That cause is not confirmed by a run. The biquad's tone levels
 are set for typical passives, so at ss_cold and ff_hot its output tones read
 0.39 to 0.61 V instead of 0.5 V.
+
+8. Records
+==========
+
+The records below run the model from the parameters of one model bench run
+at tt and are too long for CI. Each make target writes its record in
+doc/records with the command and commit that made it, and fails where a run
+was void.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Record
+     - Result at commit 44c5bd4
+   * - ``make model-hd3-sweep``
+     - model_hd3_sweep.txt
+     - HD3 over input CM 0.9 to 2.4 V in 50 mV steps, worst -96.28 dBc at
+       1.55 V
+   * - ``make biquad-im3-sweep``
+     - biquad_im3_sweep.txt
+     - biquad IM3 over nine tone levels, -84.06 dBc at 2 Vpp and -70.92 dBc
+       at 4 Vpp, rising 2 dB for each dB of level
+   * - ``make fault-model``
+     - fault_model.txt
+     - model bench figures of the design and of a copy with the replica
+       ratio fault
+
+The HD3 curve interpolates the three table points of the input stage, so it
+does not show the takeover humps of the transistors between 0.9 and 2.4 V.
+
+9. Model under the replica ratio fault
+======================================
+
+The planted fault tests/faults/replica_ratio_hundredth.patch draws both
+translinear replicas of the output stage at a hundredth of the output
+devices in place of a tenth, so the output devices idle near 3.26 mA in
+place of 0.41 mA. In sign-off the power row catches it (23.6 mW against
+10.5 mW at tt). ``make fault-model`` runs the model bench on a patched copy,
+which fits the model from that copy's own block benches. The fault moves the
+model's figures as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Design
+     - Fault
+   * - block_unity_mhz
+     - 75.06 MHz
+     - 82.39 MHz
+   * - block_output_gain
+     - 51.88
+     - 60.40
+   * - model_output_cubic_hd3_1p65_dbc
+     - -110.13 dBc
+     - -94.38 dBc
+   * - model_hd3_1p65_dbc
+     - -96.37 dBc
+     - -101.10 dBc
+   * - im3_dbc
+     - -84.06 dBc
+     - -81.50 dBc
+   * - hd3_error_db
+     - 0.61 dB
+     - 8.55 dB
+
+The transistors' HD3 at 1.65 V improves by 13 dB under the fault, while the
+model's output-stage cubic, taken over the whole +-1 V output span, grows by
+16 dB, so model_hd3 fails too. A likely cause, not confirmed by a run, is
+that at the tenfold current the output stage's transfer is no longer a cubic
+over that span, so the fit's single cubic term stands for higher orders that
+the loop handles differently. The model's agreement is claimed only for the
+design's own quiescent current.

@@ -92,6 +92,27 @@ def hd3_levels(path):
     return levels
 
 
+def model_record(path):
+    """Input CM and HD3 of each line of the model HD3 record, and the command that made it."""
+    rows, command, inside = [], None, False
+    for line in read_text(path).splitlines():
+        if line.startswith("$ "):
+            command = line[2:].strip()
+        elif line.startswith("input CM (V)"):
+            inside = True
+        elif inside and line.strip():
+            fields = line.split()
+            try:
+                rows.append((float(fields[0]), float(fields[1])))
+            except (ValueError, IndexError):
+                break
+        elif inside:
+            break
+    if command is None or len(rows) < 2:
+        raise PlotError(f"{path} holds no command or no HD3 rows")
+    return rows, command
+
+
 def noise_curve(path):
     """(frequency, input noise density) of a noise raw file."""
     try:
@@ -188,11 +209,15 @@ def plot_ac(plt, spec, path):
     save(fig, path)
 
 
-def plot_hd3(plt, spec, path):
+def plot_hd3(plt, spec, path, record=None):
     fig, axis = figure(plt)
     for corner in CORNERS:
         levels = hd3_levels(Path(spec, "hd3", corner, "post.log"))
         axis.plot(list(levels), list(levels.values()), marker="o", color=COLOURS[corner], label=corner)
+    if record:
+        rows, command = model_record(record)
+        axis.plot([row[0] for row in rows], [row[1] for row in rows], color="grey", linewidth=0.9,
+                  label="model, tt")
     axis.axhline(-66, color="grey", linewidth=0.8, linestyle="--")
     axis.axhline(-75, color="grey", linewidth=0.8, linestyle=":")
     axis.set_xlabel("input common mode (V)")
@@ -263,14 +288,18 @@ FIGURES = (
 # Datasheet section
 # ------------------------------------------------------------------------------
 
-def section(drawn, missing, run_label, image_folder):
+def section(drawn, missing, run_label, image_folder, record=None):
     lines = ["The curves below were drawn by ``python3 -m garnet.plots`` from the run folder",
              f"of ``signoff run {CONFIG}`` ({run_label}). Every bench simulated the extracted",
              f"{', '.join(drawn_cells(CONFIG)) or 'no'} cell with the other blocks as schematics.", ""]
     for name, plot, source, caption in FIGURES:
         if name in drawn:
+            extra = ""
+            if name == "hd3.png" and record:
+                extra = (" The grey line is the Verilog-A model at tt in 50 mV steps, from the model HD3 "
+                         f"record, made by ``{model_record(record)[1]}``.")
             lines += [f".. figure:: {image_folder}/{name}", "   :width: 90%", "",
-                      f"   {caption} Run: ``signoff run {CONFIG}``, {run_label}.", ""]
+                      f"   {caption} Run: ``signoff run {CONFIG}``, {run_label}.{extra}", ""]
         elif name in missing:
             lines += [f"The curve {name} is not drawn, because the run holds no readable copy of "
                       f"{source}.", ""]
@@ -290,6 +319,7 @@ def main(arguments):
     parser.add_argument("spec", help="spec folder of a signoff run of the whole OTA")
     parser.add_argument("images", help="folder of the PNG files")
     parser.add_argument("datasheet")
+    parser.add_argument("--model-record", help="model HD3 record over input CM, drawn on the HD3 curve")
     options = parser.parse_args(arguments)
     if not options.run.strip():
         raise PlotError("the run label is empty")
@@ -308,7 +338,10 @@ def main(arguments):
     drawn, missing = [], {}
     for name, plot, source, caption in FIGURES:
         try:
-            plot(plt, options.spec, images / name)
+            if plot is plot_hd3:
+                plot(plt, options.spec, images / name, options.model_record)
+            else:
+                plot(plt, options.spec, images / name)
             drawn.append(name)
         except PlotError as problem:
             missing[name] = str(problem)
@@ -317,7 +350,7 @@ def main(arguments):
             plt.close("all")
 
     folder = Path(images.resolve()).relative_to(sheet.resolve().parent).as_posix()
-    sheet.write_text(replace_section(sheet.read_text(), section(drawn, missing, options.run, folder)))
+    sheet.write_text(replace_section(sheet.read_text(), section(drawn, missing, options.run, folder, options.model_record)))
     for name, problem in missing.items():
         print(f"plots: {name} not drawn: {problem}", file=sys.stderr)
     if missing:

@@ -102,3 +102,15 @@ def test_noise_curve_from_a_raw_file(tmp_path):
     frequency, density = plots.noise_curve(raw)
     assert list(frequency) == [1e3, 1e6]
     assert list(density) == pytest.approx([8e-8, 7e-9])
+
+
+def test_model_record_rows_and_command(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("title\n\n$ make model-hd3-sweep\n\ninput CM (V)   HD3 (dBc)   fundamental (V)\n"
+                    "        0.90     -107.22            0.9972\n        0.95     -105.08            0.9972\n"
+                    "\nworst -105.08 dBc at input CM 0.95 V\n")
+    rows, command = plots.model_record(path)
+    assert rows == [(0.9, -107.22), (0.95, -105.08)] and command == "make model-hd3-sweep"
+    path.write_text("input CM (V)   HD3 (dBc)\n        0.90     -107.22\n        0.95     -105.08\n")
+    with pytest.raises(plots.PlotError):
+        plots.model_record(path)

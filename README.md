@@ -101,6 +101,10 @@ the pending list (signoff/pending), which `make check` prints.
 | `make check` | the layout, the model, pytest, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make crossings` | each block's shortest bench and the ac bench of the whole OTA at the crossings, recorded in doc/crossings.rst |
 | `make cmstep` | the 20 mV VOCM step across both takeover windows, recorded in doc/records/cm_step.txt |
+| `make offset-histogram` | 300 mismatch samples of the trim bench at tt, recorded in doc/records/untrimmed_offset.txt |
+| `make model-hd3-sweep` | model HD3 over input CM in 50 mV steps, recorded in doc/records/model_hd3_sweep.txt |
+| `make biquad-im3-sweep` | model biquad IM3 over tone level, recorded in doc/records/biquad_im3_sweep.txt |
+| `make fault-model` | model bench figures of the design and of a copy with the replica ratio fault, recorded in doc/records/fault_model.txt |
 | `make layout-picture` | doc/input_core_layout.png from the drawn core                     |
 | `make datasheet LABEL=...` | the electrical characteristics of the datasheet from the runs in build/signoff (or RUN=folder), LABEL naming the commit they ran |
 | `make plots LABEL=...` | the datasheet's curves in doc/plots/ from the same runs, with matplotlib |
