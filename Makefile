@@ -7,6 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 RECORDS := doc/records
+COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes')
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -141,7 +142,7 @@ offset-histogram: deps layout
 	@status=0; \
 	$(OFFSET_COMMAND) > build/offset_run.txt 2>&1 || status=$$?; \
 	$(PYTHON) -m garnet.offset_record build/signoff/garnet_rail.sim.trim/spec/trim \
-		"$(OFFSET_COMMAND)" $(RECORDS)/untrimmed_offset.txt || status=1; \
+		"make offset-histogram at $(COMMIT): $(OFFSET_COMMAND)" $(RECORDS)/untrimmed_offset.txt || status=1; \
 	echo "offset record in $(RECORDS)/untrimmed_offset.txt"; \
 	exit $$status
 
@@ -150,7 +151,6 @@ offset-histogram: deps layout
 # lines whatever happens, and the target then fails if any were void.
 MODEL_COMMAND := $(SIGNOFF) sim signoff/garnet_rail.toml model --corner tt
 MODEL_RUN     := build/signoff/garnet_rail.sim.model/spec/model/tt
-COMMIT        := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD 2>/dev/null || echo ' with uncommitted changes')
 
 model-run: deps layout model
 	$(MODEL_COMMAND)
