@@ -201,11 +201,11 @@ command on one configuration, and the label says which design it ran.
      - Verdict
    * - A
      - ``signoff run signoff/garnet_rail.toml``
-     - the CI run of commit f37f666
-     - SIGNOFF OPEN
+     - the make check run of commit 0dab5a7
+     - SIGNOFF PASS
    * - B
      - ``signoff run signoff/input_core.toml``
-     - the CI run of commit f37f666
+     - the make check run of commit 0dab5a7
      - SIGNOFF PASS
 
 4.1 Rows of garnet_rail
@@ -245,9 +245,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - ugb
      - Open-loop unity-gain bandwidth, worst over input CM 0 V to VDD
-     - 56.88
+     - 56.91
      - 72.94
-     - 93.86
+     - 93.89
      - 40 or more
      - MHz
      - met on the schematic
@@ -255,8 +255,8 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - phase_margin
      - Differential phase margin at unity feedback, worst over input CM 0 V to VDD
-     - 58.31
-     - 65.83
+     - 58.3
+     - 65.82
      - 72.76
      - 55 or more
      - deg
@@ -265,9 +265,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - ugb_flatness
      - Largest UGB deviation from its mean over input CM 0 V to VDD
-     - 7.904
-     - 8.735
-     - 10.86
+     - 7.934
+     - 8.767
+     - 10.81
      - 15 or less
      - %
      - met on the schematic
@@ -276,7 +276,7 @@ a block is extracted, and the Source column says which blocks are.
    * - cm_loop_margin
      - Common-mode loop phase margin, worst over input CM 0 V to VDD
      - 52.52
-     - 58.43
+     - 58.42
      - 63.66
      - 50 or more
      - deg
@@ -375,23 +375,23 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - model_hd3
      - Model HD3 against extracted transistors, same bench, typical
-     - not in this run
-     - not in this run
-     - not in this run
+     - 0.611
+     - 0.611
+     - 0.611
      - 3 or less
      - dB
-     - not measured
-     - not in this run
+     - met on the schematic
+     - Verilog-A model
      - A
    * - model_biquad_im3 (stretch)
      - Two-tone IM3 of the 1 MHz biquad from the model, stretch
-     - not in this run
-     - not in this run
-     - not in this run
+     - -84.06
+     - -84.06
+     - -84.06
      - -70 or less
      - dBc
-     - not measured (stretch)
-     - not in this run
+     - met on the schematic (stretch)
+     - Verilog-A model
      - A
    * - output_cm_error
      - Worst output common-mode error from VOCM over input CM 0 V to VDD
@@ -468,30 +468,30 @@ an empty cell is a corner at which the row is not run.
    * - ugb
      - MHz
      - 72.94
-     - 56.88
-     - 74.93
-     - 93.86
-     - 68.32
+     - 56.91
+     - 74.98
+     - 93.89
+     - 68.3
    * - phase_margin
      - deg
-     - 65.83
+     - 65.82
      - 68.21
      - 72.76
-     - 62.83
-     - 58.31
+     - 62.82
+     - 58.3
    * - ugb_flatness
      - %
-     - 8.735
-     - 7.904
+     - 8.767
+     - 7.934
      - 10.27
-     - 10.86
-     - 8.614
+     - 10.81
+     - 8.599
    * - cm_loop_margin
      - deg
-     - 58.43
+     - 58.42
      - 61.63
      - 63.66
-     - 54.06
+     - 54.05
      - 52.52
    * - hd3
      - dBc
@@ -558,14 +558,14 @@ an empty cell is a corner at which the row is not run.
      - 0.7033
    * - model_hd3
      - dB
-     - not in this run
+     - 0.611
      -
      -
      -
      -
    * - model_biquad_im3 (stretch)
      - dBc
-     - not in this run
+     - -84.06
      -
      -
      -
@@ -639,7 +639,7 @@ own words.
      - no [[goal]] has a bound
    * - faults
      - pass
-     - cmfb_inputs_swapped: caught by spec:function_typical: 0.8978012 dB (at most 0.1) at tt
+     - cmfb_inputs_swapped: caught by spec:function_typical: 0.8978012 dB (at most 0.1) at tt; replica_ratio_hundredth: caught by spec:power: 23.56093 mW (at most 10.5) at tt
 
 4.2 Rows of input_core
 ----------------------
@@ -776,25 +776,28 @@ own words.
 .. typical curves: written by python3 -m garnet.plots
 
 The curves below were drawn by ``python3 -m garnet.plots`` from the run folder
-of ``signoff run signoff/garnet_rail.toml`` (the CI run of commit f37f666). Every bench simulated the extracted
+of ``signoff run signoff/garnet_rail.toml`` (the make check run of commit 0dab5a7). Every bench simulated the extracted
 input_core cell with the other blocks as schematics.
 
 .. figure:: plots/ugb_pm.png
    :width: 90%
 
-   Open-loop UGB and differential phase margin over input common mode at each corner, from the step lines of the ac bench (25 mV steps). The dashed lines are the 40 MHz and 55 deg limits. Run: ``signoff run signoff/garnet_rail.toml``, the CI run of commit f37f666.
+   Open-loop UGB and differential phase margin over input common mode at each corner, from the step lines of the ac bench (25 mV steps). The dashed lines are the 40 MHz and 55 deg limits. Run: ``signoff run signoff/garnet_rail.toml``, the make check run of commit 0dab5a7.
 
 .. figure:: plots/hd3.png
    :width: 90%
 
-   HD3 of the inverting unity-gain stage at 1 MHz and 2 Vpp differential, at the three input common modes of the hd3 bench and each corner. The dashed line is the -66 dBc limit and the dotted line the -75 dBc stretch bound at typical. Run: ``signoff run signoff/garnet_rail.toml``, the CI run of commit f37f666.
+   HD3 of the inverting unity-gain stage at 1 MHz and 2 Vpp differential, at the three input common modes of the hd3 bench and each corner. The dashed line is the -66 dBc limit and the dotted line the -75 dBc stretch bound at typical. Run: ``signoff run signoff/garnet_rail.toml``, the make check run of commit 0dab5a7. The grey line is the Verilog-A model at tt in 50 mV steps, from the model HD3 record, made by ``make model-hd3-sweep at 44c5bd4: signoff sim signoff/garnet_rail.toml model --corner tt, then benches/model_records.py hd3 on its tt folder``.
 
-The curve noise.png is not drawn, because the run holds no readable copy of the noise raw files that the noise bench writes at each input CM.
+.. figure:: plots/noise.png
+   :width: 90%
+
+   Input-referred noise density from .noise between 1 kHz and 1 GHz at each corner, at input CM 0.9 V (solid), 1.65 V (dashed) and 2.4 V (dotted). The triangle marks the 15 nV/rtHz limit at 1 MHz. Beyond the UGB the density rises to a peak between 200 and 300 MHz, far outside the band of the biquad, whose cause was not analysed. Run: ``signoff run signoff/garnet_rail.toml``, the make check run of commit 0dab5a7.
 
 .. figure:: plots/offset.png
    :width: 90%
 
-   Offset of the 30 fixed-seed mismatch samples at tt, ss_hot and ff_cold. The upper panel gives the untrimmed offset at code 16 at each trim point and mid-rail, the lower panel the trimmed offset of largest magnitude over input CM, supply and temperature. The dashed lines are the 1.5 mV limit. Run: ``signoff run signoff/garnet_rail.toml``, the CI run of commit f37f666.
+   Offset of the 30 fixed-seed mismatch samples at tt, ss_hot and ff_cold. The upper panel gives the untrimmed offset at code 16 at each trim point and mid-rail, the lower panel the trimmed offset of largest magnitude over input CM, supply and temperature. The dashed lines are the 1.5 mV limit. Run: ``signoff run signoff/garnet_rail.toml``, the make check run of commit 0dab5a7.
 
 .. end of typical curves
 
@@ -993,7 +996,7 @@ The following was not run.
   sign-off command's DRC with the PDK's deck already runs those rules
   (LU.b, M1.e, Mn.e, TM2.bR) on the drawn input core in the input_core
   configuration, and the project writes no check that the sign-off command
-  makes. The DRC logs of the input_core run of commit f37f666 list LU.b,
+  makes. The DRC logs of the input_core run of commit 0dab5a7 list LU.b,
   M1.e, M2.e to M5.e and TM2.bR among the rules executed.
 - Mismatch is simulated only in the trim bench, with 30 samples a corner
   in CI and 300 at tt in ``make offset-histogram``. Every other row is

@@ -208,11 +208,14 @@ signoff/pending.
      - Operating points are reached by continuation from a DC sweep, so
        Newton starts at the solution and no step needs gmin stepping.
      - `make check` prints the time of each `signoff run`. Two whole CI
-       runs (.ci/run on clean clones with an empty HOME, the first of them
-       the run of the table of results in README) took 1668 s and 1834 s
-       on 8 cores with the same figures, so CI sits at its 30-minute aim,
-       not under it; the ci_time row of the pending list says where the
-       time goes.
+       runs of the design before the model (.ci/run on clean clones with an
+       empty HOME) took 1668 s and 1834 s on 8 cores. The ac and cmloop
+       steps then took their operating point from their first ac run, shared
+       one reset between four steps and swept 1 Hz to 1 GHz at 30 points a
+       decade, and the power runs were shortened to 20 us with a settling
+       check, with the same figures. With the model bench and the replica
+       ratio fault added, `make check` at commit 0dab5a7 took 1356 s on
+       8 cores, of which 1316 s was the OTA's `signoff run`.
    * - C6
      - The outputs idled near 605 uA a side against 400 uA, and the excess
        followed VDD.

@@ -276,7 +276,9 @@ FIGURES = (
      "-75 dBc stretch bound at typical."),
     ("noise.png", plot_noise, "the noise raw files that the noise bench writes at each input CM",
      "Input-referred noise density from .noise between 1 kHz and 1 GHz at each corner, at input CM 0.9 V "
-     "(solid), 1.65 V (dashed) and 2.4 V (dotted). The triangle marks the 15 nV/rtHz limit at 1 MHz."),
+     "(solid), 1.65 V (dashed) and 2.4 V (dotted). The triangle marks the 15 nV/rtHz limit at 1 MHz. "
+     "Beyond the UGB the density rises to a peak between 200 and 300 MHz, far outside the band of the "
+     "biquad, whose cause was not analysed."),
     ("offset.png", plot_trim, "the command logs of the trim samples",
      "Offset of the 30 fixed-seed mismatch samples at tt, ss_hot and ff_cold. The upper panel gives the "
      "untrimmed offset at code 16 at each trim point and mid-rail, the lower panel the trimmed offset of "

@@ -79,11 +79,19 @@ def drawn_cells(config):
     return [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
 
 
-def source_text(netlist, drawn):
-    """signoff calls a netlist 'schematic' unless every cell is drawn, so the drawn cells are named."""
+def source_text(netlist, drawn, spec=None):
+    """signoff calls a netlist 'schematic' unless every cell is drawn, so the drawn cells are named.
+
+    A figure of the model bench comes from the Verilog-A model, fitted from
+    block benches on that netlist.
+    """
     if netlist == "schematic" and drawn:
-        return f"extracted {', '.join(drawn)}, other blocks schematic"
-    return netlist
+        text = f"extracted {', '.join(drawn)}, other blocks schematic"
+    else:
+        text = netlist
+    if spec and spec.get("figure", "").startswith("model."):
+        return f"Verilog-A model fitted on {text}"
+    return text
 
 
 def table(specs, values, status, drawn=()):
@@ -96,7 +104,7 @@ def table(specs, values, status, drawn=()):
             if corner in found:
                 value, netlist = worst(spec, found[corner])
                 cells.append(f"{value:.4g}")
-                sources.add(source_text(netlist, drawn))
+                sources.add(source_text(netlist, drawn, spec))
             else:
                 cells.append("")
         label = spec["name"] + (" (stretch)" if spec.get("stretch") else "")

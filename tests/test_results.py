@@ -84,3 +84,12 @@ def test_status_of_a_row_whose_text_holds_a_bar(tmp_path):
     path.write_text("| Row | Limit | Worst | Unit | Where | Min | Max | Status |\n|---|---|---|---|---|---|---|---|\n"
                     "| Largest \\|offset\\| after trim | at most 1.5 | 1.29 | mV | ss_hot sample 5 | 0.3 | 1.29 | met on the schematic |\n")
     assert results.read_status(path) == {"Largest |offset| after trim": "met on the schematic"}
+
+
+def test_model_rows_say_that_they_come_from_the_model():
+    drawn = ["input_core"]
+    assert results.source_text("schematic", drawn) == "extracted input_core, other blocks schematic"
+    assert results.source_text("schematic", drawn, {"figure": "model.hd3_error_db"}) == \
+        "Verilog-A model fitted on extracted input_core, other blocks schematic"
+    assert results.source_text("schematic", drawn, {"figure": "hd3.hd3_dbc"}) == \
+        "extracted input_core, other blocks schematic"

@@ -52,16 +52,16 @@ The pins are listed in the table below, in subcircuit port order.
 
 ## 2. Results
 
-The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification: the run of `make check` by .ci/run on a clean clone of commit 4de33b7 with an empty HOME, whose design is the design of this commit (the later commit changed only this table, the table script and its tests). That run ended SIGNOFF OPEN with model_hd3 as its one open item, since the model is not built yet, and the whole of CI took 1668 s on 8 cores (a second run, on the commit of this table, took 1834 s with the same figures). Every bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. Limits are the specification's, and project rows carry the project's own bounds. No run was voided. A corner left empty has no figure because the row names fewer corners (the trim rows, power and the rows held at typical), or, for the two model rows, because the model is not built yet; signoff/pending gives the reason for every row that is not met. The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample; the untrimmed row gives the sigma of its 30 samples at tt.
+The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification, the run of `make check` at commit 0dab5a7. That run ended SIGNOFF PASS for both configurations, and `make check` as a whole took 1356 s on 8 cores. Later commits changed only documents, records, the scripts that write the tables and curves, and the make targets of the records. Every transistor bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. The two model rows come from the model bench at tt, which fits the Verilog-A model from block benches on the same netlists and compares it with the transistors in the hd3 fixture. Limits are the specification's, and project rows carry the project's own bounds. No run was voided. A corner left empty has no figure because the row names fewer corners (the trim rows, power, the model rows and the rows held at typical). The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample. The untrimmed row gives the sigma of its 30 samples at tt. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum and the curves of the same run.
 
 <!-- results table: written by python3 -m garnet.results -->
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | dc_gain | 65 or more | dB | 100.3 | 97.15 | 103 | 101.8 | 89.09 | extracted input_core, other blocks schematic | met on the schematic |
-| ugb | 40 or more | MHz | 72.94 | 56.88 | 74.93 | 93.86 | 68.32 | extracted input_core, other blocks schematic | met on the schematic |
-| phase_margin | 55 or more | deg | 65.83 | 68.21 | 72.76 | 62.83 | 58.31 | extracted input_core, other blocks schematic | met on the schematic |
-| ugb_flatness | 15 or less | % | 8.735 | 7.904 | 10.27 | 10.86 | 8.614 | extracted input_core, other blocks schematic | met on the schematic |
-| cm_loop_margin | 50 or more | deg | 58.43 | 61.63 | 63.66 | 54.06 | 52.52 | extracted input_core, other blocks schematic | met on the schematic |
+| ugb | 40 or more | MHz | 72.94 | 56.91 | 74.98 | 93.89 | 68.3 | extracted input_core, other blocks schematic | met on the schematic |
+| phase_margin | 55 or more | deg | 65.82 | 68.21 | 72.76 | 62.82 | 58.3 | extracted input_core, other blocks schematic | met on the schematic |
+| ugb_flatness | 15 or less | % | 8.767 | 7.934 | 10.27 | 10.81 | 8.599 | extracted input_core, other blocks schematic | met on the schematic |
+| cm_loop_margin | 50 or more | deg | 58.42 | 61.63 | 63.66 | 54.05 | 52.52 | extracted input_core, other blocks schematic | met on the schematic |
 | hd3 | -66 or less | dBc | -96.72 | -94.46 | -97.96 | -101.6 | -99.24 | extracted input_core, other blocks schematic | met on the schematic |
 | hd3_typical (stretch) | -75 or less | dBc | -96.72 |  |  |  |  | extracted input_core, other blocks schematic | met on the schematic (stretch) |
 | noise | 15 or less | nV/rtHz | 7.781 | 9.113 | 6.758 | 6.418 | 8.451 | extracted input_core, other blocks schematic | met on the schematic |
@@ -71,8 +71,8 @@ The table below is written by `python3 -m garnet.results` from the values of one
 | function_typical | 0.1 or less | dB | 0.0001599 |  |  |  |  | extracted input_core, other blocks schematic | met on the schematic |
 | function | 0.1 or less | dB | 0.0001599 | 0.0002222 | 0.0002025 | 9.484e-05 | 5.616e-05 | extracted input_core, other blocks schematic | met on the schematic |
 | startup | 10 or less | us | 0.9688 | 1.196 | 0.971 | 0.284 | 0.7033 | extracted input_core, other blocks schematic | met on the schematic |
-| model_hd3 | 3 or less | dB |  |  |  |  |  | no figure | not measured |
-| model_biquad_im3 (stretch) | -70 or less | dBc |  |  |  |  |  | no figure | not measured (stretch) |
+| model_hd3 | 3 or less | dB | 0.611 |  |  |  |  | Verilog-A model fitted on extracted input_core, other blocks schematic | met on the schematic |
+| model_biquad_im3 (stretch) | -70 or less | dBc | -84.06 |  |  |  |  | Verilog-A model fitted on extracted input_core, other blocks schematic | met on the schematic (stretch) |
 | output_cm_error | 10 or less | mV | 2.448 | 2.872 | 2.092 | 2.003 | 3.522 | extracted input_core, other blocks schematic | met on the schematic |
 | output_iq_change | 20 or less | % | 7.598 | 7.081 | 9.201 | 8.348 | 6.499 | extracted input_core, other blocks schematic | met on the schematic |
 | fold | 1 or less | mV | 5.18e-05 | 8.575e-05 | 0.0001268 | 3.892e-05 | 8.331e-05 | extracted input_core, other blocks schematic | met on the schematic |
