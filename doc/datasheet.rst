@@ -816,20 +816,17 @@ and then takes the following steps.
    each. Equal signs mean that the offset lies outside the trim range. The
    end of the range nearer zero is then kept and the part is rejected.
 3. Otherwise the code is bisected between two codes of opposite sign until
-   they are neighbours, and the one that leaves OUTP - OUTN negative is
+   they are neighbours, and the one that leaves OUTP - OUTN positive is
    kept. The search takes seven readings.
 4. INP and INN are tied together at 0.5 V, where only the PMOS pair
-   conducts, and PTRIM is searched in the same way, except that the code
-   that leaves OUTP - OUTN positive is kept.
+   conducts, and PTRIM is searched in the same way.
 5. Both codes are stored by the system and driven on the pins whenever the
    macro is powered.
 
 A sign-only search cannot tell which of the two neighbouring codes is
-nearer zero, so the residual at each trim point is up to one LSB, always on
-the side of the sign kept. Both DACs act at mid-rail, so the two searches
-keep opposite signs and their residuals cancel there on average instead of
-adding to about half an LSB. The trimmed_offset row of section 4 gives the
-offset left after trim over input CM, supply and temperature.
+nearer zero, so the residual at the trim point is up to one LSB. The
+trimmed_offset row of section 4 gives the offset left after trim over input
+CM, supply and temperature.
 
 The search is the Python module garnet.trim. A tester calls it as
 ``python3 -m garnet.trim``, which writes one pin command a line on its

@@ -72,18 +72,15 @@ def read_sign(tester):
     return int(value)
 
 
-def search_pair(tester, pair, keep=1):
+def search_pair(tester, pair):
     """Code of one pair that leaves the output within one LSB of zero.
 
     The zero lies between two neighbouring codes of opposite sign, and the one
-    that leaves the sign keep on OUTP - OUTN is kept. A sign-only search can't
-    tell which of the two is nearer, so the residual is up to one LSB, always
-    on the same side.
+    that leaves OUTP - OUTN positive is kept. A sign-only search can't tell
+    which of the two is nearer, so the residual is up to one LSB.
     """
     if pair not in ("n", "p"):
         raise TrimError(f"no DAC '{pair}', only 'n' and 'p'")
-    if keep not in (1, -1):
-        raise TrimError(f"keep must be +1 or -1, not {keep!r}")
     steps = []
 
     def sign_at(code):
@@ -113,27 +110,21 @@ def search_pair(tester, pair, keep=1):
         else:
             high = middle
 
-    code = high if rising == (keep > 0) else low
+    code = high if rising else low
     tester.set_code(pair, code)
     return PairResult(pair, code, rising, True, steps)
 
 
 def trim(tester):
-    """NMOS code at 2.8 V input CM, then PMOS code at 0.5 V, both left set.
-
-    The NMOS search keeps the code that leaves the output negative and the
-    PMOS search the one that leaves it positive. Both DACs act at mid-rail,
-    where the residual of each search adds, so their residuals are taken on
-    opposite sides to cancel there rather than add up to about one LSB.
-    """
+    """NMOS code at 2.8 V input CM, then PMOS code at 0.5 V, both left set."""
     tester.set_code("n", MID_CODE)
     tester.set_code("p", MID_CODE)
 
     tester.tie_inputs(NMOS_TRIM_CM)
-    nmos = search_pair(tester, "n", keep=-1)
+    nmos = search_pair(tester, "n")
 
     tester.tie_inputs(PMOS_TRIM_CM)
-    pmos = search_pair(tester, "p", keep=1)
+    pmos = search_pair(tester, "p")
     return TrimResult(nmos, pmos)
 
 

@@ -55,11 +55,11 @@ class PairTester(TableTester):
         super().__init__({"n": table(offset_n), "p": table(offset_p)})
 
 
-def expected_code(offsets, keep=1):
-    """The code that leaves the output with the sign keep next to the sign change."""
-    kept = [code for code in range(32) if offsets[code] * keep > 0]
+def expected_code(offsets):
+    """The code that leaves the output positive next to the sign change."""
+    positive = [code for code in range(32) if offsets[code] > 0]
     rising = offsets[31] > offsets[0]
-    return min(kept) if rising == (keep > 0) else max(kept)
+    return min(positive) if rising else max(positive)
 
 
 # ------------------------------------------------------------------------------
@@ -119,28 +119,11 @@ def test_search_uses_few_readings():
 # Procedure
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("offset", [-7.1e-3, -2.3e-3, -0.1e-3, 0.2e-3, 1.9e-3, 5.5e-3, 7.9e-3])
-@pytest.mark.parametrize("direction", [1, -1])
-def test_known_code_keeping_a_negative_output(offset, direction):
-    tester = PairTester(offset, 0.0, direction)
-    result = search_pair(tester, "n", keep=-1)
-    table = tester.tables["n"]
-    assert result.code == expected_code(table, keep=-1)
-    assert -LSB <= table[result.code] < 0
-
-
-def test_keep_must_be_a_sign():
-    with pytest.raises(TrimError):
-        search_pair(PairTester(1e-3, 0.0), "n", keep=0)
-
-
 def test_nmos_first_then_pmos():
-    # NMOS keeps the negative output (code 11 reads -0.22 mV), PMOS the positive one
     tester = PairTester(2.1e-3, -3.4e-3)
     result = trim(tester)
-    assert (result.code_n, result.code_p) == (11, 23)
-    assert tester.codes == {"n": 11, "p": 23}
-    assert tester.tables["n"][11] < 0 < tester.tables["p"][23]
+    assert (result.code_n, result.code_p) == (12, 23)
+    assert tester.codes == {"n": 12, "p": 23}
 
     # every NMOS code is set while the inputs sit at 2.8 V, every PMOS code at 0.5 V
     common_mode = None
@@ -236,7 +219,7 @@ def test_entry_point_finds_known_codes(direction, offset_n, offset_p):
     device = PinDevice(offset_n, offset_p, direction)
     errors = io.StringIO()
     assert trim_module.main(device, device, errors) == trim_module.EXIT_DONE
-    code_n = expected_code(device.part.tables["n"], keep=-1)
+    code_n = expected_code(device.part.tables["n"])
     code_p = expected_code(device.part.tables["p"])
     assert device.lines[-1] == f"done NTRIM {bits(code_n)} PTRIM {bits(code_p)}"
     assert device.part.codes == {"n": code_n, "p": code_p}
@@ -287,7 +270,7 @@ def test_module_runs_as_a_program(direction):
     assert process.wait(timeout=30) == 0, process.stderr.read()
     process.stdout.close()
     process.stderr.close()
-    code_n = expected_code(device.part.tables["n"], keep=-1)
+    code_n = expected_code(device.part.tables["n"])
     code_p = expected_code(device.part.tables["p"])
     assert last == f"done NTRIM {bits(code_n)} PTRIM {bits(code_p)}"
 
