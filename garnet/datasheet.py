@@ -9,8 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from garnet.results import (ResultsError, drawn_cells, limit_text, read_status, read_values, source_text,
-                            specs_of, worst)
+from garnet.results import (ResultsError, drawn_cells, limit_text, read_status, read_values, replace_marked,
+                            source_text, specs_of, worst)
 
 BEGIN = ".. electrical characteristics: written by python3 -m garnet.datasheet"
 END = ".. end of electrical characteristics"
@@ -259,10 +259,10 @@ def section(runs):
 
 
 def replace_section(document, text):
-    if BEGIN not in document or END not in document:
+    document = replace_marked(document, BEGIN, END, f"\n\n{text}\n")
+    if document is None:
         raise DatasheetError("the datasheet has no electrical characteristics markers")
-    return re.sub(re.escape(BEGIN) + r".*?" + re.escape(END), lambda match: f"{BEGIN}\n\n{text}\n{END}",
-                  document, flags=re.S)
+    return document
 
 
 # ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from garnet.rawfile import RawFileError, read_raw
-from garnet.results import drawn_cells
+from garnet.results import drawn_cells, replace_marked
 
 BEGIN = ".. typical curves: written by python3 -m garnet.plots"
 END = ".. end of typical curves"
@@ -309,10 +309,10 @@ def section(drawn, missing, run_label, image_folder, record=None):
 
 
 def replace_section(document, text):
-    if BEGIN not in document or END not in document:
+    document = replace_marked(document, BEGIN, END, f"\n\n{text}\n")
+    if document is None:
         raise PlotError("the datasheet has no typical curves markers")
-    return re.sub(re.escape(BEGIN) + r".*?" + re.escape(END), lambda match: f"{BEGIN}\n\n{text}\n{END}",
-                  document, flags=re.S)
+    return document
 
 
 def main(arguments):

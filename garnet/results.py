@@ -125,6 +125,14 @@ def specs_of(config):
     return specs + data.get("spec", [])
 
 
+def replace_marked(document, begin, end, text):
+    """The document with everything from the begin marker to the end marker replaced, or None without them."""
+    if begin not in document or end not in document:
+        return None
+    return re.sub(re.escape(begin) + r".*?" + re.escape(end), lambda match: f"{begin}{text}{end}",
+                  document, flags=re.S)
+
+
 def main(arguments):
     if len(arguments) != 3:
         raise ResultsError("usage: python3 -m garnet.results CONFIG RUN_SPEC_FOLDER README")
@@ -132,11 +140,9 @@ def main(arguments):
     text = table(specs_of(config), read_values(Path(folder) / "values.csv"), read_status(Path(folder) / "table.md"),
                  drawn_cells(config))
     readme = Path(readme)
-    document = readme.read_text()
-    if BEGIN not in document or END not in document:
+    document = replace_marked(readme.read_text(), BEGIN, END, f"\n{text}\n")
+    if document is None:
         raise ResultsError(f"{readme} has no results table markers")
-    document = re.sub(re.escape(BEGIN) + r".*?" + re.escape(END), lambda match: f"{BEGIN}\n{text}\n{END}",
-                      document, flags=re.S)
     readme.write_text(document)
 
 
