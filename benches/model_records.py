@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import hd3_post                                                        # noqa: E402
 import model                                                           # noqa: E402
+from garnet.benchlog import BenchLogError, figures                     # noqa: E402
 from garnet.ngspice import NgspiceError                                # noqa: E402
 from garnet.rawfile import RawFileError                                # noqa: E402
 from garnet.spectrum import SpectrumError, two_tone                    # noqa: E402
@@ -29,7 +30,6 @@ CM_LOW, CM_HIGH, CM_STEP = 0.9, 2.4, 0.05
 LEVELS = (0.25, 0.35, 0.5, 0.71, 1.0, 1.19, 1.41, 1.68, 2.0)
 
 PARAMETER = re.compile(r"^\+\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
 # ------------------------------------------------------------------------------
@@ -67,11 +67,10 @@ def bench_figures(folder):
     path = Path(folder) / "command.log"
     if not path.is_file():
         raise RecordError(f"{path} not found")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
+    try:
+        found = figures(path.read_text(errors="replace"))
+    except BenchLogError as problem:
+        raise RecordError(f"{path}: {problem}") from None
     if "hd3_error_db" not in found:
         raise RecordError(f"{path} holds no hd3_error_db, so the model bench did not finish")
     return found

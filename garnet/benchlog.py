@@ -3,7 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 from pathlib import Path
+
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 class BenchLogError(Exception):
@@ -21,3 +25,16 @@ def bench_log(arguments):
     if not path.is_file():
         raise BenchLogError(f"{path} not found")
     return path.read_text(errors="replace")
+
+
+def figures(text):
+    """{name: value} of the 'name = number' lines of a bench log."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise BenchLogError(f"'{match[2]}' of {match[1]} is not a number") from None
+    return found

@@ -7,31 +7,18 @@ import re
 import sys
 from pathlib import Path
 
+from garnet.benchlog import BenchLogError, figures
+
 
 class RecordError(Exception):
     pass
 
-
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
 # figure of the trim bench and the input CM it is read at
 UNTRIMMED = {"untrimmed_p_mv": 0.5, "untrimmed_mv": 1.65, "untrimmed_n_mv": 2.8}
 TRIMMED = "offset_mv"
 TRIMMED_LIMIT = 1.5        # mV, the specification's bound after trim
 BIN = 0.5                  # mV, histogram bin
-
-
-def figures(text):
-    """Figures printed as 'name = number' in a bench log."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RecordError(f"unreadable figure line '{line.strip()}'") from None
-    return found
 
 
 def sample_number(folder):
@@ -51,7 +38,11 @@ def read_samples(folder):
         if not log.is_file():
             void[key] = "no command.log"
             continue
-        found = figures(log.read_text(errors="replace"))
+        try:
+            found = figures(log.read_text(errors="replace"))
+        except BenchLogError as problem:
+            void[key] = str(problem)
+            continue
         missing = [name for name in (*UNTRIMMED, TRIMMED) if name not in found]
         if missing:
             void[key] = "no " + ", ".join(missing)

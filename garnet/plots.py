@@ -7,6 +7,7 @@ import re
 import sys
 from pathlib import Path
 
+from garnet.benchlog import BenchLogError, figures
 from garnet.rawfile import RawFileError, read_raw
 from garnet.results import drawn_cells, replace_marked
 
@@ -25,7 +26,6 @@ MAX_BYTES = 100_000
 
 AC_HEADER = re.compile(r"^step\s+vicm\s+input_cm\s+output_cm\s+gain_dB\s+ugb_MHz\s+pm_deg\s*$")
 AC_STEP = re.compile(r"^(\d+)((?:\s+[-+0-9.eE]+){6})\s*$")
-ASSIGNMENT = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 TRIMMED = re.compile(r"^trimmed offset at\s+(-?\d+) C, VDD ([\d.]+) V: (.*)$")
 TRIMMED_VALUE = re.compile(r"^([-+][\d.]+) mV at ([\d.]+) V$")
 
@@ -69,15 +69,10 @@ def ac_steps(path):
 
 def assignments(path):
     """{name: value} of the 'name = number' lines of a log."""
-    found = {}
-    for line in read_text(path).splitlines():
-        match = ASSIGNMENT.match(line.strip())
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise PlotError(f"{path}: '{match[2]}' of {match[1]} is not a number") from None
-    return found
+    try:
+        return figures(read_text(path))
+    except BenchLogError as problem:
+        raise PlotError(f"{path}: {problem}") from None
 
 
 def hd3_levels(path):

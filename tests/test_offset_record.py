@@ -58,3 +58,13 @@ def test_a_folder_without_samples_fails(tmp_path):
         offset_record.read_samples(tmp_path)
     with pytest.raises(offset_record.RecordError):
         offset_record.read_samples(tmp_path / "missing")
+
+
+def test_a_figure_that_is_no_number_makes_its_sample_void(tmp_path):
+    write_sample(tmp_path, 1, 0.5, 0.2)
+    broken = write_sample(tmp_path, 2, 0.5, 0.2)
+    (broken / "command.log").write_text((broken / "command.log").read_text().replace("offset_mv = 0.2000",
+                                                                                      "offset_mv = nan-ish"))
+    samples, void = offset_record.read_samples(tmp_path)
+    assert list(samples) == ["tt_sample_1"]
+    assert "is not a number" in void["tt_sample_2"]
