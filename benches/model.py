@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import hd3_post                                                        # noqa: E402
 from garnet import model_fit                                           # noqa: E402
 from garnet.model_fit import ModelFitError                             # noqa: E402
-from garnet.ngspice import NgspiceError, run_batch                     # noqa: E402
+from garnet.ngspice import NgspiceError, run_batch, top_level_text      # noqa: E402
 from garnet.rawfile import RawFileError, read_raw                      # noqa: E402
 from garnet.spectrum import SpectrumError, two_tone                    # noqa: E402
 
@@ -54,19 +54,10 @@ class BenchError(Exception):
 # Deck parts
 # ------------------------------------------------------------------------------
 
-def top_level():
-    """The top-level subcircuit without its includes, since the netlist holds the cells."""
-    if not TOP.is_file():
-        raise BenchError(f"{TOP} not found")
-    lines = [line for line in TOP.read_text().splitlines()
-             if not line.strip().lower().startswith((".inc", ".lib"))]
-    return "\n".join(lines)
-
-
 def transistors(header, netlist):
     return (f".include {header}\n"
             f".include {netlist}\n"
-            f"{top_level()}\n"
+            f"{top_level_text(TOP)}\n"
             f".include {BENCH_FIXTURE}\n")
 
 

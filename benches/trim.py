@@ -13,7 +13,7 @@ from typing import NamedTuple
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from garnet.ngspice import NgspiceError, Session                      # noqa: E402
+from garnet.ngspice import NgspiceError, Session, top_level_text        # noqa: E402
 from garnet.trim import (MID_CODE, NMOS_TRIM_CM, PMOS_TRIM_CM,         # noqa: E402
                          Tester, TrimError, trim)
 
@@ -92,15 +92,6 @@ OUTPUT_GUESSES = """
 """
 
 
-def top_level():
-    """The top-level subcircuit without its includes, since the netlist holds the cells."""
-    if not TOP.is_file():
-        raise BenchError(f"{TOP} not found")
-    lines = [line for line in TOP.read_text().splitlines()
-             if not line.strip().lower().startswith((".inc", ".lib"))]
-    return "\n".join(lines)
-
-
 def deck_text(header, netlist):
     """The trim deck: kit header, cells, top level, bench fixture, offset network."""
     for path in (header, netlist, BENCH_FIXTURE, START_GUESSES):
@@ -109,7 +100,7 @@ def deck_text(header, netlist):
     return ("garnet_rail trim bench\n"
             f".include {header}\n"
             f".include {netlist}\n"
-            f"{top_level()}\n"
+            f"{top_level_text(TOP)}\n"
             f".include {BENCH_FIXTURE}\n"
             f".include {START_GUESSES}\n"
             f"{OUTPUT_GUESSES}\n"

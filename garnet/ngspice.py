@@ -66,6 +66,16 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(kit_init_lines()) + "\n")
 
 
+def top_level_text(path):
+    """A top-level deck without its includes, for a deck whose netlist already holds the cells."""
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"{path} not found")
+    lines = [line for line in path.read_text().splitlines()
+             if not line.strip().lower().startswith((".inc", ".lib"))]
+    return "\n".join(lines)
+
+
 # ------------------------------------------------------------------------------
 # Log screening
 # ------------------------------------------------------------------------------

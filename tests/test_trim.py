@@ -520,7 +520,7 @@ def test_input_drive(gain):
 
 def test_top_level_loses_its_includes():
     bench_module = load_bench()
-    text = bench_module.top_level()
+    text = bench_module.top_level_text(bench_module.TOP)
     assert ".subckt garnet_rail" in text.lower()
     assert ".include" not in text.lower()
 
