@@ -186,10 +186,10 @@ def save(fig, path):
         raise PlotError(f"{path} is {size} bytes, more than {MAX_BYTES}")
 
 
-def plot_ac(plt, spec, path):
+def plot_ac(plt, run, path):
     fig, (top, bottom) = figure(plt, 2)
     for corner in CORNERS:
-        steps = ac_steps(Path(spec, "ac", corner, "run.log"))
+        steps = ac_steps(Path(run.spec, "ac", corner, "run.log"))
         level = [step[0] for step in steps]
         top.plot(level, [step[1] for step in steps], color=COLOURS[corner], label=corner)
         bottom.plot(level, [step[2] for step in steps], color=COLOURS[corner], label=corner)
@@ -204,13 +204,13 @@ def plot_ac(plt, spec, path):
     save(fig, path)
 
 
-def plot_hd3(plt, spec, path, record=None):
+def plot_hd3(plt, run, path):
     fig, axis = figure(plt)
     for corner in CORNERS:
-        levels = hd3_levels(Path(spec, "hd3", corner, "post.log"))
+        levels = hd3_levels(Path(run.spec, "hd3", corner, "post.log"))
         axis.plot(list(levels), list(levels.values()), marker="o", color=COLOURS[corner], label=corner)
-    if record:
-        rows, command = model_record(record)
+    if run.model_record:
+        rows = model_record(run.model_record)[0]
         axis.plot([row[0] for row in rows], [row[1] for row in rows], color="grey", linewidth=0.9,
                   label="model, tt")
     axis.axhline(-66, color="grey", linewidth=0.8, linestyle="--")
@@ -223,11 +223,11 @@ def plot_hd3(plt, spec, path, record=None):
     save(fig, path)
 
 
-def plot_noise(plt, spec, path):
+def plot_noise(plt, run, path):
     fig, axis = figure(plt)
     for corner in CORNERS:
         for label, level in HD3_LEVELS.items():
-            frequency, density = noise_curve(Path(spec, "noise", corner, f"noise_{label}.raw"))
+            frequency, density = noise_curve(Path(run.spec, "noise", corner, f"noise_{label}.raw"))
             axis.loglog(frequency, density * 1e9, color=COLOURS[corner], linestyle=LINE_STYLES[label],
                         linewidth=0.9, label=corner if label == "0p9" else None)
     axis.plot([1e6], [15], marker="v", color="grey", linestyle="none")
@@ -238,11 +238,11 @@ def plot_noise(plt, spec, path):
     save(fig, path)
 
 
-def plot_trim(plt, spec, path):
+def plot_trim(plt, run, path):
     fig, (top, bottom) = figure(plt, 2)
     offsets = {"0.5 V": -0.25, "1.65 V": 0.0, "2.8 V": 0.25}
     for position, corner in enumerate(TRIM_CORNERS):
-        samples = trim_corner(spec, corner)
+        samples = trim_corner(run.spec, corner)
         for (label, shift), colour in zip(offsets.items(), ("tab:blue", "black", "tab:red")):
             level = float(label.split()[0])
             values = [untrimmed[level] for untrimmed, trimmed in samples]
@@ -335,10 +335,7 @@ def main(arguments):
     drawn, missing = [], {}
     for name, plot, source, caption in FIGURES:
         try:
-            if plot is plot_hd3:
-                plot(plt, options.spec, images / name, options.model_record)
-            else:
-                plot(plt, options.spec, images / name)
+            plot(plt, options, images / name)
             drawn.append(name)
         except PlotError as problem:
             missing[name] = str(problem)
