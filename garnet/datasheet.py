@@ -9,13 +9,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-from garnet.results import (ResultsError, drawn_cells, limit_text, read_status, read_values, replace_marked,
-                            source_text, specs_of, worst)
+from garnet.results import (ResultsError, drawn_cells, from_model, limit_text, read_status, read_values,
+                            replace_marked, source_text, specs_of, worst)
 
 BEGIN = ".. electrical characteristics: written by python3 -m garnet.datasheet"
 END = ".. end of electrical characteristics"
 NOT_IN_RUN = "not in this run"
-MODEL_BENCH = "model"
 
 
 class DatasheetError(Exception):
@@ -79,12 +78,8 @@ def check_run(values, specs, corners, folder):
 # Rows
 # ------------------------------------------------------------------------------
 
-def bench_of(spec):
-    return spec["figure"].split(".", 1)[0]
-
-
 def source_of(spec, found, drawn):
-    if bench_of(spec) == MODEL_BENCH:
+    if from_model(spec):
         return "Verilog-A model" if found else NOT_IN_RUN
     sources = set()
     for values in found.values():

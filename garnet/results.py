@@ -11,6 +11,7 @@ from pathlib import Path
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 BEGIN = "<!-- results table: written by python3 -m garnet.results -->"
 END = "<!-- end of results table -->"
+MODEL_BENCH = "model"
 
 
 class ResultsError(Exception):
@@ -79,6 +80,11 @@ def drawn_cells(config):
     return [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
 
 
+def from_model(spec):
+    """A row whose figure the model bench prints comes from the Verilog-A model."""
+    return spec.get("figure", "").split(".", 1)[0] == MODEL_BENCH
+
+
 def source_text(netlist, drawn, spec=None):
     """signoff calls a netlist 'schematic' unless every cell is drawn, so the drawn cells are named.
 
@@ -89,7 +95,7 @@ def source_text(netlist, drawn, spec=None):
         text = f"extracted {', '.join(drawn)}, other blocks schematic"
     else:
         text = netlist
-    if spec and spec.get("figure", "").startswith("model."):
+    if spec and from_model(spec):
         return f"Verilog-A model fitted on {text}"
     return text
 
