@@ -987,7 +987,8 @@ that made it.
    * - ``make offset-histogram``
      - untrimmed and trimmed offset of 300 fixed-seed mismatch samples, at tt
 
-The 300-sample record at commit a98ce8d gives an untrimmed offset sigma of
+The 300-sample record at commit a98ce8d, simulated with the extracted input
+core and the other blocks as schematics, gives an untrimmed offset sigma of
 0.92 mV at 1.65 V, 1.38 mV at 0.5 V and 1.22 mV at 2.8 V. After trim, 12 of
 the 299 samples that trimmed keep more than 1.5 mV at 1.65 V, the worst
 2.41 mV, and one sample left no figure because its input CM sweep at -40 C

@@ -401,11 +401,16 @@ does not show the takeover humps of the transistors between 0.9 and 2.4 V.
 
 The planted fault tests/faults/replica_ratio_hundredth.patch draws both
 translinear replicas of the output stage at a hundredth of the output
-devices in place of a tenth, so the output devices idle near 3.26 mA in
-place of 0.41 mA. In sign-off the power row catches it (23.6 mW against
-10.5 mW at tt). ``make fault-model`` runs the model bench on a patched copy,
-which fits the model from that copy's own block benches. The fault moves the
-model's figures as listed below.
+devices in place of a tenth. In sign-off the power row catches it. On a
+patched copy of commit 6710965, `signoff sim signoff/garnet_rail.toml power
+--corner tt` (extracted input core, other blocks schematic) read 23.6 mW
+against 10.5 mW, with the output devices idling near 3.26 mA in place of
+0.41 mA. ``make fault-model`` at commit 44c5bd4 runs the model bench on a
+patched copy, which fits the model from that copy's own block benches. The fault
+moves the figures listed below. The block_ figures come from the transistor
+block benches and the transistor HD3 from the hd3 fixture, both with the
+extracted input core and the other blocks as schematics, and the rest from
+the Verilog-A model.
 
 .. list-table::
    :header-rows: 1

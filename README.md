@@ -52,7 +52,7 @@ The pins are listed in the table below, in subcircuit port order.
 
 ## 2. Results
 
-The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification, the run of `make check` at commit 0dab5a7. That run ended SIGNOFF PASS for both configurations, and `make check` as a whole took 1356 s on 8 cores. Later commits changed only documents, records, the scripts that write the tables and curves, and the make targets of the records. Every transistor bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. The two model rows come from the model bench at tt, which fits the Verilog-A model from block benches on the same netlists and compares it with the transistors in the hd3 fixture. Limits are the specification's, and project rows carry the project's own bounds. No run was voided. A corner left empty has no figure because the row names fewer corners (the trim rows, power, the model rows and the rows held at typical). The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample. The untrimmed row gives the sigma of its 30 samples at tt. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum and the curves of the same run. Outside CI, the 300-sample offset record (`make offset-histogram`) leaves 12 of 299 trimmed samples above 1.5 mV at mid-rail, which signoff/pending lists beside the one crossing miss.
+The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification, the run of `make check` at commit 0dab5a7. That run ended SIGNOFF PASS for both configurations, and `make check` as a whole took 1356 s on 8 cores. Later commits changed only documents, records, the scripts that write the tables and curves, and the make targets of the records. Every transistor bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. The two model rows come from the model bench at tt, which fits the Verilog-A model from block benches on the same netlists and compares it with the transistors in the hd3 fixture. Limits are the specification's, and project rows carry the project's own bounds. No run was voided. A corner left empty has no figure because the row names fewer corners (the trim rows, power, the model rows and the rows held at typical). The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample. The untrimmed row gives the sigma of its 30 samples at tt. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum and the curves of the same run. Outside CI, the 300-sample offset record (`make offset-histogram` at commit a98ce8d, extracted input core, other blocks schematic) leaves 12 of 299 trimmed samples above 1.5 mV at mid-rail, which signoff/pending lists beside the one crossing miss.
 
 <!-- results table: written by python3 -m garnet.results -->
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source | Status |
