@@ -33,7 +33,7 @@ deps:
 # ------------------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------------------
-sim: deps
+sim: deps layout
 	$(SIGNOFF) sim signoff/garnet_rail.toml stage --corner tt
 	$(SIGNOFF) sim signoff/garnet_rail.toml hd3 --corner tt
 
@@ -78,16 +78,31 @@ cmstep: deps layout
 # ------------------------------------------------------------------------------
 check: layout model test signoff pending
 
-test: deps
+test: deps layout model
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps model
+# The configurations run side by side, each with its own log, which is
+# printed whole once every run has ended.
+signoff: deps layout model
 	@mkdir -p build
+	@rm -f build/signoff_times.txt build/signoff_*.status
 	@for config in $(CONFIGS); do \
-		start=$$(date +%s); \
-		$(SIGNOFF) run $$config || exit 1; \
-		echo "$$config: signoff run took $$(( $$(date +%s) - start )) s" | tee -a build/signoff_times.txt; \
-	done
+		name=$$(basename $$config .toml); \
+		{ start=$$(date +%s); status=0; \
+		  $(SIGNOFF) run $$config > build/signoff_$$name.log 2>&1 || status=$$?; \
+		  echo "$$config: signoff run took $$(( $$(date +%s) - start )) s, status $$status" >> build/signoff_times.txt; \
+		  echo $$status > build/signoff_$$name.status; } & \
+	done; wait
+	@failed=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/signoff_$$name.log; \
+		status=$$(cat build/signoff_$$name.status 2>/dev/null || echo missing); \
+		[ "$$status" = 0 ] || { echo "$$config: signoff run ended with status $$status"; failed=1; }; \
+	done; \
+	cat build/signoff_times.txt; \
+	$(PYTHON) -m garnet.runlogs build/signoff || failed=1; \
+	exit $$failed
 
 # ------------------------------------------------------------------------------
 # Verilog-A model

@@ -80,7 +80,9 @@ def top_level_text(path):
 # Log screening
 # ------------------------------------------------------------------------------
 # ngspice goes on after a failed operating point by a transient op, and after
-# many errors it still exits 0, so its log is read for both.
+# many errors it still exits 0, so its log is read for both. A nodeset on a
+# net that the netlist lacks is dropped with only a warning, which is how an
+# extracted block loses a start guess, so it counts as a failure too.
 
 FAILURE_PATTERNS = (
     re.compile(r"transient op", re.IGNORECASE),
@@ -90,6 +92,7 @@ FAILURE_PATTERNS = (
     re.compile(r"no such (command|device|vector)", re.IGNORECASE),
     re.compile(r"simulation interrupted", re.IGNORECASE),
     re.compile(r"measure.*failed", re.IGNORECASE),
+    re.compile(r"nodeset on non-existent node", re.IGNORECASE),
 )
 
 
