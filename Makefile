@@ -15,7 +15,7 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-.PHONY: all sim check deps test signoff pending crossings cmstep offset-histogram model model-run model-hd3-sweep biquad-im3-sweep fault-model clean
+.PHONY: all sim check deps test signoff pending crossings cmstep offset-histogram well-record model model-run model-hd3-sweep biquad-im3-sweep fault-model clean
 
 all: sim
 
@@ -160,6 +160,14 @@ offset-histogram: deps layout
 		"make offset-histogram at $(COMMIT): $(OFFSET_COMMAND)" $(RECORDS)/untrimmed_offset.txt || status=1; \
 	echo "offset record in $(RECORDS)/untrimmed_offset.txt"; \
 	exit $$status
+
+# The P pair's n-well junction, which the kit's Magic extraction leaves out,
+# added at tp in copies of the ac, cmloop and core_bw decks at the fast
+# corners. The record is written whatever happens, and the target then fails
+# if any run was void.
+well-record: deps layout
+	@mkdir -p $(RECORDS)
+	$(PYTHON) benches/well_record.py "make well-record at $(COMMIT)" $(RECORDS)/well_junction.txt
 
 # The model records take their parameters from one model bench run at tt,
 # whose folder also holds the kit header. Each record is written with its void

@@ -95,7 +95,7 @@ foreach level 1.0 1.65 3.0
   alter Vproben acmag = 1
   alter Iprobep acmag = 0
   alter Iproben acmag = 0
-  ac dec 60 1 2g
+  ac dec 60 1k 2g
   let tv = -(v(shiftp) - v(shiftn))/(v(INN) - v(INP))
   set voltage_plot = $curplot
 
@@ -104,7 +104,7 @@ foreach level 1.0 1.65 3.0
   alter Vproben acmag = 0
   alter Iprobep acmag = 1
   alter Iproben acmag = 1
-  ac dec 60 1 2g
+  ac dec 60 1k 2g
   let iy = -(i(Vprobep) + i(Vproben))/2
   let ti = (1 - iy)/iy
   let loop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
@@ -114,7 +114,7 @@ foreach level 1.0 1.65 3.0
   alter Iproben acmag = 0
 
   * step from the same operating point
-  tran 0.1n 150n 0 0.1n
+  tran 0.1n 60n 0 0.1n
   let cm_in = (v(INP) + v(INN))/2
   let cm_out = (v(OUTP) + v(OUTN))/2
   write step_tran_{$level}.raw v(OUTP) v(OUTN) cm_in cm_out

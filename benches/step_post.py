@@ -20,7 +20,7 @@ CM_LIMIT      = 5e-3        # V, as in the ac bench
 STEP          = 10e-3       # V, differential, injected in the feedback paths
 STEP_TIME     = 5e-9
 BEFORE        = (1e-9, 5e-9)
-FINAL         = (120e-9, 150e-9)
+FINAL         = (45e-9, 60e-9)
 FINAL_LIMIT   = 2e-3        # of the step, still moving over the final window
 DENSE_POINTS  = 200000
 TIME_POINTS   = 1201
@@ -68,7 +68,9 @@ def predicted_step(frequency, loop, times):
 
     For a causal, stable response H, the step is (2 / pi) times the integral
     over w of Re H(jw) sin(wt) / w. The real part is interpolated in log
-    frequency onto a dense grid before the integral.
+    frequency onto a dense grid before the integral. Below the lowest
+    frequency f0 the part left out is about 4 f0 t of the final value, 0.03 %
+    at 1 kHz and 60 ns.
     """
     closed = loop / (1 + loop)
     omega = 2 * np.pi * frequency

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -18,9 +19,8 @@ from garnet.benchlog import figures                                    # noqa: E
 from garnet.ngspice import KIT_MODELS, run_batch                       # noqa: E402
 
 GDS          = ROOT / "build" / "layout" / "input_core.gds"
-EXTRACTED    = ROOT / "build" / "extracted" / "input_core.spice"
 SCHEMATIC    = ROOT / "design" / "input_core.spice"
-COPY         = ROOT / "build" / "well_copy"
+COPY         = ROOT / "build" / "well"
 NWELL        = (31, 0)
 ACTIVE       = (1, 0)
 POLY         = (5, 0)
@@ -29,6 +29,7 @@ RUNS         = (("signoff/garnet_rail.toml", "ac"), ("signoff/garnet_rail.toml",
                 ("signoff/input_core.toml", "core_bw"))
 FIGURES      = {"ac": ("pm_deg", "ugb_mhz", "ugb_spread_pct"), "cmloop": ("pm_deg",), "core_bw": ("gm_bw_mhz",)}
 BIASES       = (0.0, 1.0, 2.5)
+WORKERS      = 6
 
 
 class RecordError(Exception):
@@ -111,46 +112,40 @@ def junction_capacitance(line):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-# The copy simulates the project's own extracted netlist with the junction
-# added, through the extracted key of the sign-off configurations.
+# signoff's own netlist check refuses a kit subcircuit that is no device, so
+# each deck that signoff sim wrote is run again by ngspice in a copy of its
+# folder, once as it is and once with the junction added to the extracted
+# core, and the two are compared.
 
-def prepare_copy(line):
-    if COPY.exists():
-        shutil.rmtree(COPY)
-    COPY.mkdir(parents=True)
-    archive = subprocess.run(["git", "archive", "HEAD"], cwd=ROOT, capture_output=True, check=True)
-    subprocess.run(["tar", "-x", "-C", str(COPY)], input=archive.stdout, check=True)
-    shutil.copytree(ROOT / "build" / "layout", COPY / "build" / "layout")
-    text = EXTRACTED.read_text()
-    text, count = re.subn(r"(?m)^\.ends input_core\s*$", lambda _: line + ".ends input_core", text)
-    if count != 1:
-        raise RecordError(f"{EXTRACTED} holds no .ends input_core")
-    (COPY / "build" / "well").mkdir(parents=True)
-    (COPY / "build" / "well" / "input_core.spice").write_text(text)
-    for config in ("signoff/garnet_rail.toml", "signoff/input_core.toml"):
-        path = COPY / config
-        text, count = re.subn(r'(?m)^(\[\[cell\]\]\nname\s*=\s*"input_core"\n)',
-                              lambda match: match[1] + 'extracted  = "build/well/input_core.spice"\n',
-                              path.read_text())
-        if count != 1:
-            raise RecordError(f"{config} holds no [[cell]] of input_core")
-        path.write_text(text)
-
-
-def run(folder, config, bench):
+def signoff_runs(config, bench):
     command = ["signoff", "sim", config, bench, "--corner", CORNERS]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    return " ".join(command), result.returncode, result.stdout + result.stderr
-
-
-def corner_figures(folder, config, bench):
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     name = Path(config).stem
-    found = {}
-    for corner in CORNERS.split(","):
-        log = folder / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner / "run.log"
-        values = figures(log.read_text()) if log.is_file() else {}
-        found[corner] = {key: values.get(key) for key in FIGURES[bench]}
-    return found
+    folders = {corner: ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner
+               for corner in CORNERS.split(",")}
+    return " ".join(command), result.returncode, folders
+
+
+def copy_run(source, target, line):
+    if target.exists():
+        shutil.rmtree(target)
+    target.mkdir(parents=True)
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(source / name, target / name)
+    if line:
+        cells = target / "cells.spice"
+        text, count = re.subn(r"(?m)^\.ends input_core\s*$", lambda _: line + ".ends input_core", cells.read_text())
+        if count != 1:
+            raise RecordError(f"{source / 'cells.spice'} holds no .ends input_core")
+        cells.write_text(text)
+    return target / "run.sp"
+
+
+def rerun(deck):
+    try:
+        return figures(run_batch(deck)), None
+    except Exception as problem:                                          # noqa: BLE001
+        return {}, str(problem)[:200]
 
 
 def main(arguments):
@@ -161,20 +156,31 @@ def main(arguments):
     try:
         area, perimeter, fingers = pair_well()
         line = junction_lines(area, perimeter)
-        prepare_copy(line)
-        results = []
-        void = False
-        for config, bench in RUNS:
-            for folder, kind in ((ROOT, "extracted core as signed off"), (COPY, "with the well junction at tp")):
-                command, status, output = run(folder, config, bench)
-                found = corner_figures(folder, config, bench)
-                if status != 0 or any(value is None for corner in found.values() for value in corner.values()):
-                    void = True
-                results.append((bench, kind, command, status, found))
         capacitance = junction_capacitance(line)
+        jobs = []
+        commands = []
+        for config, bench in RUNS:
+            command, status, folders = signoff_runs(config, bench)
+            commands.append(f"$ {command} (status {status})")
+            for corner, folder in folders.items():
+                if not (folder / "run.sp").is_file():
+                    raise RecordError(f"{folder} holds no run.sp")
+                for kind, extra in (("as extracted", ""), ("with the junction", line)):
+                    deck = copy_run(folder, COPY / bench / corner / kind.replace(" ", "_"), extra)
+                    jobs.append((bench, corner, kind, deck))
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            outcomes = list(pool.map(lambda job: rerun(job[3]), jobs))
     except (RecordError, OSError, subprocess.CalledProcessError) as problem:
         print(f"well_record: {problem}", file=sys.stderr)
         return 1
+
+    void = False
+    results = []
+    for (bench, corner, kind, deck), (found, problem) in zip(jobs, outcomes):
+        values = {key: found.get(key) for key in FIGURES[bench]}
+        if problem or any(value is None for value in values.values()):
+            void = True
+        results.append((bench, corner, kind, values, problem))
 
     lines = [f"P-pair well junction at tp, {label}",
              "",
@@ -184,11 +190,12 @@ def main(arguments):
     lines.append("Junction capacitance from the kit's typical diode models (fF) at reverse bias "
                  + ", ".join(f"{bias:g} V: {value:.1f}" for bias, value in zip(BIASES, capacitance)))
     lines.append("")
-    for bench, kind, command, status, found in results:
-        lines.append(f"{bench}, {kind}: $ {command} (status {status})")
-        for corner, values in found.items():
-            text = ", ".join(f"{key} = {'VOID' if value is None else f'{value:.4g}'}" for key, value in values.items())
-            lines.append(f"  {corner}: {text}")
+    lines.append("Decks written by these runs, each run again by ngspice as extracted and with the junction:")
+    lines.extend(commands)
+    lines.append("")
+    for bench, corner, kind, values, problem in results:
+        text = ", ".join(f"{key} = {'VOID' if value is None else f'{value:.4g}'}" for key, value in values.items())
+        lines.append(f"{bench} {corner} {kind}: {text}" + (f" ({problem})" if problem else ""))
     if void:
         lines.append("")
         lines.append("VOID: a run ended with an error or left a figure out")
