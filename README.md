@@ -105,12 +105,16 @@ the pending list (signoff/pending), which `make check` prints.
 | `make model-hd3-sweep` | model HD3 over input CM in 50 mV steps, recorded in doc/records/model_hd3_sweep.txt |
 | `make biquad-im3-sweep` | model biquad IM3 over tone level, recorded in doc/records/biquad_im3_sweep.txt |
 | `make fault-model` | model bench figures of the design and of a copy with the replica ratio fault, recorded in doc/records/fault_model.txt |
+| `make well-record` | ac, cmloop and core_bw at the fast corners with the P pair's well junction added at tp, recorded in doc/records/well_junction.txt |
 | `make layout-picture` | doc/input_core_layout.png from the drawn core                     |
 | `make datasheet LABEL=...` | the electrical characteristics of the datasheet from the runs in build/signoff (or RUN=folder), LABEL naming the commit they ran |
 | `make plots LABEL=...` | the datasheet's curves in doc/plots/ from the same runs, with matplotlib |
 
-Every command installs the Python packages it misses. CI runs .ci/run, which
-installs what it uses and calls `make check`.
+Every command installs the Python packages it misses, and builds the layout
+and the model that it simulates. `make check` runs the two sign-off
+configurations side by side and fails when any run log shows a start guess
+that ngspice dropped. CI runs .ci/run, which installs what it uses and calls
+`make sim`, then `make check`.
 
 ## 4. Repository
 
