@@ -172,6 +172,7 @@ class Bench(Tester):
         self.loaded_vdd = TRIM_VDD
         self.operating_points = 0
         self.sweep_points = 0
+        self.splits = 0
 
     def alter(self, name, key, value):
         self.session.command(f"alter {name} {key} = {value:.9g}")
@@ -232,15 +233,36 @@ class Bench(Tester):
         return voltages
 
     def sweep(self, condition, solution, field, stop):
-        """Voltages at every point of a DC sweep of one field from a condition, with the step of that field."""
+        """Voltages at every point of a DC sweep of one field from a condition, with the step of that field.
+
+        A sweep that loses a point runs again in finer steps, and the points on
+        its own grid are kept. One that is lost in both is split at its middle
+        point, and the second half starts from the solution that the first half
+        reached there, so no point is ever taken from a transient op.
+        """
         source, step = WALKS[field]
         start = getattr(condition, field)
         steps = max(1, round(abs(stop - start) / step))
         if abs(abs(stop - start) - steps * step) > 1e-6 * step:
             raise BenchError(f"{field} from {start:g} to {stop:g} is no whole number of {step:g} steps")
-        # A sweep that loses a point runs again in finer steps, and the points
-        # on its own grid are kept.
         self.apply(condition, solution)
+        try:
+            points = self.dc_sweep(condition, source, start, stop, steps)
+        except BenchError:
+            if steps == 1:
+                raise
+            middle = round(start + (stop - start) * (steps // 2) / steps, 9)
+            self.splits += 1
+            print(f"split the sweep of {source} from {self.where(condition)} towards {stop:g} at {middle:g}")
+            first = self.sweep(condition, solution, field, middle)
+            halfway = (condition._replace(**{field: middle}), first[-1])
+            points = first + self.sweep(halfway[0], halfway, field, stop)[1:]
+        if solution and solution[0] == condition:
+            self.check_state(condition, solution[1], points[0])
+        return points
+
+    def dc_sweep(self, condition, source, start, stop, steps):
+        """One DC sweep as the deck stands, run again in finer steps if it loses a point."""
         for refine in (1, REFINE):
             try:
                 vectors = self.session.sweep(source, start, stop, steps * refine, *self.nodes)
@@ -251,10 +273,7 @@ class Bench(Tester):
                                      f"{source} towards {stop:g}, also in steps {REFINE} times finer: "
                                      f"{problem}") from None
         self.sweep_points += steps * refine + 1
-        points = [dict(zip(self.nodes, values)) for values in zip(*(vector[::refine] for vector in vectors))]
-        if solution and solution[0] == condition:
-            self.check_state(condition, solution[1], points[0])
-        return points
+        return [dict(zip(self.nodes, values)) for values in zip(*(vector[::refine] for vector in vectors))]
 
     def check_state(self, condition, expected, voltages):
         """Fails where a solve left the solution it started from, since it found a second state."""
@@ -463,7 +482,7 @@ def main():
         print(f"{name} = {figures[name]:.4f}")
     print(f"code_n = {figures['code_n']}")
     print(f"code_p = {figures['code_p']}")
-    print(f"{bench.operating_points} operating points and {bench.sweep_points} sweep points "
+    print(f"{bench.operating_points} operating points, {bench.sweep_points} sweep points and {bench.splits} split sweeps "
           f"in {time.monotonic() - started:.1f} s")
     return 0
 

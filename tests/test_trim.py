@@ -547,3 +547,39 @@ def test_lost_sweep_runs_again_finer_and_keeps_its_grid():
     row = bench.offsets((0.5, 1.65, 2.8))
     assert row == pytest.approx({0.5: 0.1, 1.65: 0.33, 2.8: 0.56})
     assert session.sweeps[-1] == ("vcm", 0.5, 2.8, 46 * bench_module.REFINE)
+
+
+class LongSweepSession(SolvingSession):
+    """Loses every input CM sweep longer than 0.7 V, in any step."""
+
+    longest = 0.7
+
+    def sweep(self, source, start, stop, steps, *nodes):
+        if source == "vcm" and abs(stop - start) > self.longest:
+            self.sweeps.append((source, start, stop, steps))
+            raise NgspiceError("Transient op started")
+        return super().sweep(source, start, stop, steps, *nodes)
+
+
+def test_lost_sweep_is_split_and_each_half_starts_where_the_last_ended():
+    bench_module = load_bench()
+    session = LongSweepSession()
+    bench = bench_module.Bench(session)
+    bench.offset(0.5)
+    row = bench.offsets((0.5, 1.65, 2.8))
+    assert row == pytest.approx({0.5: 0.1, 1.65: 0.33, 2.8: 0.56})
+    kept = [sweep for sweep in session.sweeps if abs(sweep[2] - sweep[1]) <= session.longest]
+    assert [(start, stop) for source, start, stop, steps in kept] == [
+        (0.5, 1.05), (1.05, 1.65), (1.65, 2.2), (2.2, 2.8)]
+    assert bench.splits == 3
+    assert session.values["guess_outp", "param"] == pytest.approx(1.0 + 0.1 * 2.2)
+
+
+def test_sweep_lost_in_its_last_step_fails():
+    bench_module = load_bench()
+    session = LongSweepSession()
+    session.longest = 0
+    bench = bench_module.Bench(session)
+    bench.solutions.append((bench.condition(0.5)._replace(gain=1), {net: 1.0 for net in bench.nodes}))
+    with pytest.raises(bench_module.BenchError, match="lost its way"):
+        bench.offsets((0.5, 1.65, 2.8))
