@@ -1,78 +1,351 @@
-Trimmed offset at mid-rail over 300 samples
-===========================================
+Trimmed offset at mid-rail
+==========================
 
-The first run of `make offset-histogram` at commit a98ce8d (`signoff sim
+The NMOS code is found at input CM 2.8 V and the PMOS code at 0.5 V, at
+25 C and 3.3 V, where one pair conducts alone. At 1.65 V both pairs conduct
+and each DAC acts at a fraction of its strength at its trim point. The
+first run of `make offset-histogram` at commit a98ce8d (`signoff sim
 signoff/garnet_rail.toml trim --corner tt --samples 300`, extracted input
-core) trimmed 299 of 300 fixed-seed samples. Twelve of them kept more than
-the specification's 1.5 mV after trim somewhere over input CM, supply and
-temperature, the worst 2.41 mV (sample 139), and every miss was at input CM
-1.65 V. The trimmed_offset row itself, on its own 30 samples a corner in
-CI, was met with 1.29 mV worst. Sample 175 left no figures, because the
-trim bench's CM sweep from 0.5 V at -40 C lost its way even in steps five
-times finer, and ngspice fell back to a transient operating point.
+core) trimmed 299 of 300 fixed-seed samples and left 12 of them above the
+specification's 1.5 mV, the worst 2.41 mV (sample 139), every miss at
+1.65 V. Sample 175 left no figures, because the trim bench's CM sweep at
+-40 C was lost even in steps five times finer. The trimmed_offset row on
+its own 30 samples a corner was met (1.29 mV worst).
 
-Cause
------
+1 Cause
+-------
 
-The NMOS code is found at 2.8 V and the PMOS code at 0.5 V, where one pair
-conducts alone, while at 1.65 V both pairs conduct and both DACs act, each
-at a fraction of its strength at its trim point. A least-squares fit over
-the 299 samples (25 C, 3.3 V) gives the trimmed residual at 1.65 V as
-below.
+The four balance-mirror pairs carry 60 to 166 uA at one trim point, so the
+trim cancels their current mismatch there. The DACs then carry a fraction
+of that correction into mid-rail, where the mirrors carry under 1 uA. The
+fractions were measured on the nominal circuit at tt by stepping one code
+from 16 to 31 and reading the closed-loop offset at 2.8, 1.65 and 0.5 V.
 
 .. list-table::
    :header-rows: 1
 
-   * - Term
-     - Fit
-   * - untrimmed offset at 1.65 V
-     - 0.99 times
-   * - untrimmed offset at 2.8 V (NMOS pair)
-     - -0.58 times
-   * - untrimmed offset at 0.5 V (PMOS pair)
-     - -0.48 times
-   * - constant
-     - -0.33 mV
-   * - what the fit leaves
-     - 0.14 mV sigma
+   * - DAC
+     - Offset at its trim point
+     - Offset at 1.65 V
+     - Fraction at 1.65 V
+   * - NMOS, code 16 to 31
+     - -8.86 mV
+     - -5.33 mV
+     - 0.60
+   * - PMOS, code 16 to 31
+     - -9.37 mV
+     - -4.48 mV
+     - 0.48
 
-Two parts of the untrimmed offset at 1.65 V can't be reached by the two
-trim points. The untrimmed offset at 1.65 V is 0.45 times the NMOS-pair
-offset plus 0.33 times the PMOS-pair offset plus a part with a sigma of
-0.44 mV that neither trim point sees. The DACs take 0.36 mV (NMOS) and
-0.30 mV (PMOS) of offset at 1.65 V for each code step, against about
-0.58 mV at their own trim points. The constant of -0.33 mV comes from the
-sign-only search. Both searches kept the code that leaves OUTP - OUTN
-positive, so each residual lay between zero and one LSB on the same side,
-and at 1.65 V the two added to about half an LSB.
+A perfect trim therefore leaves the untrimmed offset at 1.65 V less 0.60
+times the one at 2.8 V and 0.48 times the one at 0.5 V. The sign-only
+search adds a mean of about -0.33 mV. Each search keeps the code that
+leaves OUTP - OUTN positive, so each trim-point residual lies between zero
+and one LSB below it, and at 1.65 V the two add to about half of 0.60
+times the NMOS LSB plus 0.48 times the PMOS LSB. A pedestal inside a DAC
+can't move this mean, because it scales with that DAC's reference as the
+code steps do. The search takes it up in its code at the trim point, and at
+mid-rail the same fraction of that code change cancels it. Only an offset
+that is present at mid-rail and absent at both trim points can centre the
+residual.
 
-Attempts
+The schematic overstates part of the mismatch. The kit draws the length
+and width variation (3 nm each) once for each instance, so a schematic
+device with ng fingers has one draw for all fingers, while the extraction
+draws each finger. The untrimmed sigma at 0.5 V, set by the PMOS pair at
+0.5 um, reads 2.07 mV on the schematic (tt, 100 samples) against 1.38 mV
+in the extracted record, and 1.14 mV on the schematic with those two draws
+turned off.
+
+2 Design
 --------
 
-1. The NMOS search kept the code that leaves OUTP - OUTN negative and the
-   PMOS search the one that leaves it positive (commit a6fb0cd), so that
-   the two residuals would cancel at 1.65 V on average. Applied to the 299
-   trimmed samples of the first run, moving each NMOS code by one step in
-   the direction that turns its sign predicted 4 misses and a worst of
-   2.04 mV, against 12 and 2.41 mV. `make check` at a6fb0cd then failed the
-   trimmed_offset row on its own 30 samples: sample 11 at tt read 1.502 mV
-   at 1.65 V, 85 C and 3.6 V, and the worst at ss_hot and ff_cold rose to
-   1.46 and 1.50 mV, against 1.29, 1.29 and 1.27 mV before. Sample 11's
-   old NMOS code left -0.001 mV at 2.8 V, so the new rule moved it a whole
-   LSB away from zero. The rerun of `make offset-histogram` at a6fb0cd
-   trimmed the same 299 samples (sample 175 failed again) and left 4 above
-   1.5 mV, the worst 1.99 mV (sample 139), with sample 11 among them. The
-   attempt was reverted by commit 437d6c7, because a row once met must
-   not fail, and doc/records/untrimmed_offset.txt holds the record of the
-   first run again.
+The remedies follow the balance mirrors' share of the residual variance
+(36 % the PMOS family on AP, 29 % the NMOS family on BP, 19 % the PMOS
+copies on BP, 14 % the NMOS copies on AP). Each change is listed below.
 
-Status
-------
+.. list-table::
+   :header-rows: 1
 
-The part of the mid-rail offset that neither trim point sees (0.44 mV
-sigma) sets a floor that the two-point procedure of the specification
-can't remove, and moving the residual of one search to the other side
-trades the samples with a negative mid-rail residual against those with a
-positive one. The design keeps the search of the specification, with both
-pairs keeping a positive output. The pending list carries the miss of the
-300-sample record with its best figure, and one attempt is recorded here.
+   * - Group
+     - Change
+   * - xmpap/xmpan with xmpd2, xmprn, xmprp (PMOS family on AP)
+     - width and length doubled, 122 um by 1 um a side
+   * - xmpbp/xmpbn (PMOS copies on BP)
+     - own diode xmpd3, fed by xmnc2 from the switch diode dswp, with
+       10 kOhm rppd source resistors (0.6 V, gm Rs near 4 at 60 uA)
+   * - xmnap/xmnan (NMOS copies on AP)
+     - own diode xmnd3, fed by xmpc2 from the switch diode dswn, with
+       10 kOhm rppd source resistors (0.66 V, gm Rs near 4 at 66 uA)
+   * - xmnbp/xmnbn (NMOS family on BP)
+     - none, because BP has no headroom and area on dn2 costs the CM
+       margin in the N takeover
+   * - mean of the sign-only search
+     - mid-rail pedestal of 0.66 uA from AN, off at both trim points
+
+Each new diode carries 0.22 of its switch current, and its copies have
+2.5 times its width and 0.4 times its resistor, so they carry what they
+carried before (59.8 uA and 66.3 uA at the trim points).
+The pedestal is a tail copy (xmtrm, I_tail / 40) less 1.5 times a copy of
+each switch current (xmnrm from dn2, xmnsm from dswp) into the diode
+xmndm, mirrored into AN by xmnpd. It sinks 0.66 uA at 1.65 V at -40, 25
+and 85 C, which moves the offset there by +0.37 mV, and under 0.1 nA at
+0.5 and 2.8 V.
+
+The pole of each balance diode was read from a scratch AC run of the
+whole OTA at tt, 25 C, closed loop, with a test current into the diode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode
+     - Switch-gate filter
+     - Idle
+     - Window edge
+     - Full steering
+   * - dn3 (new, AP copies)
+     - 0.27 MHz
+     - 4.0 MHz
+     - 14 MHz at 1.3 V
+     - 35 MHz
+   * - dp3 (new, BP copies)
+     - 0.54 MHz
+     - 7.1 MHz
+     - 32 MHz at 2.0 V
+     - 56 MHz
+   * - dp2 before
+     - 0.54 MHz
+     - 5.6 MHz
+     - 40 MHz at 2.0 V
+     - 141 MHz
+   * - dp2 after
+     - 0.54 MHz
+     - 2.2 MHz
+     - 16 MHz at 2.0 V
+     - 56 MHz
+   * - dn2 before
+     - 0.27 MHz
+     - 2.8 MHz
+     - 13 MHz at 1.3 V
+     - 63 MHz
+   * - dn2 after
+     - 0.27 MHz
+     - 3.6 MHz
+     - 16 MHz at 1.3 V
+     - 79 MHz
+
+Both new diodes stay a decade above their switch-gate filter at every
+input CM. The doubled PMOS family lowers dp2 by about 2.5 times. It keeps
+a decade once the P switch carries current (2.0 V and above) but not at
+idle, where only the bleed flows (2.2 MHz, four times the filter,
+against 5.6 MHz before). The dn2 pole rises a little, since the AP copies
+left that node.
+
+The loop rows were run on the schematic before (773de5b) and after
+(e40636f), each with `signoff sim signoff/garnet_rail.toml BENCH --corner
+CORNER --schematic`. Every row stays met, and the phase margin gives up
+about 1 deg at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Before
+     - After
+   * - phase margin
+     - ff_hot
+     - 62.28 deg
+     - 61.36 deg
+   * - phase margin
+     - ss_hot
+     - 72.15 deg
+     - 71.25 deg
+   * - phase margin
+     - ff_cold
+     - 66.91 deg
+     - 65.81 deg
+   * - UGB
+     - ss_hot
+     - 57.96 MHz
+     - 58.05 MHz
+   * - UGB flatness
+     - ff_cold
+     - 11.37 %
+     - 10.82 %
+   * - UGB flatness
+     - ff_hot
+     - 9.07 %
+     - 9.25 %
+   * - CM loop margin
+     - ff_hot
+     - 57.63 deg
+     - 58.25 deg
+   * - CM loop margin
+     - ss_hot
+     - 65.93 deg
+     - 65.97 deg
+   * - CM loop margin
+     - ff_cold
+     - 59.34 deg
+     - 60.38 deg
+   * - fold
+     - ss_cold
+     - 0.0001 mV
+     - 0.0001 mV
+
+3 Attempts
+----------
+
+Every figure below is the tt corner of the trim bench on the schematic of
+every block (`signoff sim signoff/garnet_rail.toml trim --corner tt
+--samples N --schematic`) at the commit named, which holds the circuit
+that ran. The residual is residual_mid_mv (25 C, 3.3 V, 1.65 V) and the
+worst is offset_mv, the worst over input CM, supply and temperature. No
+sample of these runs was void.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Samples
+     - Residual mean
+     - Residual sigma
+     - Above 1.5 mV
+     - Worst
+   * - before, 773de5b
+     - 30
+     - -0.490 mV
+     - 0.562 mV
+     - 2
+     - 1.99 mV
+   * - area and degeneration, 3bd3d97
+     - 60
+     - -0.378 mV
+     - 0.545 mV
+     - 2
+     - 1.59 mV
+   * - with the mid-rail pedestal, e40636f
+     - 100
+     - +0.051 mV
+     - 0.557 mV
+     - 2
+     - 1.51 mV
+
+The trim bench runs about 22 s a sample. Because a changed netlist draws
+its mismatch in another order, the same seed is a different sample in two
+designs, and 30 to 100 samples can't resolve a change of sigma of this
+size. The residual of a perfect trim was therefore also computed from three
+closed-loop operating points a seed (scratch ngspice runs of the trim
+deck's netlist at tt, the kit's mismatch models, seeds 1 to 100), as the
+offset at 1.65 V less 0.60 and 0.48 times those at 2.8 and 0.5 V. For
+seeds 1 to 30 it agrees with the trim bench's residual to within 0.12 mV
+sigma, less a mean of 0.32 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Seeds
+     - Perfect-trim sigma
+     - Same, length and width draws off
+   * - before
+     - 97 to 100
+     - 0.77 mV
+     - 0.52 mV
+   * - after
+     - 97 to 100
+     - 0.55 mV
+     - 0.34 mV
+
+The second column follows the extraction more closely, and its 0.52 mV
+before agrees with the 0.535 mV of the sensitivity run on the extracted
+core. The same estimate with the mismatch of one group at a time (seeds 1
+to 40, after the change) splits the schematic's residual as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma
+   * - xmnbp/xmnbn family on dn2
+     - 0.28 mV
+   * - input pairs
+     - 0.26 mV
+   * - xmpap/xmpan family on dp2
+     - 0.22 mV
+   * - xmpbp/xmpbn with their diode and resistors
+     - 0.06 mV
+   * - xmnap/xmnan with their diode and resistors
+     - 0.05 mV
+   * - every other device of the OTA
+     - 0.02 mV
+
+The input pairs' part comes mostly from the single length draw of the
+schematic's 16-finger PMOS pair at 0.5 um, whose offset current the DAC
+fractions do not follow. The residual grows with temperature, and its
+sigma at 1.65 V reads 0.557 mV at 25 C and 0.675 mV at 85 C, 3.6 V. Both
+misses of the last run are there (sample 55 1.501 mV, sample 90 1.514 mV).
+
+The trim rows hold on the schematic at e40636f on their own 30 samples a
+corner (`signoff sim signoff/garnet_rail.toml trim --corner CORNER
+--samples 30 --schematic`, the tt figures being samples 1 to 30 of the run
+above). The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - trimmed_offset, worst (at most 1.5 mV)
+     - 1.21 mV
+     - 1.12 mV
+     - 1.06 mV
+   * - trim_range_n, least (at least 8 mV)
+     - 8.98 mV
+     - 9.14 mV
+     - 8.81 mV
+   * - trim_range_p, least (at least 8 mV)
+     - 9.45 mV
+     - 9.58 mV
+     - 9.32 mV
+
+An earlier attempt on the extracted core changed the search itself. The
+NMOS search kept the code that leaves OUTP - OUTN negative and the PMOS
+search the one that leaves it positive (commit a6fb0cd), so that the two
+residuals would cancel at 1.65 V on average. The rerun of `make
+offset-histogram` left 4 of 299 above 1.5 mV (worst 1.99 mV), but `make
+check` then failed the trimmed_offset row on its own 30 samples (sample 11
+at tt read 1.502 mV at 1.65 V, 85 C, 3.6 V), and the change was reverted
+by commit 437d6c7.
+
+4 Sweep at -40 C
+----------------
+
+Sample 175 was not reproduced. The extracted trim bench could not be run
+for this note, because ngspice stops at the .nodeset line of the start
+guesses once a guessed net of the input core (xdut.xin.tn) is missing from
+the extraction. With the input core's guesses dropped, a scratch run of
+seed 175 on the extraction of the same layout trimmed and gave every
+figure. No sample of the schematic runs above (190 samples at tt and 30
+each at ss_hot and ff_cold) lost a sweep at both step sizes.
+
+The trim bench now splits a sweep that is lost at both step sizes at its
+middle point, and starts the second half from the solution that the first
+half reached there, down to single steps. The new start must land within
+5 mV of that solution, a transient op still voids the piece in which it
+occurs, and every split is printed in the bench log. This path has been
+run only by the bench's tests, since no real sample has needed it.
+
+5 Status
+--------
+
+On the schematic the residual at 1.65 V is centred (mean +0.05 mV) but its
+sigma (0.557 mV at 25 C) misses the 0.4 mV aim, and 2 of 100 samples
+exceed 1.5 mV. Most of what is left is the NMOS family on BP, which the
+headroom of BP and the CM margin on dn2 leave as it is, and the
+schematic's single length draw per instance. The 300-sample record on the
+extracted core was not rerun, since the drawn core does not yet hold these
+sizes.
