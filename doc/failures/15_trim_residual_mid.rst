@@ -165,6 +165,10 @@ about 1 deg at each corner.
      - ff_cold
      - 66.91 deg
      - 65.81 deg
+   * - phase margin
+     - ss_cold
+     - 76.83 deg
+     - 75.72 deg
    * - UGB
      - ss_hot
      - 57.96 MHz
@@ -177,6 +181,10 @@ about 1 deg at each corner.
      - ff_hot
      - 9.07 %
      - 9.25 %
+   * - UGB flatness
+     - ss_cold
+     - 11.09 %
+     - 11.00 %
    * - CM loop margin
      - ff_hot
      - 57.63 deg
@@ -193,6 +201,11 @@ about 1 deg at each corner.
      - ss_cold
      - 0.0001 mV
      - 0.0001 mV
+
+The rows that the new currents can touch read as follows after the change,
+on the schematic: power 4.785 mW at tt, start-up 1.158 us at ss_hot and
+noise 9.01 nV/rtHz at ss_hot, against 4.764 mW, 1.196 us and
+9.113 nV/rtHz in the last whole run on the extracted input core.
 
 3 Attempts
 ----------
@@ -311,6 +324,13 @@ above). The table below gives them.
      - 9.45 mV
      - 9.58 mV
      - 9.32 mV
+
+A pedestal of half an LSB inside each DAC was also run, on a scratch copy
+of 3bd3d97 with a half unit (1 um by 8 um NMOS) always sinking from AN in
+the NMOS DAC and a half unit (1 um by 4 um PMOS) always sourcing into BP in
+the PMOS DAC. The residual at 1.65 V read -0.446 mV mean and 0.470 mV
+sigma on 30 samples at tt, against -0.378 mV mean without it, so the search
+took the pedestal up as section 1 expects, and it was not kept.
 
 An earlier attempt on the extracted core changed the search itself. The
 NMOS search kept the code that leaves OUTP - OUTN negative and the PMOS
