@@ -244,6 +244,12 @@ sample of these runs was void.
      - 0.557 mV
      - 2
      - 1.51 mV
+   * - with the mid-rail pedestal, e40636f
+     - 300
+     - +0.077 mV
+     - 0.529 mV
+     - 10
+     - 1.94 mV
 
 The trim bench runs about 22 s a sample. Because a changed netlist draws
 its mismatch in another order, the same seed is a different sample in two
@@ -296,9 +302,10 @@ to 40, after the change) splits the schematic's residual as follows.
 
 The input pairs' part comes mostly from the single length draw of the
 schematic's 16-finger PMOS pair at 0.5 um, whose offset current the DAC
-fractions do not follow. The residual grows with temperature, and its
-sigma at 1.65 V reads 0.557 mV at 25 C and 0.675 mV at 85 C, 3.6 V. Both
-misses of the last run are there (sample 55 1.501 mV, sample 90 1.514 mV).
+fractions do not follow. The residual grows with temperature. In the
+300-sample run its sigma at 1.65 V reads 0.436 mV at -40 C, 0.529 mV at
+25 C and 0.658 mV at 85 C, 3.6 V, and all ten misses are at 1.65 V, 85 C,
+3.6 V (seven positive, three negative, the worst 1.939 mV in sample 180).
 
 The trim rows hold on the schematic at e40636f on their own 30 samples a
 corner (`signoff sim signoff/garnet_rail.toml trim --corner CORNER
@@ -349,7 +356,7 @@ for this note, because ngspice stops at the .nodeset line of the start
 guesses once a guessed net of the input core (xdut.xin.tn) is missing from
 the extraction. With the input core's guesses dropped, a scratch run of
 seed 175 on the extraction of the same layout trimmed and gave every
-figure. No sample of the schematic runs above (190 samples at tt and 30
+figure. No sample of the schematic runs above (490 samples at tt and 30
 each at ss_hot and ff_cold) lost a sweep at both step sizes.
 
 The trim bench now splits a sweep that is lost at both step sizes at its
@@ -362,9 +369,9 @@ run only by the bench's tests, since no real sample has needed it.
 5 Status
 --------
 
-On the schematic the residual at 1.65 V is centred (mean +0.05 mV) but its
-sigma (0.557 mV at 25 C) misses the 0.4 mV aim, and 2 of 100 samples
-exceed 1.5 mV. Most of what is left is the NMOS family on BP, which the
+On the schematic the residual at 1.65 V is centred (mean +0.08 mV) but its
+sigma (0.529 mV at 25 C) misses the 0.4 mV aim, and 10 of 300 samples
+exceed 1.5 mV against at most one. Most of what is left is the NMOS family on BP, which the
 headroom of BP and the CM margin on dn2 leave as it is, and the
 schematic's single length draw per instance. The 300-sample record on the
 extracted core was not rerun, since the drawn core does not yet hold these
