@@ -43,7 +43,7 @@ xmvs   vdio vcms vtail vtail sg13_hv_pmos w=10u l=1u   ng=1
 xmvr   servo VOCM vtail vtail sg13_hv_pmos w=10u l=1u  ng=1
 xmvd   vdio vdio VSS  VSS  sg13_hv_nmos w=12u  l=4u   ng=2    ; mirror load, long to keep the systematic offset low
 xmvm   servo vdio VSS  VSS  sg13_hv_nmos w=12u  l=4u   ng=2
-xcint  servo VSS  cap_cmim w=36u l=36u                        ; 2 pF integrating capacitor
-xmvx   sink servo VSS  VSS  sg13_hv_nmos w=1u   l=8u   ng=1    ; long, so the servo transconductance stays low
+xcint  servo VSS  cap_cmim w=42.8u l=42.8u                    ; 2.75 pF, scaled with the root of the xmvx width to hold the zero
+xmvx   sink servo VSS  VSS  sg13_hv_nmos w=2u   l=8u   ng=1    ; about 2 uA, long for a low transconductance, wide enough to stay saturated at 6 uA
 
 .ends cmfb

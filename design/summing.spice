@@ -16,7 +16,7 @@ xmtn   AN   VBP  VDD  VDD  sg13_hv_pmos w=130u l=1u   ng=13
 * ------------------------------------------------------------------------------
 * PMOS cascodes
 * ------------------------------------------------------------------------------
-xmcpp  GPP  VBPC AP   VDD  sg13_hv_pmos w=60u  l=0.5u ng=6    ; 80 uA near 0.8 V, keeps 0.3 V across the top source
+xmcpp  GPP  VBPC AP   VDD  sg13_hv_pmos w=60u  l=0.5u ng=6    ; 75 uA near 0.8 V, keeps 0.33 V across the top source
 xmcpn  GPN  VBPC AN   VDD  sg13_hv_pmos w=60u  l=0.5u ng=6
 
 * ------------------------------------------------------------------------------
@@ -30,7 +30,7 @@ xmabbn GNN  VABP GPN  VDD  sg13_hv_pmos w=40u  l=1u   ng=4
 * ------------------------------------------------------------------------------
 * NMOS cascodes
 * ------------------------------------------------------------------------------
-xmcnp  GNP  VBNC BP   VSS  sg13_hv_nmos w=40u  l=1u   ng=4    ; 80 uA near 0.8 V, leaves 0.45 V on the sink
+xmcnp  GNP  VBNC BP   VSS  sg13_hv_nmos w=40u  l=1u   ng=4    ; 75 uA near 0.8 V, leaves 0.36 V on the sink
 xmcnn  GNN  VBNC BN   VSS  sg13_hv_nmos w=40u  l=1u   ng=4
 
 * ------------------------------------------------------------------------------
