@@ -183,7 +183,10 @@ def check_path(points, values, vdd):
 
 def run(session, matches, points):
     steps = len(points) - 1
-    session.command(f"dc vpath 0 {points[-1][0]:.9g} {points[-1][0] / steps:.9g}")
+    printed = session.command(f"dc vpath 0 {points[-1][0]:.9g} {points[-1][0] / steps:.9g}")
+    dropped = [line for line in printed if "non-existent node" in line.lower()]
+    if dropped:
+        raise BenchError("start guesses name nets that the netlist lacks: " + " | ".join(dropped[:5]))
     if not session.plot().startswith("dc"):
         raise BenchError(f"dc left plot '{session.plot()}' current")
 

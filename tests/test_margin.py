@@ -188,3 +188,17 @@ def test_a_device_off_throughout_is_listed_as_idle():
     worst, idle = bench.finger_margins(matches, vsat, ids, [(0, 0, 0, "a"), (1, 0, 0, "a")])
     assert idle == ["xblk.xu.xmu"]
     assert worst["xblk.xmd"][0] == 0.05
+
+
+def test_bench_exits_non_zero_on_a_truncated_netlist(tmp_path, monkeypatch, capsys):
+    bench = load_bench()
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias VDD VSS IBIAS VBN VBNC VBP VBPC VSWN VSWP\n"
+                       "xmn_in IBIAS IBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=1\n")
+    for key, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist,
+                       "SIGNOFF_VDD": "3.3", "SIGNOFF_DIR": tmp_path}.items():
+        monkeypatch.setenv(key, str(value))
+    assert bench.main() == 1
+    assert "no .ends" in capsys.readouterr().err

@@ -1,4 +1,6 @@
-* flat extraction of block, one device a finger, two dummies
+* ------------------------------------------------------------------------------
+* extracted.spice    flat extraction of block with two dummies
+* ------------------------------------------------------------------------------
 
 .subckt block VDD VSS IN OUT
 X0 VSS IN IN VSS sg13_hv_nmos ad=1p pd=5u as=1p ps=5u w=2u l=2u
