@@ -79,6 +79,17 @@ tt,ss_hot,ss_cold,ff_cold,ff_hot`.
    the row: tt 116.1, ss_hot 120.6, ss_cold 106.7, ff_cold 103.2 and
    ff_hot 101.2 mV, the last set by xmnbp at input CM 0 V.
 
+4. As 3 with the CMFB integrating capacitor below, and the NMOS cascodes
+   xmcnp and xmcnn 60 um wide instead of 40 um, with 11.7 kOhm under the
+   VBNC diode so that BP comes back down by about 25 mV. This widens the
+   BP window at ff_hot from about 8 mV to about 19 mV, and the row reads
+   tt 122.6, ss_hot 121.3, ss_cold 107.3, ff_cold 108.8 and ff_hot
+   106.1 mV (scratch copy). The CM loop margin fell to 52.2 deg at ff_hot
+   and 53.7 deg at ff_cold, against 52.5 and 54.1 deg for attempt 3, while
+   the phase margin held at 59.3 deg at ff_hot (`signoff sim
+   signoff/garnet_rail.toml cmloop --corner ff_hot,ff_cold` and `... ac
+   --corner ff_hot` on the copy).
+
 The ac bench at ff_hot, ss_hot and ss_cold and the cmloop bench at ff_hot,
 ff_cold and tt were run on attempt 3. The ac figures moved little
 (PM 59.3 deg at ff_hot against 58.3, UGB 57.0 MHz at ss_hot, flatness
@@ -86,18 +97,57 @@ ff_cold and tt were run on attempt 3. The ac figures moved little
 against 52.5 before. A scratch copy with xmvx back at 1 um read 52.5 deg,
 so the wider servo device had raised the servo gain by the root of its
 width. The integrating capacitor was therefore scaled by the same factor
-(2 pF to 2.75 pF), which read 52.5 deg at ff_hot in a second scratch copy
-and keeps xmvx saturated.
+(2 pF to 2.75 pF). With it the design reads the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Before
+     - After
+   * - cm_loop_margin (deg)
+     - ff_hot
+     - 52.52
+     - 52.47
+   * - cm_loop_margin (deg)
+     - ff_cold
+     - 54.05
+     - 54.10
+   * - ugb_flatness (%)
+     - ff_cold
+     - 10.81
+     - 11.28
+   * - phase_margin (deg)
+     - ff_cold
+     - 62.82
+     - 63.45
+   * - noise (nV/rtHz)
+     - ss_hot
+     - 9.11
+     - 9.09
+   * - power (mW)
+     - tt
+     - 4.764
+     - 4.767
+   * - startup (us)
+     - ss_hot
+     - 1.196
+     - 1.497
+
+The "Before" column is the README table. The noise and power figures were
+read before the capacitor change, which neither bench can see, and the
+startup figures after it.
 
 Status
 ------
 
-The design keeps attempt 3 with the larger integrating capacitor. The
-window of BP at ff_hot is still narrow. Its lower edge is set by the input
-core's balance sinks xmnbp and xmnbn (101.2 mV), and its upper edges by the
-PMOS pair at input CM 0 V (117.7 mV) and by the NMOS cascodes with the
-held outputs (107.0 mV), so BP may move by about 8 mV there before a
-device drops under 100 mV. Widening the NMOS cascodes would raise the
-cascode edge, but it loads BP, which the CM loop margin can't afford at
-ff_hot, and the sinks' edge needs a lower vdsat on xmnbp in the input
-core.
+The design keeps attempt 3 with the larger integrating capacitor, because
+attempt 4 spends 0.3 to 0.4 deg of the CM loop margin, which the loop
+margin targets of the plan hold back. The window of BP at ff_hot is
+therefore still narrow. Its lower edge is set by the input core's balance
+sinks xmnbp and xmnbn (101.2 mV), and its upper edges by the PMOS pair at
+input CM 0 V (117.7 mV) and by the NMOS cascodes with the held outputs
+(107.0 mV), so BP may move by about 8 mV there before a device drops under
+100 mV. Attempt 4 is the way to widen it once the CM loop has margin to
+give.
