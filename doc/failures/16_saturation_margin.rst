@@ -139,6 +139,21 @@ The "Before" column is the README table. The noise and power figures were
 read before the capacitor change, which neither bench can see, and the
 startup figures after it.
 
+The trim bench at ff_cold (`signoff sim signoff/garnet_rail.toml trim
+--corner ff_cold`, 30 fixed-seed samples) then missed the trimmed_offset
+row: 2.33 mV at sample 22, two of 30 samples above 1.5 mV, against 1.27 mV
+before. trim_range_n and trim_range_p stayed met (8.96 and 9.22 mV). The
+new rppd under the VBNC diode draws three mismatch numbers in the bias
+block, which is expanded ahead of the input core, so every later device of
+every sample takes a new draw. The unchanged design with only an unused
+rppd added to the bias block read 1.73 mV at ff_cold sample 1 (2 samples
+run), against 0.73 mV without it, so the fixed-seed samples of the row
+were passing on their particular draws (the trim yield item of the
+pending list). On the same draws this design reads 2.13 mV at sample 1,
+so it also adds about 0.4 mV there. Setting VSWN back to its old value
+left that figure unchanged, and the BP shift on the input core's balance
+sinks is the likely cause. The trim bench was not run at tt and ss_hot.
+
 Status
 ------
 
