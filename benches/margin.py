@@ -45,6 +45,10 @@ EXEMPT = {
                  "and holds the reference off while the NMOS pair is off",
     "xin.xmprp": "sources 20 % more than the tail copy out of the DAC P reference, so it is in triode "
                  "and holds the reference off while the PMOS pair is off",
+    "xin.xmnrm": "sinks 50 % more than the tail copy out of the mid-rail pedestal, so it is in triode "
+                 "and holds the pedestal off while the NMOS pair is off",
+    "xin.xmnsm": "sinks 50 % more than the tail copy out of the mid-rail pedestal, so it is in triode "
+                 "and holds the pedestal off while the PMOS pair is off",
 }
 
 
