@@ -2,6 +2,8 @@
 # input_core.tcl    layout of input_core with both trim DACs
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] rows.tcl]
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
@@ -74,37 +76,42 @@ set devices {
     psp0     p   BP     PTRIM0 ps0    VDD    4     0.5   1
 }
 
-# Switch-gate filters, sizes in um
-#  name     type   plus   minus   w      l
-set passives {
-    rswn    rppd   VSWN   swn     0.5    580
-    rswp    rppd   swp    VSWP    0.5    290
-    cswn1   cmim   INP    swn     25.5   25.5
-    cswn2   cmim   INN    swn     25.5   25.5
-    cswp    cmim   tp     swp     36     36
+# Switch-gate filter caps, sizes in um
+#  name     plus   minus   w      l
+set capacitors {
+    cswn1   INP    swn     25.5   25.5
+    cswn2   INN    swn     25.5   25.5
+    cswp    tp     swp     36     36
+}
+
+# rppd resistors, sizes in um. The bars of one group are interleaved with a
+# dummy bar at each end, so a matched group shares one group name.
+#  name     plus   minus   w      l      group
+set resistors {
+    rswn    VSWN   swn     0.5    580    filter
+    rswp    swp    VSWP    0.5    290    filter
 }
 
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
 # Rows run from the top down, with the pairs and the folded-node devices close
-# together. Each row holds one or more groups, each group a common-centroid or
-# interdigitated array with one dummy at each end. The well is the n-well net
-# of a PMOS row. A DAC array is folded over several rows, so that row k and the
-# row k from the far end are mirror images and the centroid is kept in two axes.
-#  name      type   well   rows   groups
+# together. Each row holds one or more groups, each group a common-centroid
+# array with one dummy at each end of every line. A row of more than one line
+# folds each of its groups into a 2-D array of that many lines, all of the same
+# length and pitch. The well is the n-well net of a PMOS row. A braced pair is
+# matched to each other as well as to the rest of its group.
+#  name      type   well   lines  groups
 set rows {
     ntail     n      -      1      {{mnt} {mbln}}
-    nsteer    n      -      1      {{mnd1 mns1 mnc1}}
+    nsteer    n      -      3      {{mnd1 mns1 mnc1}}
     ptail     p      VDD    1      {{mpt mtrn} {mpd1 mps1 mpc1} {mblp}}
     pin       p      tp     1      {{{mp1 mp2} mswp}}
     nin       n      -      1      {{{mn1 mn2} mswn}}
-    pbal      p      VDD    1      {{mpd2 {mpap mpan} {mpbp mpbn} mprn mprp}}
-    nbal      n      -      1      {{mnd2 {mnap mnan} {mnbp mnbn} mnrn mnrp} {mtrp}}
-    ndacsn    n      -      1      {{nsn4 nsn3 nsn2 nsn1 nsn0}}
-    ndacsp    p      VDD    1      {{nsp4 nsp3 nsp2 nsp1 nsp0}}
-    pdacsn    n      -      1      {{psn4 psn3 psn2 psn1 psn0}}
-    pdacsp    p      VDD    1      {{psp4 psp3 psp2 psp1 psp0}}
+    pbal      p      VDD    1      {{mpd2 {mpap mpan} {mpbp mpbn} {mprn mprp}}}
+    nbal      n      -      1      {{mnd2 {mnap mnan} {mnbp mnbn} {mnrn mnrp}} {mtrp}}
+    dacsn     n      -      1      {{nsn4 nsn3 nsn2 nsn1 nsn0} {psn4 psn3 psn2 psn1 psn0}}
+    dacsp     p      VDD    1      {{nsp4 nsp3 nsp2 nsp1 nsp0} {psp4 psp3 psp2 psp1 psp0}}
     ndac      n      -      3      {{nref nu4 nu3 nu2 nu1 nu0}}
     pdac      p      VDD    3      {{pref pu4 pu3 pu2 pu1 pu0}}
 }
@@ -117,9 +124,9 @@ set ports {VDD VSS INP INN AP AN BP BN VBN VBP VSWN VSWP
 # ------------------------------------------------------------------------------
 # A PMOS cell carries 0.62 um of n-well on each side, which its neighbour overlaps.
 set bus_width     0.3
-set bus_pitch     1.2
-set trunk_width   0.6
-set trunk_pitch   1.4
+set bus_pitch     0.8
+set trunk_width   0.4
+set trunk_pitch   0.9
 set folded_pitch  3.0
 set folded_nets   {AP AN BP BN}
 set inn_nearest   {pbal nbal}
@@ -128,69 +135,9 @@ set well_overlap  1.24
 set tap_width     1.0
 set tap_space     1.2
 set well_margin   1.0
-set row_space     3.0
+set row_space     1.5
 set rppd_segment  300
-
-# ------------------------------------------------------------------------------
-# Helpers
-# ------------------------------------------------------------------------------
-proc snap {value} { expr {round($value * 200) / 200.0} }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc via {layers x y {size 0.4}} {
-    set half [expr {$size / 2.0}]
-    foreach layer $layers { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-}
-
-# Common-centroid order of a group: half of each count spread evenly, then
-# mirrored. The odd fingers go in the middle, alternately left and right of the
-# centre. A matched pair (braced in the group) goes innermost, side by side, and
-# a single takes the centre when there is one.
-proc centroid {group counts} {
-    set names [join $group]
-    set half {}
-    set total 0
-    foreach name $names {
-        set count [dict get $counts $name]
-        lappend half [expr {$count / 2}]
-        incr total [expr {$count / 2}]
-    }
-    set pairs {}
-    set singles {}
-    foreach item $group {
-        set odd {}
-        foreach name $item { if {[dict get $counts $name] % 2} { lappend odd $name } }
-        if {[llength $item] == 2 && [llength $odd] == 2} { lappend pairs {*}$odd } else { lappend singles {*}$odd }
-    }
-    if {[llength $singles] % 2} {
-        set order [concat [lrange $singles 0 0] $pairs [lrange $singles 1 end]]
-    } else {
-        set order [concat $pairs $singles]
-    }
-    set middle {}
-    foreach name $order {
-        set middle [expr {[llength $middle] % 2 ? [linsert $middle 0 $name] : [concat $middle $name]}]
-    }
-    set sequence {}
-    set placed [lrepeat [llength $names] 0]
-    for {set slot 0} {$slot < $total} {incr slot} {
-        set best -1
-        set lag -1e9
-        foreach name $names share $half done $placed index [lsearch -all $names *] {
-            if {$done >= $share} continue
-            set behind [expr {($slot + 1.0) * $share / $total - $done}]
-            if {$behind > $lag} { set lag $behind; set best $index }
-        }
-        lappend sequence [lindex $names $best]
-        lset placed $best [expr {[lindex $placed $best] + 1}]
-    }
-    return [concat $sequence $middle [lreverse $sequence]]
-}
+set bar_pitch     1.6
 
 # ------------------------------------------------------------------------------
 # Size check
@@ -208,67 +155,40 @@ foreach {name type drain gate source bulk width length fingers} $devices {
 }
 
 # ------------------------------------------------------------------------------
-# Unit cells
-# ------------------------------------------------------------------------------
-# One single-finger cell per type and size. The gate is contacted at the bottom
-# only, so drain and source can leave upwards on Metal2.
-set unit [dict create]
-proc unit_cell {type finger length} {
-    global unit
-    set key "$type/$finger/$length"
-    if {[dict exists $unit $key]} { return [dict get $unit $key] }
-    set generator [expr {$type eq "n" ? "sg13g2::sg13_hv_nmos" : "sg13g2::sg13_hv_pmos"}]
-    set parameters [dict merge [${generator}_defaults] \
-        [list w $finger l $length nf 1 topc 0 botc 1 guard 0 viagate 100 viasrc -30 viadrn -30 doports 1]]
-    ${generator}_check $parameters
-    set cell [magic::gencell_makecell $generator {*}$parameters]
-    load $cell
-    select top cell
-    set bbox [box values]
-    set info [dict create cell $cell bbox $bbox finger $finger]
-    foreach terminal {D S G} {
-        findlabel $terminal
-        lassign [box values] x y
-        dict set info $terminal [list $x $y]
-    }
-    dict set unit $key $info
-    load input_core
-    return $info
-}
-
-# ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
 load input_core
 box values 0 0 0 0
 
-# Fingers of every row: device name, or a dummy tied to the row's rail and
-# sized like its neighbour
+# Lines of every row, each a list of device names, and dummies tied to the
+# row's rail and sized like their nearest device (dummy:name)
 set placed {}
 foreach {row type well count groups} $rows {
-    set sequence {}
+    set lines [lrepeat $count {}]
     foreach group $groups {
         set counts {}
-        foreach name [join $group] { dict set counts $name [dict get $device $name fingers] }
-        lappend sequence [concat dummy [centroid $group $counts] dummy]
+        foreach name [join [join $group]] { dict set counts $name [dict get $device $name fingers] }
+        set grid [centroid_grid $group $counts $count]
+        for {set line 0} {$line < $count} {incr line} {
+            set names [concat dummy [lindex $grid $line] dummy]
+            set sized {}
+            for {set index 0} {$index < [llength $names]} {incr index} {
+                set name [lindex $names $index]
+                if {$name eq "dummy"} {
+                    set near {}
+                    for {set step 1} {$step < [llength $names] && $near eq ""} {incr step} {
+                        foreach candidate [list [lindex $names [expr {$index + $step}]] [lindex $names [expr {$index - $step}]]] {
+                            if {$candidate ni {"" dummy}} { set near $candidate; break }
+                        }
+                    }
+                    set name dummy:[expr {$near eq "" ? [lindex $group 0 0] : $near}]
+                }
+                lappend sized $name
+            }
+            lset lines $line [concat [lindex $lines $line] $sized]
+        }
     }
-    if {$count == 1} {
-        lappend placed $row $type $well [join $sequence]
-        continue
-    }
-    set fingers [join $sequence]
-    set length [expr {[llength $fingers] / $count}]
-    set middle [expr {$count / 2}]
-    set start 0
-    for {set index 0} {$index < $count} {incr index} {
-        set end [expr {$start + $length - 1}]
-        if {$index == $middle} { incr end [expr {[llength $fingers] - $count * $length}] }
-        set piece [lrange $fingers $start $end]
-        set start [expr {$end + 1}]
-        if {$index > 0} { set piece [concat dummy $piece] }
-        if {$index < $count - 1} { lappend piece dummy }
-        lappend placed $row$index $type $well $piece
-    }
+    foreach line $lines { lappend placed $row $type $well $line }
 }
 
 set trunk_y [dict create]
@@ -279,31 +199,24 @@ proc use_net {net y} {
     dict set trunk_y $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
 }
 
-# The MIM caps and the channel of the filters sit above the rows, next to the
-# tail and switch nets that they serve.
-set channel_nets {}
-set cap_side 0.0
-foreach {name kind plus minus width length} $passives {
-    foreach net [list $plus $minus] { if {$net ni $channel_nets} { lappend channel_nets $net } }
-    if {$kind eq "cmim"} { set cap_side [expr {max($cap_side, $width + 1.2)}] }
+# Terminals of every finger, and the channel nets and height of each row.
+# Every line of a row gets the channels of the whole row, so that the lines
+# sit at one pitch and a folded array keeps its centroid in y.
+set line_terminals {}
+set row_drains [dict create]
+set row_gates [dict create]
+set row_height [dict create]
+foreach {row type well count groups} $rows {
+    dict set row_drains $row {}
+    dict set row_gates $row {}
+    dict set row_height $row 0.0
 }
-set floor [expr {-$row_space - $cap_side - 7.0}]
-
-set buses {}
-set top [expr {$floor - [llength $channel_nets] * $bus_pitch}]
-set rows_top [expr {$top - $row_space}]
-set right_edge 0.0
 foreach {row type well fingers} $placed {
     set rail [expr {$type eq "n" ? "VSS" : $well}]
-
-    # Terminals of each finger
     set terminals {}
-    set drain_nets {}
-    set gate_nets {}
-    set height 0.0
-    foreach name $fingers next [lrange $fingers 1 end] {
-        if {$name eq "dummy"} {
-            set ref [expr {$next ne "" && $next ne "dummy" ? $next : $ref}]
+    foreach name $fingers {
+        if {[string match dummy:* $name]} {
+            set ref [string range $name 6 end]
             set nets [list $rail $rail $rail]
         } else {
             set ref $name
@@ -311,14 +224,34 @@ foreach {row type well fingers} $placed {
             if {$bulk ne $rail} { error "input_core: $name has its bulk on $bulk, but row $row on $rail" }
             set nets [list [dict get $device $name D] [dict get $device $name G] [dict get $device $name S]]
         }
-        set info [unit_cell $type [dict get $device $ref finger] [dict get $device $ref length]]
+        set info [unit_cell $type [dict get $device $ref finger] [dict get $device $ref length] input_core]
         lappend terminals $info $nets
         lassign $nets drain gate source
-        foreach net [list $drain $source] { if {$net ni $drain_nets} { lappend drain_nets $net } }
-        if {$gate ni $gate_nets} { lappend gate_nets $gate }
+        foreach net [list $drain $source] {
+            if {$net ni [dict get $row_drains $row]} { dict lappend row_drains $row $net }
+        }
+        if {$gate ni [dict get $row_gates $row]} { dict lappend row_gates $row $gate }
         lassign [dict get $info bbox] x1 y1 x2 y2
-        set height [expr {max($height, $y2 - $y1)}]
+        dict set row_height $row [expr {max([dict get $row_height $row], $y2 - $y1)}]
     }
+    lappend line_terminals $terminals
+}
+
+# The channel of the filters runs below the rows.
+set channel_nets {}
+foreach {name plus minus width length} $capacitors {
+    foreach net [list $plus $minus] { if {$net ni $channel_nets} { lappend channel_nets $net } }
+}
+foreach {name plus minus width length group} $resistors {
+    foreach net [list $plus $minus VSS] { if {$net ni $channel_nets} { lappend channel_nets $net } }
+}
+set buses {}
+set top 0.0
+set right_edge 0.0
+foreach {row type well fingers} $placed terminals $line_terminals {
+    set rail [expr {$type eq "n" ? "VSS" : $well}]
+    set height [dict get $row_height $row]
+    set gate_nets [dict get $row_gates $row]
 
     # Folded nodes take the tracks next to the devices, so their stubs are
     # short, and an empty track parts the INN side from the INP side. The side
@@ -326,7 +259,7 @@ foreach {row type well fingers} $placed {
     set others {}
     set inn_side {}
     set inp_side {}
-    foreach net $drain_nets {
+    foreach net [dict get $row_drains $row] {
         if {$net in {AN BN}} {
             lappend inn_side $net
         } elseif {$net in {AP BP}} {
@@ -336,7 +269,7 @@ foreach {row type well fingers} $placed {
         }
     }
     set gap [expr {[llength $inn_side] && [llength $inp_side] ? "-" : ""}]
-    if {[string trimright $row 0123456789] in $inn_nearest} {
+    if {$row in $inn_nearest} {
         set drain_nets [concat $others $inp_side $gap $inn_side]
     } else {
         set drain_nets [concat $others $inn_side $gap $inp_side]
@@ -395,57 +328,110 @@ foreach {row type well fingers} $placed {
             [expr {$row_end + $well_margin}] [expr {$device_y + $height / 2.0 + $well_margin}]
     }
 }
+set floor [expr {$top - $row_space}]
 
 # ------------------------------------------------------------------------------
-# Switch-gate filters
+# rppd resistors
 # ------------------------------------------------------------------------------
-# The filter resistors stand as vertical rppd bars in series right of the rows.
-# Bars are as long as the rows allow, because every rppd is one more OSDI
-# element for Newton, and the operating point of the full OTA needs few of
-# them. Each end rises on Metal2 to the channel above the rows, a bottom end
-# beside its bar. Each MIM plate leaves through a tab below the cap and reaches
-# the channel on Metal4.
+# The resistors stand as vertical rppd bars right of the rows, in series within
+# a device. Bars are as long as the rows allow, because every rppd is one more
+# OSDI element for Newton, and the operating point of the full OTA needs few of
+# them. A link between two bars of one device runs on Metal3 beyond the bar
+# ends, one track per link, so it can pass over the bars between them. Each
+# device end and each dummy bar drops on Metal2 to the channel below the rows,
+# a far end beside its bar. A dummy bar has both ends on VSS.
 set bar_x [expr {$right_edge + 4.0}]
 set terminals {}
-foreach {name kind plus minus width length} $passives {
-    if {$kind ne "rppd"} continue
-    set bars [expr {int(ceil(double($length) / $rppd_segment))}]
-    set segment [expr {double($length) / $bars}]
-    set cell [magic::gencell_makecell sg13g2::rppd w $width l $segment bar 0 guard 0 doports 1]
+set resistor_groups {}
+foreach {name plus minus width length group} $resistors {
+    if {$group ni $resistor_groups} { lappend resistor_groups $group }
+}
+foreach group $resistor_groups {
+    set members {}
+    set lengths [dict create]
+    set shortest 1e9
+    foreach {name plus minus width length member} $resistors {
+        if {$member ne $group} continue
+        lappend members $name
+        dict set lengths $name $length
+        dict set ends_of $name [list $plus $minus]
+        set bar_width $width
+        set shortest [expr {min($shortest, $length)}]
+    }
+    set segment [expr {$shortest / ceil($shortest / double($rppd_segment))}]
+    set order [resistor_order [list $members] $lengths $segment]
+    set cell [magic::gencell_makecell sg13g2::rppd w $bar_width l $segment bar 0 guard 0 doports 1]
     load input_core
     set pad [expr {$segment / 2.0 + 0.24}]
-    set center [expr {$rows_top - $pad - 0.5}]
-    set ends [list [expr {$center + $pad}] [expr {$center - $pad}]]
-    for {set bar 0} {$bar < $bars} {incr bar} {
+    set center [expr {$floor + $pad + 3.0}]
+    set near_end [expr {$center - $pad}]
+    set far_end [expr {$center + $pad}]
+
+    # Bars
+    set bar_xs [dict create]
+    set x $bar_x
+    foreach name $order {
         box values 0 0 0 0
-        getcell $cell child 0 0 parent [snap $bar_x] [snap $center]
-        foreach end $ends {
-            rect metal2 [expr {$bar_x - 0.18}] [expr {$end - 0.25}] [expr {$bar_x + 0.18}] [expr {$end + 0.25}]
+        getcell $cell child 0 0 parent [snap $x] [snap $center]
+        foreach end [list $near_end $far_end] {
+            rect metal2 [expr {$x - 0.18}] [expr {$end - 0.25}] [expr {$x + 0.18}] [expr {$end + 0.25}]
         }
-        if {$bar == 0} { lappend terminals $plus metal2 $bar_x [lindex $ends 0] }
-        if {$bar == $bars - 1} {
-            set end [lindex $ends [expr {$bar % 2 ? 0 : 1}]]
-            set column [expr {$bar_x + ($bar % 2 ? 0.0 : 1.2)}]
-            rect metal2 [expr {$bar_x - 0.18}] [expr {$end - 0.18}] [expr {$column + 0.18}] [expr {$end + 0.18}]
-            lappend terminals $minus metal2 $column $end
-            set bar_x [expr {$column + 3.0}]
-            break
-        }
-        set link_y [lindex $ends [expr {$bar % 2 ? 0 : 1}]]
-        rect metal1 [expr {$bar_x - 0.23}] [expr {$link_y - 0.145}] [expr {$bar_x + 1.83}] [expr {$link_y + 0.145}]
-        set bar_x [expr {$bar_x + 1.6}]
+        dict lappend bar_xs $name $x
+        set x [expr {$x + $bar_pitch}]
     }
+    set group_end [expr {$x - $bar_pitch}]
+
+    # Series links and device ends
+    set links [dict create near 0 far 0]
+    dict for {name xs} $bar_xs {
+        if {$name eq "dummy"} {
+            foreach bar $xs {
+                set column [expr {$bar + $bar_pitch / 2.0}]
+                foreach end [list $near_end $far_end] {
+                    rect metal2 [expr {$bar - 0.18}] [expr {$end - 0.18}] [expr {$column + 0.18}] [expr {$end + 0.18}]
+                }
+                rect metal2 [expr {$column - 0.18}] $near_end [expr {$column + 0.18}] $far_end
+                lappend terminals VSS metal2 $bar $near_end
+            }
+            continue
+        }
+        lassign [dict get $ends_of $name] plus minus
+        lappend terminals $plus metal2 [lindex $xs 0] $near_end
+        for {set bar 0} {$bar < [llength $xs] - 1} {incr bar} {
+            set side [expr {$bar % 2 ? "near" : "far"}]
+            set step [dict get $links $side]
+            dict incr links $side
+            set from [lindex $xs $bar]
+            set to [lindex $xs [expr {$bar + 1}]]
+            set end [expr {$side eq "near" ? $near_end : $far_end}]
+            set link_y [expr {$side eq "near" ? $near_end - 1.0 - $step * $bus_pitch : $far_end + 1.0 + $step * $bus_pitch}]
+            foreach bar_end [list $from $to] {
+                rect metal2 [expr {$bar_end - 0.18}] $end [expr {$bar_end + 0.18}] $link_y
+                via {metal2 via2} $bar_end $link_y
+            }
+            rect metal3 [expr {$from - 0.15}] [expr {$link_y - 0.15}] [expr {$to + 0.15}] [expr {$link_y + 0.15}]
+        }
+        set last [lindex $xs end]
+        if {[llength $xs] % 2} {
+            set column [expr {$last + $bar_pitch / 2.0}]
+            rect metal2 [expr {$last - 0.18}] [expr {$far_end - 0.18}] [expr {$column + 0.18}] [expr {$far_end + 0.18}]
+            lappend terminals $minus metal2 $column $far_end
+        } else {
+            lappend terminals $minus metal2 $last $near_end
+        }
+    }
+    set bar_x [expr {$group_end + $bar_pitch + 3.0}]
 }
 
-# MIM caps above the channel
+# MIM caps over the DAC arrays, which carry only bias and DAC nets, with the
+# tabs towards the channel
 set cap_x 0.0
-foreach {name kind plus minus width length} $passives {
-    if {$kind ne "cmim"} continue
+foreach {name plus minus width length} $capacitors {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length wmax $width lmax $length doports 1]
     load input_core
     set half [expr {$width / 2.0 + 0.6}]
     set center_x [expr {$cap_x + $half}]
-    set center_y [expr {-$row_space - $half}]
+    set center_y [expr {$floor + 8.0 + $half}]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [snap $center_x] [snap $center_y]
     set edge [expr {$center_y - $half}]
@@ -461,13 +447,14 @@ foreach {name kind plus minus width length} $passives {
     set cap_x [expr {$cap_x + 2 * $half + 3.0}]
 }
 
-# Channel between the caps and the rows. The INP and INN buses run on to the
+# Channel below the rows. The INP and INN buses run on to the
 # same end, so that both inputs carry the same length of wire.
 set input_end 0.0
 foreach {net layer tx ty} $terminals {
     if {$net in {INP INN}} { set input_end [expr {max($input_end, $tx + 0.3)}] }
 }
 foreach {net layer tx ty} $terminals {
+    if {$net ni $channel_nets} { error "input_core: $net has no track in the channel" }
     set bus_y [expr {$floor - ([lsearch $channel_nets $net] + 0.5) * $bus_pitch}]
     if {$layer eq "metal2"} {
         rect metal2 [expr {$tx - 0.18}] [expr {$bus_y + 0.2}] [expr {$tx + 0.18}] $ty
@@ -526,7 +513,7 @@ foreach net $ports {
     if {![dict exists $trunk_x $net]} { puts stderr "input_core: port $net has no trunk"; continue }
     set x [dict get $trunk_x $net]
     lassign [dict get $trunk_y $net] low high
-    box values [snap [expr {$x - 0.3}]] [snap $high] [snap [expr {$x + 0.3}]] [snap [expr {$high + 0.5}]]
+    box values [snap [expr {$x - $trunk_width / 2.0}]] [snap $high] [snap [expr {$x + $trunk_width / 2.0}]] [snap [expr {$high + 0.5}]]
     label $net c metal4
     port make
 }
