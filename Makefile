@@ -108,7 +108,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: deps build/layout/input_core.gds
 
-build/layout/input_core.gds: layout/input_core.tcl layout/extblock.py
+build/layout/input_core.gds: layout/input_core.tcl layout/rows.tcl layout/extblock.py
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_core.tcl </dev/null
 	$(PYTHON) layout/extblock.py $@

@@ -25,9 +25,10 @@ proc via {layers x y {size 0.4}} {
 # its centre. Each device takes half its fingers spread evenly over one half of
 # the grid and the mirror images in the other half. An odd finger left over
 # goes to the centre slot or, in pairs, to the two slots either side of it,
-# single-finger devices innermost. Swaps then pull every centroid onto the
-# centre. Odd counts need an odd number of rows and columns, because a finger
-# pair can't balance an odd finger about a centre that falls between slots.
+# single-finger devices innermost. Swaps of two slots then pull the centroids
+# onto the centre for as long as a swap helps. Odd counts need an odd number
+# of rows and columns, because no set of slots can balance an odd finger about
+# a centre that falls between slots.
 # Returns one list of names per row, top row first, with "dummy" in free slots.
 proc centroid_grid {group counts rows {row_weight 6.0}} {
     set names [join $group]
@@ -70,14 +71,18 @@ proc centroid_grid {group counts rows {row_weight 6.0}} {
             lappend loose {*}$item_odd
         }
     }
+    # The centre slot takes a single-finger device if one would be left
+    # without a partner, or else the first device of several fingers.
     set singles_one {}
     foreach name $loose { if {[dict get $counts $name] == 1} { lappend singles_one $name } }
     if {$centre >= 0 && [llength $odd]} {
+        set middle ""
         if {[llength $singles_one] % 2} {
             set middle [lindex $singles_one 0]
         } else {
-            set middle [lindex [concat [lmap name $loose { expr {[dict get $counts $name] > 1 ? $name : [continue]} }] $loose $braced $ones] 0]
+            foreach name $loose { if {[dict get $counts $name] > 1} { set middle $name; break } }
         }
+        if {$middle eq ""} { set middle [lindex [concat $loose $braced $ones] 0] }
         lset owner $centre $middle
         foreach list {ones braced loose} {
             set index [lsearch [set $list] $middle]
