@@ -129,6 +129,7 @@ set trunk_width   0.4
 set trunk_pitch   0.9
 set folded_pitch  3.0
 set folded_nets   {AP AN BP BN}
+set input_nets    {INP INN}
 set inn_nearest   {pbal nbal}
 set finger_gap    0.6
 set well_overlap  1.24
@@ -137,6 +138,8 @@ set tap_space     1.2
 set well_margin   1.0
 set row_space     1.5
 set rppd_segment  300
+set channel_after nbal
+set caps_beside   {dacsn dacsp}
 set bar_pitch     1.6
 
 # ------------------------------------------------------------------------------
@@ -237,10 +240,15 @@ foreach {row type well fingers} $placed {
     lappend line_terminals $terminals
 }
 
-# The channel of the filters runs below the rows.
+# The channel of the filters runs below the row named in channel_after, so
+# that the input trunks stay short.
 set channel_nets {}
 foreach {name plus minus width length} $capacitors {
     foreach net [list $plus $minus] { if {$net ni $channel_nets} { lappend channel_nets $net } }
+}
+foreach net $input_nets {
+    set index [lsearch $channel_nets $net]
+    if {$index >= 0} { set channel_nets [linsert $channel_nets [expr {$index + 1}] -] }
 }
 foreach {name plus minus width length group} $resistors {
     foreach net [list $plus $minus VSS] { if {$net ni $channel_nets} { lappend channel_nets $net } }
@@ -248,14 +256,21 @@ foreach {name plus minus width length group} $resistors {
 set buses {}
 set top 0.0
 set right_edge 0.0
+set row_ends [dict create]
+set row_spans [dict create]
 foreach {row type well fingers} $placed terminals $line_terminals {
+    if {[info exists floor] == 0 && [dict exists $row_ends $channel_after] && $row ne $channel_after} {
+        set floor [expr {$top - $row_space}]
+        set channel_bottom [expr {$floor - [llength $channel_nets] * $bus_pitch}]
+        set top $channel_bottom
+    }
     set rail [expr {$type eq "n" ? "VSS" : $well}]
     set height [dict get $row_height $row]
     set gate_nets [dict get $row_gates $row]
 
     # Folded nodes take the tracks next to the devices, so their stubs are
-    # short, and an empty track parts the INN side from the INP side. The side
-    # next to the devices alternates by row to balance each pair's wiring.
+    # short, and an empty track parts every two of them. The side next to the
+    # devices alternates by row to balance each pair's wiring.
     set others {}
     set inn_side {}
     set inp_side {}
@@ -269,6 +284,8 @@ foreach {row type well fingers} $placed terminals $line_terminals {
         }
     }
     set gap [expr {[llength $inn_side] && [llength $inp_side] ? "-" : ""}]
+    set inn_side [join $inn_side " - "]
+    set inp_side [join $inp_side " - "]
     if {$row in $inn_nearest} {
         set drain_nets [concat $others $inp_side $gap $inn_side]
     } else {
@@ -308,6 +325,8 @@ foreach {row type well fingers} $placed terminals $line_terminals {
     }
     set row_end $x
     set right_edge [expr {max($right_edge, $row_end)}]
+    dict set row_ends $row $row_end
+    dict lappend row_spans $row [expr {$channel_top + $row_space}] [expr {$gate_top - [llength $gate_nets] * $bus_pitch}]
 
     # Buses run from the trunk field to the last finger that uses them
     dict for {key end} $ends {
@@ -328,8 +347,6 @@ foreach {row type well fingers} $placed terminals $line_terminals {
             [expr {$row_end + $well_margin}] [expr {$device_y + $height / 2.0 + $well_margin}]
     }
 }
-set floor [expr {$top - $row_space}]
-
 # ------------------------------------------------------------------------------
 # rppd resistors
 # ------------------------------------------------------------------------------
@@ -338,8 +355,8 @@ set floor [expr {$top - $row_space}]
 # OSDI element for Newton, and the operating point of the full OTA needs few of
 # them. A link between two bars of one device runs on Metal3 beyond the bar
 # ends, one track per link, so it can pass over the bars between them. Each
-# device end and each dummy bar drops on Metal2 to the channel below the rows,
-# a far end beside its bar. A dummy bar has both ends on VSS.
+# device end and each dummy bar runs on Metal2 to the channel, a far end beside
+# its bar. A dummy bar has both ends on VSS.
 set bar_x [expr {$right_edge + 4.0}]
 set terminals {}
 set resistor_groups {}
@@ -363,9 +380,11 @@ foreach group $resistor_groups {
     set cell [magic::gencell_makecell sg13g2::rppd w $bar_width l $segment bar 0 guard 0 doports 1]
     load input_core
     set pad [expr {$segment / 2.0 + 0.24}]
-    set center [expr {$floor + $pad + 3.0}]
-    set near_end [expr {$center - $pad}]
-    set far_end [expr {$center + $pad}]
+    set near_links 0
+    foreach name $members { incr near_links [expr {(int(round([dict get $lengths $name] / $segment)) - 1) / 2}] }
+    set center [expr {-$row_space - $near_links * $bus_pitch - $pad}]
+    set near_end [expr {$center + $pad}]
+    set far_end [expr {$center - $pad}]
 
     # Bars
     set bar_xs [dict create]
@@ -404,7 +423,7 @@ foreach group $resistor_groups {
             set from [lindex $xs $bar]
             set to [lindex $xs [expr {$bar + 1}]]
             set end [expr {$side eq "near" ? $near_end : $far_end}]
-            set link_y [expr {$side eq "near" ? $near_end - 1.0 - $step * $bus_pitch : $far_end + 1.0 + $step * $bus_pitch}]
+            set link_y [expr {$side eq "near" ? $near_end + 1.0 + $step * $bus_pitch : $far_end - 1.0 - $step * $bus_pitch}]
             foreach bar_end [list $from $to] {
                 rect metal2 [expr {$bar_end - 0.18}] $end [expr {$bar_end + 0.18}] $link_y
                 via {metal2 via2} $bar_end $link_y
@@ -423,31 +442,36 @@ foreach group $resistor_groups {
     set bar_x [expr {$group_end + $bar_pitch + 3.0}]
 }
 
-# MIM caps over the DAC arrays, which carry only bias and DAC nets, with the
-# tabs towards the channel
+# MIM caps below the channel, right of the short rows named in caps_beside,
+# over no device and with the tabs towards the channel
 set cap_x 0.0
+foreach row $caps_beside { set cap_x [expr {max($cap_x, [dict get $row_ends $row] + 3.0)}] }
+set cap_floor [expr {min([lindex [dict get $row_spans [lindex $caps_beside end]] end], $channel_bottom)}]
 foreach {name plus minus width length} $capacitors {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $width l $length wmax $width lmax $length doports 1]
     load input_core
     set half [expr {$width / 2.0 + 0.6}]
     set center_x [expr {$cap_x + $half}]
-    set center_y [expr {$floor + 8.0 + $half}]
+    set center_y [expr {$channel_bottom - 7.0 - $half}]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [snap $center_x] [snap $center_y]
-    set edge [expr {$center_y - $half}]
-    rect metal5 [expr {$center_x - 1.0}] [expr {$edge - 3.0}] [expr {$center_x + 1.0}] [expr {$edge + 0.6}]
-    via {via4} $center_x [expr {$edge - 2.4}] 0.6
+    set edge [expr {$center_y + $half}]
+    rect metal5 [expr {$center_x - 1.0}] [expr {$edge + 3.0}] [expr {$center_x + 1.0}] [expr {$edge - 0.6}]
+    via {via4} $center_x [expr {$edge + 2.4}] 0.6
     set tab_x [expr {$center_x + 8.0}]
-    rect metal6 [expr {$tab_x - 1.2}] [expr {$edge - 4.3}] [expr {$tab_x + 1.2}] [expr {$edge + 1.6}]
-    rect metal5 [expr {$tab_x - 1.2}] [expr {$edge - 6.2}] [expr {$tab_x + 1.2}] [expr {$edge - 1.8}]
-    via {via5} $tab_x [expr {$edge - 3.1}] 1.8
-    via {via4} $tab_x [expr {$edge - 5.6}] 0.6
-    lappend terminals $plus metal4 $tab_x [expr {$edge - 5.6}]
-    lappend terminals $minus metal4 $center_x [expr {$edge - 2.4}]
+    rect metal6 [expr {$tab_x - 1.2}] [expr {$edge + 4.3}] [expr {$tab_x + 1.2}] [expr {$edge - 1.6}]
+    rect metal5 [expr {$tab_x - 1.2}] [expr {$edge + 6.2}] [expr {$tab_x + 1.2}] [expr {$edge + 1.8}]
+    via {via5} $tab_x [expr {$edge + 3.1}] 1.8
+    via {via4} $tab_x [expr {$edge + 5.6}] 0.6
+    lappend terminals $plus metal4 $tab_x [expr {$edge + 5.6}]
+    lappend terminals $minus metal4 $center_x [expr {$edge + 2.4}]
+    if {$center_y - $half < $cap_floor || $center_x + $half > $right_edge} {
+        error "input_core: $name does not fit beside $caps_beside"
+    }
     set cap_x [expr {$cap_x + 2 * $half + 3.0}]
 }
 
-# Channel below the rows. The INP and INN buses run on to the
+# Channel above the rows. The INP and INN buses run on to the
 # same end, so that both inputs carry the same length of wire.
 set input_end 0.0
 foreach {net layer tx ty} $terminals {
@@ -457,10 +481,10 @@ foreach {net layer tx ty} $terminals {
     if {$net ni $channel_nets} { error "input_core: $net has no track in the channel" }
     set bus_y [expr {$floor - ([lsearch $channel_nets $net] + 0.5) * $bus_pitch}]
     if {$layer eq "metal2"} {
-        rect metal2 [expr {$tx - 0.18}] [expr {$bus_y + 0.2}] [expr {$tx + 0.18}] $ty
+        rect metal2 [expr {$tx - 0.18}] [expr {$bus_y + ($ty < $bus_y ? 0.2 : -0.2)}] [expr {$tx + 0.18}] $ty
         via {metal2 via2} $tx $bus_y
     } else {
-        rect metal4 [expr {$tx - 0.3}] [expr {$bus_y - 0.3}] [expr {$tx + 0.3}] $ty
+        rect metal4 [expr {$tx - 0.3}] [expr {$bus_y + ($ty < $bus_y ? 0.3 : -0.3)}] [expr {$tx + 0.3}] $ty
         via {via3} $tx $bus_y 0.5
     }
     set end [expr {$net in {INP INN} ? $input_end : $tx + 0.3}]
@@ -473,16 +497,16 @@ foreach {net layer tx ty} $terminals {
 # ------------------------------------------------------------------------------
 # Every net gets one vertical Metal4 trunk left of the rows, and each bus ends on
 # its own trunk with a Via3. Tap strips reach their trunk on Metal1. The folded
-# nodes take the trunks next to the rows at a wider pitch, which keeps their
-# buses short and their trunks apart.
+# nodes and then the inputs take the trunks next to the rows at a wider pitch,
+# which keeps their buses short and their trunks apart.
 set trunk_x [dict create]
 set x -2.0
-foreach net $folded_nets {
+foreach net [concat $folded_nets $input_nets] {
     set x [expr {$x - $folded_pitch}]
     dict set trunk_x $net $x
 }
 foreach net [lsort [dict keys $trunk_y]] {
-    if {$net in $folded_nets} continue
+    if {$net in $folded_nets || $net in $input_nets} continue
     set x [expr {$x - $trunk_pitch}]
     dict set trunk_x $net $x
 }

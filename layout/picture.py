@@ -19,4 +19,4 @@ if os.path.exists(layers):
     view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 1500)
+view.save_image(png, 560, 1000)
