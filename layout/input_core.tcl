@@ -173,21 +173,7 @@ foreach {row type well count groups} $rows {
         foreach name [join [join $group]] { dict set counts $name [dict get $device $name fingers] }
         set grid [centroid_grid $group $counts $count]
         for {set line 0} {$line < $count} {incr line} {
-            set names [concat dummy [lindex $grid $line] dummy]
-            set sized {}
-            for {set index 0} {$index < [llength $names]} {incr index} {
-                set name [lindex $names $index]
-                if {$name eq "dummy"} {
-                    set near {}
-                    for {set step 1} {$step < [llength $names] && $near eq ""} {incr step} {
-                        foreach candidate [list [lindex $names [expr {$index + $step}]] [lindex $names [expr {$index - $step}]]] {
-                            if {$candidate ni {"" dummy}} { set near $candidate; break }
-                        }
-                    }
-                    set name dummy:[expr {$near eq "" ? [lindex $group 0 0] : $near}]
-                }
-                lappend sized $name
-            }
+            set sized [name_dummies [concat dummy [lindex $grid $line] dummy] [lindex $group 0 0]]
             lset lines $line [concat [lindex $lines $line] $sized]
         }
     }
@@ -364,11 +350,13 @@ foreach {name plus minus width length group} $resistors {
     if {$group ni $resistor_groups} { lappend resistor_groups $group }
 }
 foreach group $resistor_groups {
+    unset -nocomplain bar_width
     set members {}
     set lengths [dict create]
     set shortest 1e9
     foreach {name plus minus width length member} $resistors {
         if {$member ne $group} continue
+        if {[info exists bar_width] && $width != $bar_width} { error "input_core: $name is not as wide as its group $group" }
         lappend members $name
         dict set lengths $name $length
         dict set ends_of $name [list $plus $minus]

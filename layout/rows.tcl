@@ -206,6 +206,26 @@ proc centroid_swaps {owner xs ys group counts row_weight} {
     return $owner
 }
 
+# Dummies of one line, each named after its nearest device (dummy:name) so
+# that it is drawn at that size, or after the fallback in a line of dummies
+proc name_dummies {names fallback} {
+    set sized {}
+    for {set index 0} {$index < [llength $names]} {incr index} {
+        set name [lindex $names $index]
+        if {$name eq "dummy"} {
+            set near {}
+            for {set step 1} {$step < [llength $names] && $near eq ""} {incr step} {
+                foreach candidate [list [lindex $names [expr {$index + $step}]] [lindex $names [expr {$index - $step}]]] {
+                    if {$candidate ni {"" dummy}} { set near $candidate; break }
+                }
+            }
+            set name dummy:[expr {$near eq "" ? $fallback : $near}]
+        }
+        lappend sized $name
+    }
+    return $sized
+}
+
 # ------------------------------------------------------------------------------
 # MOS unit cells
 # ------------------------------------------------------------------------------
