@@ -122,9 +122,13 @@ set ports {VDD VSS INP INN AP AN BP BN VBN VBP VSWN VSWP
 # ------------------------------------------------------------------------------
 # Geometry, um
 # ------------------------------------------------------------------------------
-# A PMOS cell carries 0.62 um of n-well on each side, which its neighbour overlaps.
+# A PMOS cell carries 0.62 um of n-well on each side, which its neighbour
+# overlaps. The steering and balance rows keep a 1.2 um track pitch, since
+# wire on their nets (dswp, tn, dn2, dp2) costs CM loop margin at ff_hot.
 set bus_width     0.3
 set bus_pitch     0.8
+set spaced_pitch  1.2
+set spaced_rows   {nsteer ptail pbal nbal}
 set trunk_width   0.4
 set trunk_pitch   0.9
 set folded_pitch  3.0
@@ -251,6 +255,7 @@ foreach {row type well fingers} $placed terminals $line_terminals {
         set top $channel_bottom
     }
     set rail [expr {$type eq "n" ? "VSS" : $well}]
+    set pitch [expr {$row in $spaced_rows ? $spaced_pitch : $bus_pitch}]
     set height [dict get $row_height $row]
     set gate_nets [dict get $row_gates $row]
 
@@ -280,10 +285,10 @@ foreach {row type well fingers} $placed terminals $line_terminals {
 
     # Source and drain channel, devices, tap, gate channel, from top down
     set channel_top [expr {$top - $row_space}]
-    set device_y [expr {$channel_top - [llength $drain_nets] * $bus_pitch - 1.0 - $height / 2.0}]
+    set device_y [expr {$channel_top - [llength $drain_nets] * $pitch - 1.0 - $height / 2.0}]
     set tap_y [expr {$device_y - $height / 2.0 - $tap_space - $tap_width / 2.0}]
     set gate_top [expr {$tap_y - $tap_width / 2.0 - 1.0}]
-    set top [expr {$gate_top - [llength $gate_nets] * $bus_pitch}]
+    set top [expr {$gate_top - [llength $gate_nets] * $pitch}]
 
     set x 0.0
     set ends [dict create]
@@ -296,14 +301,14 @@ foreach {row type well fingers} $placed terminals $line_terminals {
         lassign $nets drain gate source
         foreach terminal {D S} net [list $drain $source] {
             lassign [dict get $info $terminal] tx ty
-            set bus_y [expr {$channel_top - ([lsearch $drain_nets $net] + 0.5) * $bus_pitch}]
+            set bus_y [expr {$channel_top - ([lsearch $drain_nets $net] + 0.5) * $pitch}]
             set stub_y [expr {$device_y + $ty + max(0.0, 0.3 * [dict get $info finger] - 0.1)}]
             rect metal2 [expr {$x + $tx - 0.1}] $stub_y [expr {$x + $tx + 0.1}] [expr {$bus_y + 0.2}]
             via {metal2 via2} [expr {$x + $tx}] $bus_y
             dict set ends $net,$bus_y [expr {$x + $tx + 0.3}]
         }
         lassign [dict get $info G] tx ty
-        set bus_y [expr {$gate_top - ([lsearch $gate_nets $gate] + 0.5) * $bus_pitch}]
+        set bus_y [expr {$gate_top - ([lsearch $gate_nets $gate] + 0.5) * $pitch}]
         rect metal2 [expr {$x + $tx - 0.2}] [expr {$bus_y - 0.2}] [expr {$x + $tx + 0.2}] [expr {$device_y + $ty}]
         via {metal2 via2} [expr {$x + $tx}] $bus_y
         dict set ends $gate,$bus_y [expr {$x + $tx + 0.3}]
@@ -312,7 +317,7 @@ foreach {row type well fingers} $placed terminals $line_terminals {
     set row_end $x
     set right_edge [expr {max($right_edge, $row_end)}]
     dict set row_ends $row $row_end
-    dict lappend row_spans $row [expr {$channel_top + $row_space}] [expr {$gate_top - [llength $gate_nets] * $bus_pitch}]
+    dict lappend row_spans $row [expr {$channel_top + $row_space}] [expr {$gate_top - [llength $gate_nets] * $pitch}]
 
     # Buses run from the trunk field to the last finger that uses them
     dict for {key end} $ends {
