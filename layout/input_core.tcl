@@ -21,9 +21,11 @@ set devices {
     mpd1     p   dswn   dswn   VDD    VDD    100   1     10
     mps1     p   tp     dswn   VDD    VDD    250   1     25
     mpc1     p   dn2    dswn   VDD    VDD    50    1     5
+    mpc2     p   dn3    dswn   VDD    VDD    21.6  1     3
     mnd2     n   dn2    dn2    VSS    VSS    22.5  1.5   5
-    mnap     n   AP     dn2    VSS    VSS    22.5  1.5   5
-    mnan     n   AN     dn2    VSS    VSS    22.5  1.5   5
+    mnd3     n   dn3    dn3    sn3    VSS    9     1.5   2
+    mnap     n   AP     dn3    snap   VSS    22.5  1.5   5
+    mnan     n   AN     dn3    snan   VSS    22.5  1.5   5
     mnbp     n   BP     dn2    VSS    VSS    62.3  1.5   9
     mnbn     n   BN     dn2    VSS    VSS    62.3  1.5   9
     mnrn     n   refn   dn2    VSS    VSS    5.4   1.5   1
@@ -31,17 +33,24 @@ set devices {
     mnd1     n   dswp   dswp   VSS    VSS    120   4     12
     mns1     n   tn     dswp   VSS    VSS    286   4     29
     mnc1     n   dp2    dswp   VSS    VSS    60    4     6
-    mpd2     p   dp2    dp2    VDD    VDD    25    0.5   5
-    mpap     p   AP     dp2    VDD    VDD    62.2  0.5   12
-    mpan     p   AN     dp2    VDD    VDD    62.2  0.5   12
-    mpbp     p   BP     dp2    VDD    VDD    25    0.5   5
-    mpbn     p   BN     dp2    VDD    VDD    25    0.5   5
-    mprn     p   refn   dp2    VDD    VDD    5     0.5   1
-    mprp     p   refp   dp2    VDD    VDD    6     0.5   2
+    mnc2     n   dp3    dswp   VSS    VSS    25.8  4     3
+    mpd2     p   dp2    dp2    VDD    VDD    50    1     10
+    mpap     p   AP     dp2    VDD    VDD    122   1     24
+    mpan     p   AN     dp2    VDD    VDD    122   1     24
+    mprn     p   refn   dp2    VDD    VDD    10    1     2
+    mprp     p   refp   dp2    VDD    VDD    12    1     4
+    mpd3     p   dp3    dp3    sp3    VDD    10    0.5   2
+    mpbp     p   BP     dp3    spbp   VDD    25    0.5   5
+    mpbn     p   BN     dp3    spbn   VDD    25    0.5   5
     mtrn     p   refn   VBP    VDD    VDD    10    1     1
     mtrp     n   refp   VBN    VSS    VSS    6     2     1
     mbln     n   dswn   VBN    VSS    VSS    0.6   4     1
     mblp     p   dswp   VBP    VDD    VDD    0.5   1     1
+    mtrm     p   refm   VBP    VDD    VDD    2.5   1     1
+    mnrm     n   refm   dn2    VSS    VSS    1.7   1.5   1
+    mnsm     n   refm   dswp   VSS    VSS    4.5   4     1
+    mndm     n   refm   refm   VSS    VSS    9     4     9
+    mnpd     n   AN     refm   VSS    VSS    2     4     2
     nref     n   refn   refn   VSS    VSS    36    4     36
     nu4      n   ns4    refn   VSS    VSS    16    4     16
     nu3      n   ns3    refn   VSS    VSS    8     4     8
@@ -85,11 +94,19 @@ set capacitors {
 }
 
 # rppd resistors, sizes in um. The bars of one group are interleaved with a
-# dummy bar at each end, so a matched group shares one group name.
+# dummy bar at each end, so a matched group shares one group name. Each
+# degenerated diode's resistor stands in a group of its own, because bars of
+# unequal length can't be interleaved, and only the pair's two must match.
 #  name     plus   minus   w      l      group
 set resistors {
     rswn    VSWN   swn     0.5    580    filter
     rswp    swp    VSWP    0.5    290    filter
+    rnap    snap   VSS     1.5    57.6   ndegen
+    rnan    snan   VSS     1.5    57.6   ndegen
+    rnd3    sn3    VSS     1.5    144    ndiode
+    rpbp    VDD    spbp    1.5    57.6   pdegen
+    rpbn    VDD    spbn    1.5    57.6   pdegen
+    rpd3    VDD    sp3     1.5    144    pdiode
 }
 
 # ------------------------------------------------------------------------------
@@ -104,12 +121,13 @@ set resistors {
 #  name      type   well   lines  groups
 set rows {
     ntail     n      -      1      {{mnt} {mbln}}
-    nsteer    n      -      3      {{mnd1 mns1 mnc1}}
-    ptail     p      VDD    1      {{mpt mtrn} {mpd1 mps1 mpc1} {mblp}}
+    nsteer    n      -      3      {{mnd1 mns1 mnc1 mnc2} {mnsm} {mndm mnpd}}
+    ptail     p      VDD    1      {{mpt mtrn mtrm} {mpd1 mps1 mpc1 mpc2} {mblp}}
     pin       p      tp     1      {{{mp1 mp2} mswp}}
     nin       n      -      1      {{{mn1 mn2} mswn}}
-    pbal      p      VDD    1      {{mpd2 {mpap mpan} {mpbp mpbn} {mprn mprp}}}
-    nbal      n      -      1      {{mnd2 {mnap mnan} {mnbp mnbn} {mnrn mnrp}} {mtrp}}
+    pbal      p      VDD    1      {{mpd2 {mpap mpan} {mprn mprp}}}
+    pdeg      p      VDD    1      {{mpd3 {mpbp mpbn}}}
+    nbal      n      -      1      {{mnd2 {mnbp mnbn} {mnrn mnrp}} {mnd3 {mnap mnan}} {mnrm} {mtrp}}
     dacsn     n      -      1      {{nsn4 nsn3 nsn2 nsn1 nsn0} {psn4 psn3 psn2 psn1 psn0}}
     dacsp     p      VDD    1      {{nsp4 nsp3 nsp2 nsp1 nsp0} {psp4 psp3 psp2 psp1 psp0}}
     ndac      n      -      3      {{nref nu4 nu3 nu2 nu1 nu0}}
@@ -128,13 +146,13 @@ set ports {VDD VSS INP INN AP AN BP BN VBN VBP VSWN VSWP
 set bus_width     0.3
 set bus_pitch     0.8
 set spaced_pitch  1.2
-set spaced_rows   {nsteer ptail pbal nbal}
+set spaced_rows   {nsteer ptail pbal pdeg nbal}
 set trunk_width   0.4
 set trunk_pitch   0.9
 set folded_pitch  3.0
 set folded_nets   {AP AN BP BN}
 set input_nets    {INP INN}
-set inn_nearest   {pbal nbal}
+set inn_nearest   {pbal pdeg nbal}
 set finger_gap    0.6
 set well_overlap  1.24
 set tap_width     1.0
@@ -144,7 +162,7 @@ set row_space     1.5
 set rppd_segment  300
 set channel_after nbal
 set caps_beside   {dacsn dacsp}
-set bar_pitch     1.6
+set bar_space     1.1
 
 # ------------------------------------------------------------------------------
 # Size check
@@ -368,14 +386,33 @@ foreach group $resistor_groups {
         set bar_width $width
         set shortest [expr {min($shortest, $length)}]
     }
-    set segment [expr {$shortest / ceil($shortest / double($rppd_segment))}]
+    # The longest bar that divides every length of the group
+    set parts [expr {int(ceil($shortest / double($rppd_segment)))}]
+    while 1 {
+        set segment [expr {$shortest / $parts}]
+        set whole 1
+        dict for {name length} $lengths {
+            set bars [expr {$length / $segment}]
+            if {abs($bars - round($bars)) > 1e-6} { set whole 0 }
+        }
+        if {$whole} break
+        if {[incr parts] > 20} { error "input_core: no common bar length for group $group" }
+    }
     set order [resistor_order [list $members] $lengths $segment]
+    set bar_pitch [expr {$bar_width + $bar_space}]
     set cell [magic::gencell_makecell sg13g2::rppd w $bar_width l $segment bar 0 guard 0 doports 1]
     load input_core
     set pad [expr {$segment / 2.0 + 0.24}]
     set near_links 0
     foreach name $members { incr near_links [expr {(int(round([dict get $lengths $name] / $segment)) - 1) / 2}] }
     set center [expr {-$row_space - $near_links * $bus_pitch - $pad}]
+
+    # Bars of one segment each straddle the channel, so the near end drops to
+    # its track and the far end rises beside its bar, and neither run passes
+    # the other end's head.
+    set single 1
+    foreach name $members { if {round([dict get $lengths $name] / $segment) != 1} { set single 0 } }
+    if {$single} { set center [expr {($floor + $channel_bottom) / 2.0}] }
     set near_end [expr {$center + $pad}]
     set far_end [expr {$center - $pad}]
 

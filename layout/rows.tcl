@@ -197,10 +197,36 @@ proc centroid_swaps {owner xs ys group counts row_weight} {
                 if {$trial_cost < $best_cost - 1e-9} { set best_cost $trial_cost; set best [list $i $j] }
             }
         }
-        if {$best eq ""} break
-        lassign $best i j
-        set a [lindex $owner $i]
-        set owner [lreplace [lreplace $owner $i $i [lindex $owner $j]] $j $j $a]
+        if {$best ne ""} {
+            lassign $best i j
+            set a [lindex $owner $i]
+            set owner [lreplace [lreplace $owner $i $i [lindex $owner $j]] $j $j $a]
+            set cost $best_cost
+            continue
+        }
+
+        # A short group can stall where only two swaps together help
+        if {$size > 16} break
+        set pairs {}
+        for {set i 0} {$i < $size} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+                if {[lindex $owner $i] ne [lindex $owner $j]} { lappend pairs [list $i $j] }
+            }
+        }
+        set best_owner {}
+        foreach first $pairs {
+            lassign $first i j
+            set once [lreplace [lreplace $owner $i $i [lindex $owner $j]] $j $j [lindex $owner $i]]
+            foreach second $pairs {
+                lassign $second k l
+                if {[lindex $once $k] eq [lindex $once $l]} continue
+                set trial [lreplace [lreplace $once $k $k [lindex $once $l]] $l $l [lindex $once $k]]
+                set trial_cost [centroid_cost $trial $xs $ys $group $counts $row_weight]
+                if {$trial_cost < $best_cost - 1e-9} { set best_cost $trial_cost; set best_owner $trial }
+            }
+        }
+        if {$best_owner eq ""} break
+        set owner $best_owner
         set cost $best_cost
     }
     return $owner
