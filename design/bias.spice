@@ -40,7 +40,7 @@ xmp_bpc   VBPC  VBPC  VDD   VDD   sg13_hv_pmos w=4.25u l=2u  ng=1   ; weak diode
 * ------------------------------------------------------------------------------
 * Pair switch references
 * ------------------------------------------------------------------------------
-* Each reference is one unit diode plus 0.25 V across an rppd. Two stacked
+* Each reference is one unit diode plus 0.34 V across an rppd. Two stacked
 * diodes track the threshold twice, so at ss, 3.0 V, -40 C the two switch
 * windows overlapped and both pairs were off at mid-rail.
 xmp_swn   VSWN  VBP   VDD   VDD   sg13_hv_pmos w=10u l=1u   ng=1   ; 10 uA feed

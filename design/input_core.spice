@@ -11,9 +11,9 @@
 * ------------------------------------------------------------------------------
 * NMOS pair and tail
 * ------------------------------------------------------------------------------
-xmn1   AP   INP  tn   VSS  sg13_hv_nmos w=160u l=1u   ng=16   ; wide for gm/Id near 13 at 125 uA, 160 um2 for matching
+xmn1   AP   INP  tn   VSS  sg13_hv_nmos w=160u l=1u   ng=16   ; gm/Id near 17 at 61 uA at mid-rail, 160 um2 for matching
 xmn2   AN   INN  tn   VSS  sg13_hv_nmos w=160u l=1u   ng=16
-xmnt   tn   VBN  VSS  VSS  sg13_hv_nmos w=120u l=4u   ng=12   ; 100 uA tail, long for output resistance
+xmnt   tn   VBN  VSS  VSS  sg13_hv_nmos w=120u l=4u   ng=12   ; 120 uA tail, long for output resistance
 
 * ------------------------------------------------------------------------------
 * PMOS pair and tail
@@ -98,10 +98,10 @@ xrpbn  VDD  spbn VSS  rppd w=1.5u l=57.6u b=0
 * with no current is a node that Newton cannot place (the operating point was
 * lost at ss, 3.0 V, -40 C). A bleed of 0.5 % of the tail keeps both diodes,
 * and the balance diodes behind them, conducting. Its copies stay under the
-* 2 % that the steering review allows uncancelled: 1.25 uA at most into the
-* other tail (r_n = 2.5) and about 0.03 uA into a DAC reference.
-xmbln  dswn VBN  VSS  VSS  sg13_hv_nmos w=0.6u l=4u   ng=1    ; 0.5 uA, xmnt width / 200 at its length
-xmblp  dswp VBP  VDD  VDD  sg13_hv_pmos w=0.5u l=1u   ng=1    ; 0.5 uA, xmpt width / 200 at its length
+* 2 % that the steering review allows uncancelled: about 1.6 uA into the
+* other tail and 0.08 uA into a DAC reference at mid-rail.
+xmbln  dswn VBN  VSS  VSS  sg13_hv_nmos w=0.6u l=4u   ng=1    ; 0.6 uA, xmnt width / 200 at its length
+xmblp  dswp VBP  VDD  VDD  sg13_hv_pmos w=0.5u l=1u   ng=1    ; 0.7 uA, xmpt width / 200 at its length
 
 * ------------------------------------------------------------------------------
 * DAC references

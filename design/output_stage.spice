@@ -19,7 +19,7 @@ xmonn  OUTN GNN  VSS  VSS  sg13_hv_nmos w=100u l=0.5u ng=10
 * sits above 1/gm of the output devices, so it adds phase lead at the UGB, and
 * stays above the UGB at wcs passives, where a zero near the UGB flattens the
 * loop slope and magnifies the core's gm hump in the takeover windows.
-xrzpp  OUTP zpp  VSS  rppd w=2u l=5.4u b=0                    ; about 0.75 kOhm, 1.5 x 1/gm of the output at 400 uA
+xrzpp  OUTP zpp  VSS  rppd w=2u l=5.4u b=0                    ; about 0.75 kOhm, 2.6 to 3 x 1/gm of the outputs at 413 uA
 xccpp  zpp  GPP  cap_cmim w=35u l=35u                         ; 1.8 pF
 xrznp  OUTP znp  VSS  rppd w=2u l=5.4u b=0
 xccnp  znp  GNP  cap_cmim w=35u l=35u
