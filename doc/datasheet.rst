@@ -871,15 +871,22 @@ pairs, their tails, the current switches with their steering mirrors and
 both trim DACs, whose matching sets the offset of the macro. Its layout is drawn by one Magic Tcl script (layout/input_core.tcl) from
 the PDK's own device generators, and ``make layout`` writes its GDS.
 
-Devices are placed in rows of single-finger unit cells. Each row holds one
-or more groups, and each group is a common-centroid or interdigitated array
-with one dummy at each end, tied to the row's rail. The two devices of each
-input pair sit innermost and side by side in their row, next to their
-current switch. Each DAC array is folded over three rows, so that a row and
-its counterpart from the far end are mirror images and the centroid holds
-in both axes. The switch-gate filters are drawn next to the rows, as rppd
-bars on their right and MIM capacitors above them. Every net runs to its own vertical Metal4 trunk,
-and the folded nodes take the trunks nearest the rows at a wider pitch.
+Devices are placed in rows of single-finger unit cells by the row and
+centroid procedures of layout/rows.tcl. Each row holds one or more groups,
+and each group is placed on a grid symmetric about its centre, one or more
+lines deep, with a dummy at each end of every line tied to the row's rail.
+Odd finger counts sit exactly about the centre, and every folded line has
+the same length and pitch, so each group's centroid holds in both axes. The
+two devices of each input pair sit innermost in their row, next to their
+current switch. The steering array and both DAC arrays are folded over
+three lines. The rppd resistors stand as vertical bars right of the rows,
+each matched group interleaved with a dummy bar at each end, and the MIM
+capacitors sit beside the DAC switch rows. Every net runs to its own
+vertical Metal4 trunk, and the folded nodes and the inputs take the trunks
+nearest the rows at a wider pitch. The core measures 278.4 um by 429.4 um
+(0.120 mm2), over the 0.08 mm2 of its area budget, which signoff/pending
+lists. A project test reads the GDS, traces the nets of every finger, and
+holds the centroids of every matched group within 0.5 um of each other.
 
 The layout is extracted by Magic with capacitance only (parasitics "c"),
 and that extraction replaces the input core's schematic in every bench of

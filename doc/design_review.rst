@@ -265,3 +265,173 @@ signoff/pending.
        xmblp), under the 2 % that needs no cancelling. Its copies put at most
        1.25 uA into the other tail and about 0.03 uA into a DAC reference.
      - trim bench cross terms (cross_n_mv, cross_p_mv) per sample.
+
+4. Review of the finished design
+================================
+
+The design that met every locked row at five corners with the input core
+drawn was reviewed again (D1 to D13), and the revised plan for the margins,
+the trim yield and the rest of the macro was reviewed once more before any
+work on it (E1 to E5). The table gives the state after that work. Figures
+named here come from the runs that the column "Covered by" names, and the
+README table gives the sign-off run of the whole design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - 12 of 299 samples of the 300-sample record kept more than 1.5 mV
+       after trim at mid-rail. The balance mirrors carry 60 to 166 uA at a
+       trim point and under 1 uA at mid-rail, so the trim cancels their
+       mismatch where it cannot act at mid-rail.
+     - high
+     - The PMOS balance family on AP has twice the width and length. The
+       copies on BP (PMOS) and on AP (NMOS) sit on their own diodes with
+       about 0.6 V of rppd source degeneration, fed by a copy of their
+       switch diode. A mid-rail pedestal (a tail copy less both switch
+       currents, sunk from AN) centres the sign-only residual at mid-rail
+       and is off at both trim points. The NMOS family on BP is unchanged.
+     - trimmed_offset row at tt, ss_hot and ff_cold in CI, and the
+       300-sample record of `make offset-histogram`. Failure note on the
+       trimmed offset at mid-rail.
+   * - D2
+     - The summing PMOS cascodes kept 19 to 39 mV of vds - vdsat at
+       ff_hot.
+     - high
+     - The cascode gates track the devices they serve: VBPC from a wider
+       diode, VBNC from a diode over an rppd, and a wider CMFB servo device
+       that was in triode at ff_hot.
+     - saturation_margin row (margin bench, every corner, at rest and with
+       the outputs held 0.5 V either side of VOCM). Failure note on the
+       saturation margin.
+   * - D3
+     - Every device on BP and BN kept 71 to 83 mV at the cold corners, and
+       the NMOS tail 94 mV at ff_hot.
+     - medium
+     - As D2, and the NMOS switch reference 15 mV higher.
+     - saturation_margin row.
+   * - D4
+     - The P pair's n-well, tied to tp, carries no junction capacitance in
+       the Magic extraction.
+     - medium
+     - Listed as a 'tool:' row in signoff/pending. The kit's well junction
+       (ddnwpsub) with the well's drawn area and perimeter is added at tp
+       in copies of the decks.
+     - `make well-record` (ac, cmloop and core_bw at ff_cold and ff_hot),
+       doc/records/well_junction.txt.
+   * - D5
+     - Nothing held the common-centroid claim of the drawn core, and odd
+       counts and folded DAC rows were off centre.
+     - medium
+     - The row and centroid procedures moved to layout/rows.tcl, which
+       places every group on a grid symmetric about its centre and
+       centres every folded line in x and y.
+     - tests/test_layout_centroids.py traces every finger's nets in the
+       GDS and holds every matched group within 0.5 um. A patch that splits
+       the NMOS pair (tests/faults/layout_pair_split.patch) must fail it.
+   * - D6
+     - The model matches HD3 in magnitude only.
+     - medium
+     - Left to the model work once the whole macro is drawn.
+     - Not run here.
+   * - D7
+     - The corner biquad figures were taken at a tone level set at tt.
+     - low
+     - Left to the model work once the whole macro is drawn.
+     - Not run here.
+   * - D8
+     - `make sim` and `make test` failed on a fresh clone.
+     - medium
+     - `make sim` draws the layout and `make test` compiles the model
+       first. .ci/run runs `make sim` on its clean checkout before
+       `make check`.
+     - .ci/run.
+   * - D9
+     - Eight sizing comments were more than 25 % off the operating point.
+     - low
+     - Each listed comment gives the tt figure of a scratch operating point
+       at input CM 1.65 V.
+     - None beyond reading.
+   * - D10
+     - The CMFB holds the output CM only from 0.65 to 1.95 V of VOCM at
+       ss_cold, and the datasheet gives no VOCM range.
+     - low
+     - Left to the datasheet work on the whole macro.
+     - Not run here.
+   * - D11
+     - A user's testbench without the project's start guesses finds no
+       operating point at most input CMs.
+     - high
+     - Not mended. The opfind bench solves each operating point from the
+       parsed deck at every 0.1 V of input CM and counts the lost points.
+       One fix attempt and two diagnostics moved the lost points but
+       removed none.
+     - op_from_scratch row, on the pending list. Failure note on the
+       operating point from scratch.
+   * - D12
+     - The datasheet lacks what an integrator needs.
+     - medium
+     - Left to the datasheet work on the whole macro.
+     - Not run here.
+   * - D13
+     - The ac bench's phase margin disagreed with a closed-loop step at
+       input CM 3.0 V.
+     - medium
+     - No disagreement was found. The step bench injects a 10 mV
+       differential step where the ac bench breaks the loop, and turns the
+       loop gain that it measures at the same operating point into the
+       step that it predicts. At tt on the extracted core the step
+       overshoots 1.95 % at 3.0 V (phase margin 65.9 deg) against 1.95 %
+       predicted, and at ff_hot 7.96 % (58.5 deg) against 8.69 %. The
+       two-pole relation reads 4.1 % and 10.1 %, because the loop has a
+       third pole and the nulling zero, so it is not used as the test.
+     - step_agreement row (every corner, measured and predicted overshoot
+       within 1 point). tests/test_step_fixture.py on the two-pole
+       stand-in with its CM loop, where a 45 deg case reads 1 point low in
+       the transient and stays as a listed miss.
+   * - E1
+     - At ff_hot BP has a 6 mV window between its sinks and the PMOS pair
+       with the NMOS cascodes.
+     - high
+     - The window was opened by the VBNC bias to about 8 mV, and a scratch
+       copy with 60 um NMOS cascodes reached 19 mV at a cost of 0.3 deg of
+       CM margin, which was not spent. Every device keeps 100 mV.
+     - saturation_margin row. Failure note on the saturation margin.
+   * - E2
+     - The first draft's remedies for the mid-rail residual were closed by
+       the other rows.
+     - high
+     - As D1, within the headroom and the CM margin that E2 found.
+     - As D1.
+   * - E3
+     - A flat extraction renames the devices and nets that the benches
+       read, and a dropped nodeset is only a warning.
+     - high
+     - The margin bench matches each extracted finger to its schematic
+       device by terminal nets and size and skips dummies. Every start
+       guess names a net of a block's top level, which the extraction
+       keeps. A dropped nodeset fails the library sessions of the command
+       benches, and `make check` fails on any run log that shows one.
+       The power bench still reads the output devices by name, which holds
+       while the output stage is a schematic.
+     - tests/test_margin.py, tests/test_run_logs.py, and the runlogs check
+       of `make check`.
+   * - E4
+     - A circuit fault planted in a drawn block's schematic does not reach
+       the simulation.
+     - medium
+     - No circuit fault is planted in the drawn input core. The two
+       circuit faults patch the CMFB and the summing stage, which are
+       schematics.
+     - The faults check of `signoff run`.
+   * - E5
+     - The whole macro extracted would pass the 30-minute CI budget.
+     - medium
+     - The two sign-off configurations run side by side in `make check`.
+     - The CI time that `make check` prints.

@@ -80,7 +80,7 @@ The table below is written by `python3 -m garnet.results` from the values of one
 | trim_range_p | 8 or more | mV | 9.386 | 9.524 |  | 9.26 |  | extracted input_core, other blocks schematic | met on the schematic |
 <!-- end of results table -->
 
-The drawn input core is signed off alone by `signoff run signoff/input_core.toml` (zero DRC errors, LVS match, and its transconductance and transconductance bandwidth rows at the five corners). Its layout is drawn by layout/input_core.tcl with the kit's Magic device generators, as common-centroid rows with dummies, and `make layout-picture` draws the picture below.
+The drawn input core is signed off alone by `signoff run signoff/input_core.toml` (zero DRC errors, LVS match, and its transconductance and transconductance bandwidth rows at the five corners). Its layout is drawn by layout/input_core.tcl, with the row and centroid procedures of layout/rows.tcl, from the kit's Magic device generators as common-centroid arrays with dummies. It measures 278.4 um by 429.4 um (0.120 mm2, over the 0.08 mm2 budget, which signoff/pending lists), and tests/test_layout_centroids.py holds every matched group's centroids within 0.5 um in the GDS. `make layout-picture` draws the picture below.
 
 ![input_core layout](doc/input_core_layout.png)
 
@@ -121,7 +121,7 @@ that ngspice dropped. CI runs .ci/run, which installs what it uses and calls
 | Folder   | Contents                                                   |
 |----------|------------------------------------------------------------|
 | design/  | one hand-written SPICE subcircuit a file, and the top level |
-| layout/  | Magic Tcl script of the input core and its GDS touch-up     |
+| layout/  | Magic Tcl script of the input core, its row procedures and its GDS touch-up |
 | benches/ | ngspice decks and their Python post-processors              |
 | garnet/  | raw-file reader, spectrum and HD3, trim search, model fit   |
 | model/   | Verilog-A model of the OTA and its pin wrapper              |
