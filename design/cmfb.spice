@@ -16,7 +16,7 @@ xcsn   OUTN vcms cap_cmim w=14u l=14u
 * Error amplifier
 * ------------------------------------------------------------------------------
 xmt    tail VBP  VDD  VDD  sg13_hv_pmos w=40u  l=1u   ng=4    ; 4 bias units, 40 uA
-xms    sink vcms tail tail sg13_hv_pmos w=40u  l=1u   ng=4    ; gm/Id near 17 at 20 uA
+xms    sink vcms tail tail sg13_hv_pmos w=40u  l=1u   ng=4    ; gm/Id near 9 at 22 uA
 xmr    ref  VOCM tail tail sg13_hv_pmos w=40u  l=1u   ng=4
 xmds   sink sink VSS  VSS  sg13_hv_nmos w=12u  l=2u   ng=2    ; diode, the low-impedance steering node
 xmdr   ref  ref  VSS  VSS  sg13_hv_nmos w=12u  l=2u   ng=2
