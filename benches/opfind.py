@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -11,11 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from garnet.ngspice import NgspiceError, Session, failures, top_level_text   # noqa: E402
+from garnet.ngspice import NgspiceError, failures, run_batch, top_level_text  # noqa: E402
 
 TOP           = ROOT / "design" / "garnet_rail.spice"
 VOCM          = 1.65
-GRID          = 0.1        # V, the coarsest input-CM step of the ac and cmloop rows
+GRID          = 0.5        # V, each pair alone, both takeovers and mid-rail
 CM_LIMIT      = 0.005      # V, input CM off its target
 OUTPUT_LIMIT  = 0.010      # V, output CM off VOCM or differential output off zero
 
@@ -97,31 +98,46 @@ def grid(supply):
 # ------------------------------------------------------------------------------
 # Points
 # ------------------------------------------------------------------------------
-# Each point starts from the parsed deck (alterparam and reset), so ngspice
-# begins at zero with no solution of a neighbouring point. Gmin and source
+# ngspice starts an op from the last solution it holds, even across reset, so
+# each point is solved in a process of its own, from zero. Gmin and source
 # stepping are the simulator's ordinary homotopies and count as found. A
-# transient op, an op that fails, or a solution off its target counts as lost.
+# transient op, an op that fails, or a solution off its target counts as
+# lost, so the transient op is cut to a few nanoseconds, which only saves
+# time.
+POINT_CONTROL = """
+.control
+optran 1 1 1 1n 2n 0
+op
+print v(inp) v(inn) v(outp) v(outn)
+.endc
+"""
 
-def solve(session, vicm):
+
+def point_deck(folder, text, vicm):
+    deck = folder / f"opfind_{vicm:.3f}.sp"
+    deck.write_text(text.replace(".param vicm=" + str(VOCM), f".param vicm={vicm:.6g}", 1)
+                    .replace("\n.end\n", POINT_CONTROL + ".end\n"))
+    return deck
+
+
+def solve(deck, vicm):
     """One operating point from scratch, as (status, input CM, output CM, differential output)."""
-    session.command(f"alterparam vicm = {vicm:.6g}")
-    session.command("reset")
-    session.output = []
-    session.library.ngSpice_Command(b"op")
-    if session.exited is not None:
-        raise NgspiceError(f"ngspice quit with status {session.exited} at input CM {vicm:g} V")
-    lines = list(session.output)
+    log = run_batch(deck, check=False)
+    lines = log.splitlines()
     if any(FALLBACK in line.lower() for line in lines):
         return "transient op", None, None, None
-    if failures(line for line in lines if not line.startswith("stdout Note: No compatibility")):
+    if failures(line for line in lines if not line.startswith("Note: No compatibility")):
         return "failed", None, None, None
-    if not session.plot().startswith("op"):
+    values = {}
+    for line in lines:
+        match = re.match(r"^v\((\w+)\)\s*=\s*(\S+)", line.strip())
+        if match:
+            values[match[1].lower()] = float(match[2])
+    if set(values) != {"inp", "inn", "outp", "outn"}:
         return "failed", None, None, None
-    inp, inn, outp, outn = session.voltages(("inp", "inn", "outp", "outn"))
-    session.command("destroy all")
-    cm_in = (inp + inn) / 2
-    cm_out = (outp + outn) / 2
-    differential = outp - outn
+    cm_in = (values["inp"] + values["inn"]) / 2
+    cm_out = (values["outp"] + values["outn"]) / 2
+    differential = values["outp"] - values["outn"]
     if abs(cm_in - vicm) > CM_LIMIT or abs(cm_out - VOCM) > OUTPUT_LIMIT or abs(differential) > OUTPUT_LIMIT:
         return "off target", cm_in, cm_out, differential
     return "found", cm_in, cm_out, differential
@@ -137,29 +153,22 @@ def main():
         return 2
 
     started = time.monotonic()
-    session = None
     lost = []
     try:
-        deck = folder / "opfind.sp"
-        deck.write_text(deck_text(header, netlist))
-        session = Session(log_path=folder / "opfind_session.log")
-        session.load(deck)
+        text = deck_text(header, netlist)
         points = grid(float(supply))
         print("vicm  status  input_cm  output_cm  differential")
         for vicm in points:
-            status, cm_in, cm_out, differential = solve(session, vicm)
+            status, cm_in, cm_out, differential = solve(point_deck(folder, text, vicm), vicm)
             if status == "found" or status == "off target":
                 print(f"{vicm:.3f} {status} {cm_in:.5f} {cm_out:.5f} {differential:.6f}")
             else:
                 print(f"{vicm:.3f} {status}")
             if status != "found":
                 lost.append(vicm)
-    except (NgspiceError, BenchError) as problem:
+    except (NgspiceError, BenchError, OSError) as problem:
         print(f"opfind: {problem}", file=sys.stderr)
         return 1
-    finally:
-        if session:
-            session.close()
 
     print(f"points = {len(points)}")
     print(f"lost_points = {len(lost)}")
