@@ -201,11 +201,11 @@ command on one configuration, and the label says which design it ran.
      - Verdict
    * - A
      - ``signoff run signoff/garnet_rail.toml``
-     - the make check run of commit 0dab5a7
-     - SIGNOFF PASS
+     - make check at 42f5fa2
+     - SIGNOFF OPEN
    * - B
      - ``signoff run signoff/input_core.toml``
-     - the make check run of commit 0dab5a7
+     - make check at 42f5fa2
      - SIGNOFF PASS
 
 4.1 Rows of garnet_rail
@@ -235,9 +235,9 @@ a block is extracted, and the Source column says which blocks are.
      - Run
    * - dc_gain
      - DC differential gain, worst over input CM 0 V to VDD
-     - 89.09
-     - 100.3
-     - 103
+     - 91.38
+     - 100.5
+     - 104.5
      - 65 or more
      - dB
      - met on the schematic
@@ -245,9 +245,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - ugb
      - Open-loop unity-gain bandwidth, worst over input CM 0 V to VDD
-     - 56.91
-     - 72.94
-     - 93.89
+     - 56.68
+     - 71.75
+     - 92.09
      - 40 or more
      - MHz
      - met on the schematic
@@ -255,9 +255,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - phase_margin
      - Differential phase margin at unity feedback, worst over input CM 0 V to VDD
-     - 58.3
-     - 65.82
-     - 72.76
+     - 56.72
+     - 63.89
+     - 70.55
      - 55 or more
      - deg
      - met on the schematic
@@ -265,9 +265,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - ugb_flatness
      - Largest UGB deviation from its mean over input CM 0 V to VDD
-     - 7.934
-     - 8.767
-     - 10.81
+     - 7.299
+     - 8.521
+     - 10.85
      - 15 or less
      - %
      - met on the schematic
@@ -275,9 +275,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - cm_loop_margin
      - Common-mode loop phase margin, worst over input CM 0 V to VDD
-     - 52.52
-     - 58.42
-     - 63.66
+     - 51.95
+     - 57.76
+     - 62.88
      - 50 or more
      - deg
      - met on the schematic
@@ -286,8 +286,8 @@ a block is extracted, and the Source column says which blocks are.
    * - hd3
      - HD3, inverting unity gain, 1 MHz, 2 Vpp diff, input CM 0.9, 1.65, 2.4 V
      - -101.6
-     - -96.72
-     - -94.46
+     - -96.63
+     - -94.36
      - -66 or less
      - dBc
      - met on the schematic
@@ -295,9 +295,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - hd3_typical (stretch)
      - HD3 at typical, stretch
-     - -96.72
-     - -96.72
-     - -96.72
+     - -96.63
+     - -96.63
+     - -96.63
      - -75 or less
      - dBc
      - met on the schematic (stretch)
@@ -305,9 +305,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - noise
      - Input-referred noise at 1 MHz from .noise, worst of input CM 0.9, 1.65, 2.4 V
-     - 6.418
-     - 7.781
-     - 9.113
+     - 6.142
+     - 7.456
+     - 8.743
      - 15 or less
      - nV/rtHz
      - met on the schematic
@@ -315,9 +315,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - trimmed_offset
      - Largest \|offset\| after trim over CM, supply and temperature (worst of 30 samples a corner)
-     - 0.3064
-     - 1.281
-     - 1.294
+     - 0.2237
+     - 1.139
+     - 1.139
      - 1.5 or less
      - mV
      - met on the schematic
@@ -325,9 +325,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - untrimmed_offset_sigma (stretch)
      - Untrimmed offset at 1.65 V input CM, sigma over samples (sigma of 30 samples)
-     - 0.8974
-     - 0.8974
-     - 0.8974
+     - 0.7941
+     - 0.7941
+     - 0.7941
      - none, reported
      - mV
      - measured on the schematic (stretch)
@@ -335,9 +335,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - power
      - Supply power from a settled transient, idle, at typical
-     - 4.764
-     - 4.764
-     - 4.764
+     - 4.787
+     - 4.787
+     - 4.787
      - 10.5 or less
      - mW
      - met on the schematic
@@ -345,9 +345,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - function_typical
      - Closed-loop gain error of the inverting unity-gain stage, typical
-     - 0.0001599
-     - 0.0001599
-     - 0.0001599
+     - 0.0001658
+     - 0.0001658
+     - 0.0001658
      - 0.1 or less
      - dB
      - met on the schematic
@@ -355,9 +355,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - function
      - Closed-loop gain error of the inverting unity-gain stage
-     - 5.616e-05
-     - 0.0001599
-     - 0.0002222
+     - 3.109e-05
+     - 0.0001658
+     - 0.000234
      - 0.1 or less
      - dB
      - met on the schematic
@@ -365,9 +365,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - startup
      - Outputs within 10 mV of VOCM after the supply ramp ends, worst of starts from 0 V and VDD
-     - 0.284
-     - 0.9688
-     - 1.196
+     - 0.8522
+     - 1.323
+     - 1.397
      - 10 or less
      - us
      - met on the schematic
@@ -375,9 +375,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - model_hd3
      - Model HD3 against extracted transistors, same bench, typical
-     - 0.611
-     - 0.611
-     - 0.611
+     - 1.322
+     - 1.322
+     - 1.322
      - 3 or less
      - dB
      - met on the schematic
@@ -385,9 +385,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - model_biquad_im3 (stretch)
      - Two-tone IM3 of the 1 MHz biquad from the model, stretch
-     - -84.06
-     - -84.06
-     - -84.06
+     - -84
+     - -84
+     - -84
      - -70 or less
      - dBc
      - met on the schematic (stretch)
@@ -395,9 +395,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - output_cm_error
      - Worst output common-mode error from VOCM over input CM 0 V to VDD
-     - 2.003
-     - 2.448
-     - 3.522
+     - 1.295
+     - 1.623
+     - 2.235
      - 10 or less
      - mV
      - met on the schematic
@@ -405,9 +405,9 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - output_iq_change
      - Largest change of an output device's quiescent drain current from VDD 3.0 to 3.6 V
-     - 6.499
-     - 7.598
-     - 9.201
+     - 6.458
+     - 7.568
+     - 9.452
      - 20 or less
      - %
      - met on the schematic
@@ -415,19 +415,29 @@ a block is extracted, and the Source column says which blocks are.
      - A
    * - fold
      - Largest difference of output CM or differential output between input CM sweeps up and down, 0 V to VDD
-     - 3.892e-05
-     - 5.18e-05
-     - 0.0001268
+     - 2.741e-05
+     - 2.741e-05
+     - 6.191e-05
      - 1 or less
+     - mV
+     - met on the schematic
+     - extracted input_core, other blocks schematic
+     - A
+   * - saturation_margin
+     - Least vds - vdsat of a conducting MOS meant to be saturated, input CM 0 V to VDD and outputs held 0.5 V either side of VOCM at 0.9 and 2.4 V
+     - 100.9
+     - 116.1
+     - 121.4
+     - 100 or more
      - mV
      - met on the schematic
      - extracted input_core, other blocks schematic
      - A
    * - trim_range_n
      - NMOS trim DAC half span at 2.8 V input CM, codes 0 and 31, 25 C, 3.3 V (worst of 30 samples a corner)
-     - 8.846
-     - 9.002
-     - 9.655
+     - 8.778
+     - 8.95
+     - 9.568
      - 8 or more
      - mV
      - met on the schematic
@@ -436,12 +446,32 @@ a block is extracted, and the Source column says which blocks are.
    * - trim_range_p
      - PMOS trim DAC half span at 0.5 V input CM, codes 0 and 31, 25 C, 3.3 V (worst of 30 samples a corner)
      - 9.26
-     - 9.386
-     - 10.26
+     - 9.381
+     - 10.16
      - 8 or more
      - mV
      - met on the schematic
      - extracted input_core, other blocks schematic
+     - A
+   * - step_agreement
+     - Closed-loop step overshoot against the overshoot that the measured loop gain predicts, input CM 1.0, 1.65, 3.0 V, in points
+     - 0.0148
+     - 0.0909
+     - 0.7305
+     - 1 or less
+     - %
+     - met on the schematic
+     - extracted input_core, other blocks schematic
+     - A
+   * - op_from_scratch
+     - Operating points not found from scratch in a testbench without start guesses, input CM 0 V to VDD in 0.5 V steps
+     - not in this run
+     - not in this run
+     - not in this run
+     - 0 or less
+     - points
+     - not in this run
+     - not in this run
      - A
 
 The figure of each row at each corner is listed below. A cell holds the worst
@@ -460,151 +490,172 @@ an empty cell is a corner at which the row is not run.
      - ff_hot
    * - dc_gain
      - dB
-     - 100.3
-     - 97.15
-     - 103
-     - 101.8
-     - 89.09
+     - 100.5
+     - 97.32
+     - 104.5
+     - 102.6
+     - 91.38
    * - ugb
      - MHz
-     - 72.94
-     - 56.91
-     - 74.98
-     - 93.89
-     - 68.3
+     - 71.75
+     - 56.68
+     - 74.96
+     - 92.09
+     - 68.32
    * - phase_margin
      - deg
-     - 65.82
-     - 68.21
-     - 72.76
-     - 62.82
-     - 58.3
+     - 63.89
+     - 66.55
+     - 70.55
+     - 60.62
+     - 56.72
    * - ugb_flatness
      - %
-     - 8.767
-     - 7.934
-     - 10.27
-     - 10.81
-     - 8.599
+     - 8.521
+     - 7.299
+     - 9.532
+     - 10.85
+     - 8.454
    * - cm_loop_margin
      - deg
-     - 58.42
-     - 61.63
-     - 63.66
-     - 54.05
-     - 52.52
+     - 57.76
+     - 60.65
+     - 62.88
+     - 53.93
+     - 51.95
    * - hd3
      - dBc
-     - -96.72
-     - -94.46
-     - -97.96
+     - -96.63
+     - -94.36
+     - -97.73
      - -101.6
-     - -99.24
+     - -99.14
    * - hd3_typical (stretch)
      - dBc
-     - -96.72
+     - -96.63
      -
      -
      -
      -
    * - noise
      - nV/rtHz
-     - 7.781
-     - 9.113
-     - 6.758
-     - 6.418
-     - 8.451
+     - 7.456
+     - 8.743
+     - 6.456
+     - 6.142
+     - 8.204
    * - trimmed_offset
      - mV
-     - 1.281
-     - 1.294
+     - 1.139
+     - 0.9895
      -
-     - 1.267
+     - 1.102
      -
    * - untrimmed_offset_sigma (stretch)
      - mV
-     - 0.8974
+     - 0.7941
      -
      -
      -
      -
    * - power
      - mW
-     - 4.764
+     - 4.787
      -
      -
      -
      -
    * - function_typical
      - dB
-     - 0.0001599
+     - 0.0001658
      -
      -
      -
      -
    * - function
      - dB
-     - 0.0001599
-     - 0.0002222
-     - 0.0002025
-     - 9.484e-05
-     - 5.616e-05
+     - 0.0001658
+     - 0.000234
+     - 0.0002144
+     - 0.0001007
+     - 3.109e-05
    * - startup
      - us
-     - 0.9688
-     - 1.196
-     - 0.971
-     - 0.284
-     - 0.7033
+     - 1.323
+     - 1.397
+     - 1.158
+     - 0.8522
+     - 0.9701
    * - model_hd3
      - dB
-     - 0.611
+     - 1.322
      -
      -
      -
      -
    * - model_biquad_im3 (stretch)
      - dBc
-     - -84.06
+     - -84
      -
      -
      -
      -
    * - output_cm_error
      - mV
-     - 2.448
-     - 2.872
-     - 2.092
-     - 2.003
-     - 3.522
+     - 1.623
+     - 2.046
+     - 1.295
+     - 1.386
+     - 2.235
    * - output_iq_change
      - %
-     - 7.598
-     - 7.081
-     - 9.201
-     - 8.348
-     - 6.499
+     - 7.568
+     - 6.994
+     - 9.452
+     - 8.336
+     - 6.458
    * - fold
      - mV
-     - 5.18e-05
-     - 8.575e-05
-     - 0.0001268
-     - 3.892e-05
-     - 8.331e-05
+     - 2.741e-05
+     - 6.191e-05
+     - 5.254e-05
+     - 4.178e-05
+     - 5.902e-05
+   * - saturation_margin
+     - mV
+     - 116.1
+     - 121.4
+     - 107.5
+     - 103
+     - 100.9
    * - trim_range_n
      - mV
-     - 9.002
-     - 9.157
+     - 8.95
+     - 9.12
      -
-     - 8.846
+     - 8.778
      -
    * - trim_range_p
      - mV
-     - 9.386
-     - 9.524
+     - 9.381
+     - 9.515
      -
      - 9.26
      -
+   * - step_agreement
+     - %
+     - 0.0909
+     - 0.0441
+     - 0.0148
+     - 0.3087
+     - 0.7305
+   * - op_from_scratch
+     - points
+     - not in this run
+     - not in this run
+     - not in this run
+     - not in this run
+     - not in this run
 
 The other checks of run A ended as follows, in the sign-off command's
 own words.
@@ -639,7 +690,7 @@ own words.
      - no [[goal]] has a bound
    * - faults
      - pass
-     - cmfb_inputs_swapped: caught by spec:function_typical: 0.8978012 dB (at most 0.1) at tt; replica_ratio_hundredth: caught by spec:power: 23.56093 mW (at most 10.5) at tt
+     - cmfb_inputs_swapped: caught by spec:function_typical: 0.8934544 dB (at most 0.1) at tt; replica_ratio_hundredth: caught by spec:power: 23.61093 mW (at most 10.5) at tt
 
 4.2 Rows of input_core
 ----------------------
@@ -668,9 +719,9 @@ a block is extracted, and the Source column says which blocks are.
      - Run
    * - core_gm
      - Differential gm of the core into held folded nodes, input CM 0.9, 1.65, 2.4 V
-     - 1.597
-     - 1.813 to 2.173
-     - 2.297
+     - 1.598
+     - 1.813 to 2.176
+     - 2.295
      - 1.15 or more and 2.4 or less
      - mS
      - met
@@ -678,9 +729,9 @@ a block is extracted, and the Source column says which blocks are.
      - B
    * - core_bw
      - Core gm -3 dB into the summing cascodes and 30 fF of wire, 2.9 x the 75 MHz UGB, guards the folded-node pole
-     - 286.1
-     - 320.2
-     - 375.1
+     - 240.9
+     - 270.3
+     - 367.8
      - 220 or more
      - MHz
      - met
@@ -688,9 +739,9 @@ a block is extracted, and the Source column says which blocks are.
      - B
    * - core_bw_fast
      - Core gm -3 dB into the summing cascodes and 30 fF of wire, 2.9 x the 90 MHz UGB, guards the folded-node pole
-     - 324.4
+     - 287.6
      - not run at tt
-     - 400.9
+     - 392
      - 260 or more
      - MHz
      - met
@@ -713,16 +764,16 @@ an empty cell is a corner at which the row is not run.
      - ff_hot
    * - core_gm
      - mS
-     - 1.813 to 2.173
-     - 1.597 to 1.894
-     - 1.928 to 2.294
-     - 2.079 to 2.297
-     - 1.672 to 1.752
+     - 1.813 to 2.176
+     - 1.598 to 1.898
+     - 1.923 to 2.295
+     - 2.074 to 2.289
+     - 1.675 to 1.755
    * - core_bw
      - MHz
-     - 320.2
-     - 286.1
-     - 332.3
+     - 270.3
+     - 240.9
+     - 282.9
      -
      -
    * - core_bw_fast
@@ -730,8 +781,8 @@ an empty cell is a corner at which the row is not run.
      -
      -
      -
-     - 381.4
-     - 324.4
+     - 339
+     - 287.6
 
 The other checks of run B ended as follows, in the sign-off command's
 own words.
@@ -751,10 +802,10 @@ own words.
      - input_core: no violation
    * - lvs
      - pass
-     - input_core: 69 devices and 22 ports match
+     - input_core: 84 devices and 22 ports match
    * - pex
      - pass
-     - input_core: 3250 fF and 0 resistors of wiring in build/signoff/input_core/netlists/input_core.spice
+     - input_core: 4725 fF and 0 resistors of wiring in build/signoff/input_core/netlists/input_core.spice
    * - lef
      - n/a
      - no block is handed over with a LEF
@@ -766,7 +817,7 @@ own words.
      - no [[goal]] has a bound
    * - faults
      - pass
-     - folded_trunks_round_block: caught by spec:core_bw_fast: 196.7446 MHz (at least 260) at ff_hot; 6 values from 196.74 to 248.43, 6 outside
+     - folded_trunks_round_block: caught by spec:core_bw_fast: 136.4161 MHz (at least 260) at ff_hot; 6 values from 136.42 to 177.78, 6 outside
 
 .. end of electrical characteristics
 
@@ -776,28 +827,28 @@ own words.
 .. typical curves: written by python3 -m garnet.plots
 
 The curves below were drawn by ``python3 -m garnet.plots`` from the run folder
-of ``signoff run signoff/garnet_rail.toml`` (the make check run of commit 0dab5a7). Every bench simulated the extracted
+of ``signoff run signoff/garnet_rail.toml`` (make check at 42f5fa2). Every bench simulated the extracted
 input_core cell with the other blocks as schematics.
 
 .. figure:: plots/ugb_pm.png
    :width: 90%
 
-   Open-loop UGB and differential phase margin over input common mode at each corner, from the step lines of the ac bench (25 mV steps). The dashed lines are the 40 MHz and 55 deg limits. Run: ``signoff run signoff/garnet_rail.toml``, the make check run of commit 0dab5a7.
+   Open-loop UGB and differential phase margin over input common mode at each corner, from the step lines of the ac bench (25 mV steps). The dashed lines are the 40 MHz and 55 deg limits. Run: ``signoff run signoff/garnet_rail.toml``, make check at 42f5fa2.
 
 .. figure:: plots/hd3.png
    :width: 90%
 
-   HD3 of the inverting unity-gain stage at 1 MHz and 2 Vpp differential, at the three input common modes of the hd3 bench and each corner. The dashed line is the -66 dBc limit and the dotted line the -75 dBc stretch bound at typical. Run: ``signoff run signoff/garnet_rail.toml``, the make check run of commit 0dab5a7. The grey line is the Verilog-A model at tt in 50 mV steps, from the model HD3 record, made by ``make model-hd3-sweep at 44c5bd4: signoff sim signoff/garnet_rail.toml model --corner tt, then benches/model_records.py hd3 on its tt folder``.
+   HD3 of the inverting unity-gain stage at 1 MHz and 2 Vpp differential, at the three input common modes of the hd3 bench and each corner. The dashed line is the -66 dBc limit and the dotted line the -75 dBc stretch bound at typical. Run: ``signoff run signoff/garnet_rail.toml``, make check at 42f5fa2. The grey line is the Verilog-A model at tt in 50 mV steps, from the model HD3 record, made by ``make model-hd3-sweep at 44c5bd4: signoff sim signoff/garnet_rail.toml model --corner tt, then benches/model_records.py hd3 on its tt folder``.
 
 .. figure:: plots/noise.png
    :width: 90%
 
-   Input-referred noise density from .noise between 1 kHz and 1 GHz at each corner, at input CM 0.9 V (solid), 1.65 V (dashed) and 2.4 V (dotted). The triangle marks the 15 nV/rtHz limit at 1 MHz. Beyond the UGB the density rises to a peak between 200 and 300 MHz, far outside the band of the biquad, whose cause was not analysed. Run: ``signoff run signoff/garnet_rail.toml``, the make check run of commit 0dab5a7.
+   Input-referred noise density from .noise between 1 kHz and 1 GHz at each corner, at input CM 0.9 V (solid), 1.65 V (dashed) and 2.4 V (dotted). The triangle marks the 15 nV/rtHz limit at 1 MHz. Beyond the UGB the density rises to a peak between 200 and 300 MHz, far outside the band of the biquad, whose cause was not analysed. Run: ``signoff run signoff/garnet_rail.toml``, make check at 42f5fa2.
 
 .. figure:: plots/offset.png
    :width: 90%
 
-   Offset of the 30 fixed-seed mismatch samples at tt, ss_hot and ff_cold. The upper panel gives the untrimmed offset at code 16 at each trim point and mid-rail, the lower panel the trimmed offset of largest magnitude over input CM, supply and temperature. The dashed lines are the 1.5 mV limit. Run: ``signoff run signoff/garnet_rail.toml``, the make check run of commit 0dab5a7.
+   Offset of the 30 fixed-seed mismatch samples at tt, ss_hot and ff_cold. The upper panel gives the untrimmed offset at code 16 at each trim point and mid-rail, the lower panel the trimmed offset of largest magnitude over input CM, supply and temperature. The dashed lines are the 1.5 mV limit. Run: ``signoff run signoff/garnet_rail.toml``, make check at 42f5fa2.
 
 .. end of typical curves
 

@@ -6,9 +6,13 @@ Every bench of the project reaches its operating point through start guesses
 solution to the next point. A testbench written from the datasheet has
 neither. The opfind bench is such a testbench: unity differential feedback
 with a level shift in each path, the datasheet's sources, and one op solved
-from the parsed deck at each input CM from 0 V to VDD in 0.1 V steps. Gmin
-and source stepping count as found, and a transient op, a failed op or a
-solution away from its input and output CM counts as lost.
+at each input CM from 0 V to VDD in 0.5 V steps, each in an ngspice process
+of its own. Gmin and source stepping count as found, and a transient op, a
+failed op or a solution away from its input and output CM counts as lost.
+The bench first solved every 0.1 V in one library session with reset
+between the points, but a scratch run showed that an op there starts from
+the solution of the point before (1.0 V was found after 0.075 and 0.5 V,
+and lost from zero), and the lost points made the bench too slow for CI.
 
 The first run (`signoff sim signoff/garnet_rail.toml opfind --corner tt`,
 extracted input core, other blocks schematic, then in 25 mV steps) found the

@@ -52,32 +52,35 @@ The pins are listed in the table below, in subcircuit port order.
 
 ## 2. Results
 
-The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification, the run of `make check` at commit 0dab5a7. That run ended SIGNOFF PASS for both configurations, and `make check` as a whole took 1356 s on 8 cores. Later commits changed only documents, records, the scripts that write the tables and curves, and the make targets of the records. Every transistor bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. The two model rows come from the model bench at tt, which fits the Verilog-A model from block benches on the same netlists and compares it with the transistors in the hd3 fixture. Limits are the specification's, and project rows carry the project's own bounds. No run was voided. A corner left empty has no figure because the row names fewer corners (the trim rows, power, the model rows and the rows held at typical). The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample. The untrimmed row gives the sigma of its 30 samples at tt. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum and the curves of the same run. Outside CI, the 300-sample offset record (`make offset-histogram` at commit a98ce8d, extracted input core, other blocks schematic) leaves 12 of 299 trimmed samples above 1.5 mV at mid-rail, which signoff/pending lists beside the one crossing miss.
+The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification, the run of `make check` at commit 42f5fa2 in the working tree. That run ended SIGNOFF OPEN for garnet_rail, whose one open row (op_from_scratch) is on the pending list, and SIGNOFF PASS for input_core. Both planted circuit faults and the layout fault failed their rows. The garnet_rail run took 4159 s on 8 cores, part of it beside the 300-sample offset record, and signoff/pending lists the CI time. Its opfind runs were stopped before they ended, so op_from_scratch has no figure here, and the bench was then changed to solve each point in a process of its own every 0.5 V; the run of that bench is named in the pending list. Later commits changed only documents, records, the opfind bench and the pending list. Every transistor bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. The two model rows come from the model bench at tt, which fits the Verilog-A model from block benches on the same netlists and compares it with the transistors in the hd3 fixture. Limits are the specification's, and project rows carry the project's own bounds. A corner left empty has no figure because the row names fewer corners (the trim rows, power, the model rows and the rows held at typical). The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample. The untrimmed row gives the sigma of its 30 samples at tt. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum and the curves of the same run. Outside CI, the 300-sample offset record of `make offset-histogram` is named in signoff/pending and in the datasheet.
 
 <!-- results table: written by python3 -m garnet.results -->
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| dc_gain | 65 or more | dB | 100.3 | 97.15 | 103 | 101.8 | 89.09 | extracted input_core, other blocks schematic | met on the schematic |
-| ugb | 40 or more | MHz | 72.94 | 56.91 | 74.98 | 93.89 | 68.3 | extracted input_core, other blocks schematic | met on the schematic |
-| phase_margin | 55 or more | deg | 65.82 | 68.21 | 72.76 | 62.82 | 58.3 | extracted input_core, other blocks schematic | met on the schematic |
-| ugb_flatness | 15 or less | % | 8.767 | 7.934 | 10.27 | 10.81 | 8.599 | extracted input_core, other blocks schematic | met on the schematic |
-| cm_loop_margin | 50 or more | deg | 58.42 | 61.63 | 63.66 | 54.05 | 52.52 | extracted input_core, other blocks schematic | met on the schematic |
-| hd3 | -66 or less | dBc | -96.72 | -94.46 | -97.96 | -101.6 | -99.24 | extracted input_core, other blocks schematic | met on the schematic |
-| hd3_typical (stretch) | -75 or less | dBc | -96.72 |  |  |  |  | extracted input_core, other blocks schematic | met on the schematic (stretch) |
-| noise | 15 or less | nV/rtHz | 7.781 | 9.113 | 6.758 | 6.418 | 8.451 | extracted input_core, other blocks schematic | met on the schematic |
-| trimmed_offset | 1.5 or less | mV | 1.281 | 1.294 |  | 1.267 |  | extracted input_core, other blocks schematic | met on the schematic |
-| untrimmed_offset_sigma (stretch) |  | mV | 0.8974 |  |  |  |  | extracted input_core, other blocks schematic | measured on the schematic (stretch) |
-| power | 10.5 or less | mW | 4.764 |  |  |  |  | extracted input_core, other blocks schematic | met on the schematic |
-| function_typical | 0.1 or less | dB | 0.0001599 |  |  |  |  | extracted input_core, other blocks schematic | met on the schematic |
-| function | 0.1 or less | dB | 0.0001599 | 0.0002222 | 0.0002025 | 9.484e-05 | 5.616e-05 | extracted input_core, other blocks schematic | met on the schematic |
-| startup | 10 or less | us | 0.9688 | 1.196 | 0.971 | 0.284 | 0.7033 | extracted input_core, other blocks schematic | met on the schematic |
-| model_hd3 | 3 or less | dB | 0.611 |  |  |  |  | Verilog-A model fitted on extracted input_core, other blocks schematic | met on the schematic |
-| model_biquad_im3 (stretch) | -70 or less | dBc | -84.06 |  |  |  |  | Verilog-A model fitted on extracted input_core, other blocks schematic | met on the schematic (stretch) |
-| output_cm_error | 10 or less | mV | 2.448 | 2.872 | 2.092 | 2.003 | 3.522 | extracted input_core, other blocks schematic | met on the schematic |
-| output_iq_change | 20 or less | % | 7.598 | 7.081 | 9.201 | 8.348 | 6.499 | extracted input_core, other blocks schematic | met on the schematic |
-| fold | 1 or less | mV | 5.18e-05 | 8.575e-05 | 0.0001268 | 3.892e-05 | 8.331e-05 | extracted input_core, other blocks schematic | met on the schematic |
-| trim_range_n | 8 or more | mV | 9.002 | 9.157 |  | 8.846 |  | extracted input_core, other blocks schematic | met on the schematic |
-| trim_range_p | 8 or more | mV | 9.386 | 9.524 |  | 9.26 |  | extracted input_core, other blocks schematic | met on the schematic |
+| dc_gain | 65 or more | dB | 100.5 | 97.32 | 104.5 | 102.6 | 91.38 | extracted input_core, other blocks schematic | met on the schematic |
+| ugb | 40 or more | MHz | 71.75 | 56.68 | 74.96 | 92.09 | 68.32 | extracted input_core, other blocks schematic | met on the schematic |
+| phase_margin | 55 or more | deg | 63.89 | 66.55 | 70.55 | 60.62 | 56.72 | extracted input_core, other blocks schematic | met on the schematic |
+| ugb_flatness | 15 or less | % | 8.521 | 7.299 | 9.532 | 10.85 | 8.454 | extracted input_core, other blocks schematic | met on the schematic |
+| cm_loop_margin | 50 or more | deg | 57.76 | 60.65 | 62.88 | 53.93 | 51.95 | extracted input_core, other blocks schematic | met on the schematic |
+| hd3 | -66 or less | dBc | -96.63 | -94.36 | -97.73 | -101.6 | -99.14 | extracted input_core, other blocks schematic | met on the schematic |
+| hd3_typical (stretch) | -75 or less | dBc | -96.63 |  |  |  |  | extracted input_core, other blocks schematic | met on the schematic (stretch) |
+| noise | 15 or less | nV/rtHz | 7.456 | 8.743 | 6.456 | 6.142 | 8.204 | extracted input_core, other blocks schematic | met on the schematic |
+| trimmed_offset | 1.5 or less | mV | 1.139 | 0.9895 |  | 1.102 |  | extracted input_core, other blocks schematic | met on the schematic |
+| untrimmed_offset_sigma (stretch) |  | mV | 0.7941 |  |  |  |  | extracted input_core, other blocks schematic | measured on the schematic (stretch) |
+| power | 10.5 or less | mW | 4.787 |  |  |  |  | extracted input_core, other blocks schematic | met on the schematic |
+| function_typical | 0.1 or less | dB | 0.0001658 |  |  |  |  | extracted input_core, other blocks schematic | met on the schematic |
+| function | 0.1 or less | dB | 0.0001658 | 0.000234 | 0.0002144 | 0.0001007 | 3.109e-05 | extracted input_core, other blocks schematic | met on the schematic |
+| startup | 10 or less | us | 1.323 | 1.397 | 1.158 | 0.8522 | 0.9701 | extracted input_core, other blocks schematic | met on the schematic |
+| model_hd3 | 3 or less | dB | 1.322 |  |  |  |  | Verilog-A model fitted on extracted input_core, other blocks schematic | met on the schematic |
+| model_biquad_im3 (stretch) | -70 or less | dBc | -84 |  |  |  |  | Verilog-A model fitted on extracted input_core, other blocks schematic | met on the schematic (stretch) |
+| output_cm_error | 10 or less | mV | 1.623 | 2.046 | 1.295 | 1.386 | 2.235 | extracted input_core, other blocks schematic | met on the schematic |
+| output_iq_change | 20 or less | % | 7.568 | 6.994 | 9.452 | 8.336 | 6.458 | extracted input_core, other blocks schematic | met on the schematic |
+| fold | 1 or less | mV | 2.741e-05 | 6.191e-05 | 5.254e-05 | 4.178e-05 | 5.902e-05 | extracted input_core, other blocks schematic | met on the schematic |
+| saturation_margin | 100 or more | mV | 116.1 | 121.4 | 107.5 | 103 | 100.9 | extracted input_core, other blocks schematic | met on the schematic |
+| trim_range_n | 8 or more | mV | 8.95 | 9.12 |  | 8.778 |  | extracted input_core, other blocks schematic | met on the schematic |
+| trim_range_p | 8 or more | mV | 9.381 | 9.515 |  | 9.26 |  | extracted input_core, other blocks schematic | met on the schematic |
+| step_agreement | 1 or less | % | 0.0909 | 0.0441 | 0.0148 | 0.3087 | 0.7305 | extracted input_core, other blocks schematic | met on the schematic |
+| op_from_scratch | 0 or less | points |  |  |  |  |  | no figure | no figure |
 <!-- end of results table -->
 
 The drawn input core is signed off alone by `signoff run signoff/input_core.toml` (zero DRC errors, LVS match, and its transconductance and transconductance bandwidth rows at the five corners). Its layout is drawn by layout/input_core.tcl, with the row and centroid procedures of layout/rows.tcl, from the kit's Magic device generators as common-centroid arrays with dummies. It measures 278.4 um by 429.4 um (0.120 mm2, over the 0.08 mm2 budget, which signoff/pending lists), and tests/test_layout_centroids.py holds every matched group's centroids within 0.5 um in the GDS. `make layout-picture` draws the picture below.
