@@ -11,8 +11,9 @@ of its own. Gmin and source stepping count as found, and a transient op, a
 failed op or a solution away from its input and output CM counts as lost.
 The bench first solved every 0.1 V in one library session with reset
 between the points, but a scratch run showed that an op there starts from
-the solution of the point before (1.0 V was found after 0.075 and 0.5 V,
-and lost from zero), and the lost points made the bench too slow for CI.
+the solution of the point before (on the schematic at tt the op at 1.0 V
+was lost after the points at 0.075 and 0.5 V and found from zero, and the
+op at 2.0 V the other way round), and the lost points made the bench too slow for CI.
 
 The first run (`signoff sim signoff/garnet_rail.toml opfind --corner tt`,
 extracted input core, other blocks schematic, then in 25 mV steps) found the
