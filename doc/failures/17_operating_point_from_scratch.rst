@@ -26,13 +26,14 @@ Attempts
 --------
 
 1. The project's own start guesses (benches/start.spice at full supply, the
-   mid-rail solution) were added to the same testbench, as guesses that
-   could ship with the macro. The op was found at 0, 25 and 50 mV and lost
+   mid-rail solution) were added to the same testbench in the same session
+   form, as guesses that could ship with the macro. The op was found at 0, 25 and 50 mV and lost
    at 75 and 100 mV (tt, extracted core), so fixed guesses do not reach the
    lower end of the range.
 
 Two scratch diagnostics on the schematic at tt, one op from the parsed deck
-at input CM 0.075, 0.5, 1.0, 1.4 and 2.0 V, looked for a single cause:
+at input CM 0.075, 0.5, 1.0, 1.4 and 2.0 V in that order in one process,
+looked for a single cause:
 
 - The deck as it stands lost 1.0 and 1.4 V.
 - With every rppd replaced by an ideal resistor of its typical value, 1.4 V
