@@ -1044,6 +1044,8 @@ that made it.
      - model bench figures of the design and of a copy with the replica ratio fault, at tt
    * - ``make offset-histogram``
      - untrimmed and trimmed offset of 300 fixed-seed mismatch samples, at tt
+   * - ``make well-record``
+     - ac, cmloop and core_bw at ff_cold and ff_hot with the P pair's well junction added at tp
 
 The 300-sample record at commit a98ce8d, simulated with the extracted input
 core and the other blocks as schematics, gives an untrimmed offset sigma of
@@ -1064,8 +1066,8 @@ The following was not run.
   sign-off command's DRC with the PDK's deck already runs those rules
   (LU.b, M1.e, Mn.e, TM2.bR) on the drawn input core in the input_core
   configuration, and the project writes no check that the sign-off command
-  makes. The DRC logs of the input_core run of commit 0dab5a7 list LU.b,
-  M1.e, M2.e to M5.e and TM2.bR among the rules executed.
+  makes. The DRC logs of the input_core run of ``make check`` at 42f5fa2
+  list LU.b, M1.e, M2.e to M5.e and TM2.bR among the rules executed.
 - Mismatch is simulated only in the trim bench, with 30 samples a corner
   in CI and 300 at tt in ``make offset-histogram``. Every other row is
   taken on the nominal devices.
