@@ -324,7 +324,10 @@ README table gives the sign-off run of the whole design.
        (ddnwpsub) with the well's drawn area and perimeter is added at tp
        in copies of the decks.
      - `make well-record` (ac, cmloop and core_bw at ff_cold and ff_hot),
-       doc/records/well_junction.txt.
+       which writes doc/records/well_junction.txt. Its first run on this
+       design was stopped before it wrote the record, so the check has not
+       been run yet. A trial of the script on core_bw at ff_hot with the
+       earlier layout read 324.4 MHz with and without the junction.
    * - D5
      - Nothing held the common-centroid claim of the drawn core, and odd
        counts and folded DAC rows were off centre.
