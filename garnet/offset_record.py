@@ -17,6 +17,7 @@ class RecordError(Exception):
 # figure of the trim bench and the input CM it is read at
 UNTRIMMED = {"untrimmed_p_mv": 0.5, "untrimmed_mv": 1.65, "untrimmed_n_mv": 2.8}
 TRIMMED = "offset_mv"
+RESIDUAL = "residual_mid_mv"  # trimmed offset at 1.65 V input CM, 25 C, 3.3 V
 TRIMMED_LIMIT = 1.5        # mV, the specification's bound after trim
 BIN = 0.5                  # mV, histogram bin
 
@@ -43,7 +44,7 @@ def read_samples(folder):
         except BenchLogError as problem:
             void[key] = str(problem)
             continue
-        missing = [name for name in (*UNTRIMMED, TRIMMED) if name not in found]
+        missing = [name for name in (*UNTRIMMED, TRIMMED, RESIDUAL) if name not in found]
         if missing:
             void[key] = "no " + ", ".join(missing)
             continue
@@ -85,13 +86,18 @@ def record(samples, void, command):
         mean, sigma = statistics(values)
         lines.append(f"{common_mode:6.2f} V   {mean:+9.3f}   {sigma:10.3f}   {min(values):+11.3f}   "
                      f"{max(values):+12.3f}   {name}")
+    residual = [found[RESIDUAL] for found in samples.values()]
+    mean, sigma = statistics(residual)
+    lines.append(f"  1.65 V   {mean:+9.3f}   {sigma:10.3f}   {min(residual):+11.3f}   "
+                 f"{max(residual):+12.3f}   {RESIDUAL} (after trim, 25 C, 3.3 V)")
     lines += ["", "Untrimmed offset at 1.65 V input CM:"]
     lines += histogram([found["untrimmed_mv"] for found in samples.values()])
     trimmed = {name: found[TRIMMED] for name, found in samples.items()}
     outside = {name: value for name, value in trimmed.items() if abs(value) > TRIMMED_LIMIT}
     worst_name = max(trimmed, key=lambda name: abs(trimmed[name]))
     lines += ["", f"trimmed offset, worst over input CM, supply and temperature: {trimmed[worst_name]:.3f} mV "
-                  f"({worst_name}); {len(outside)} of {len(trimmed)} samples beyond {TRIMMED_LIMIT} mV"]
+                  f"({worst_name}); {len(outside)} of {len(trimmed)} samples beyond {TRIMMED_LIMIT} mV",
+              f"misses, a void sample counted as one: {len(outside) + len(void)} of {len(trimmed) + len(void)}"]
     for name, value in sorted(outside.items()):
         lines.append(f"MISS {name}: trimmed offset {value:.3f} mV")
     return lines

@@ -15,7 +15,8 @@ def write_sample(folder, number, untrimmed, trimmed, corner="tt"):
         f"offset_mv = {trimmed:.4f}\n"
         f"untrimmed_mv = {untrimmed:.4f}\n"
         f"untrimmed_n_mv = {2 * untrimmed:.4f}\n"
-        f"untrimmed_p_mv = {-untrimmed:.4f}\n")
+        f"untrimmed_p_mv = {-untrimmed:.4f}\n"
+        f"residual_mid_mv = {0.5 * trimmed:.4f}\n")
     return sample
 
 
@@ -68,3 +69,22 @@ def test_a_figure_that_is_no_number_makes_its_sample_void(tmp_path):
     samples, void = offset_record.read_samples(tmp_path)
     assert list(samples) == ["tt_sample_1"]
     assert "is not a number" in void["tt_sample_2"]
+
+
+def test_residual_statistics_and_void_counted_as_miss(tmp_path):
+    for number, value in enumerate((1.0, -1.0, 3.0), start=1):
+        write_sample(tmp_path, number, value, 0.6 * value)
+    (tmp_path / "tt_sample_4").mkdir()
+    samples, void = offset_record.read_samples(tmp_path)
+    text = "\n".join(offset_record.record(samples, void, "cmd"))
+    # residuals 0.3, -0.3 and 0.9 mV: mean 0.3, sample sigma 0.6
+    assert "  1.65 V      +0.300        0.600" in text and "residual_mid_mv" in text
+    assert "misses, a void sample counted as one: 2 of 4" in text
+
+
+def test_sample_without_residual_is_void(tmp_path):
+    sample = write_sample(tmp_path, 1, 1.0, 0.5)
+    log = sample / "command.log"
+    log.write_text(log.read_text().replace("residual_mid_mv", "other_mv"))
+    samples, void = offset_record.read_samples(tmp_path)
+    assert not samples and "residual_mid_mv" in void["tt_sample_1"]
