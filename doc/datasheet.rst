@@ -1047,15 +1047,14 @@ that made it.
    * - ``make well-record``
      - ac, cmloop and core_bw at ff_cold and ff_hot with the P pair's well junction added at tp
 
-The 300-sample record at commit a98ce8d, simulated with the extracted input
-core and the other blocks as schematics, gives an untrimmed offset sigma of
-0.92 mV at 1.65 V, 1.38 mV at 0.5 V and 1.22 mV at 2.8 V. After trim, 12 of
-the 299 samples that trimmed keep more than 1.5 mV at 1.65 V, the worst
-2.41 mV, and one sample left no figure because its input CM sweep at -40 C
-did not converge. The trimmed_offset row of section 4 is met on its own 30
-samples a corner. The design failure note on the trimmed offset at mid-rail
-gives the cause and the attempt that was made, and the pending list carries
-the miss.
+The 300-sample record of ``make offset-histogram`` at commit e3b55ff,
+simulated with the extracted input core and the other blocks as schematics,
+gives an untrimmed offset sigma of 0.90 mV at 1.65 V, 1.28 mV at 0.5 V and
+1.02 mV at 2.8 V. Every sample trimmed and gave its figures. After trim, no
+sample keeps more than 1.5 mV anywhere over input CM, supply and
+temperature, the worst 1.445 mV, and the residual at 1.65 V, 25 C and 3.3 V
+has a mean of +0.037 mV and a sigma of 0.389 mV. The design failure note on
+the trimmed offset at mid-rail gives the cause and the remedies.
 
 The following was not run.
 

@@ -297,9 +297,11 @@ README table gives the sign-off run of the whole design.
        switch diode. A mid-rail pedestal (a tail copy less both switch
        currents, sunk from AN) centres the sign-only residual at mid-rail
        and is off at both trim points. The NMOS family on BP is unchanged.
-     - trimmed_offset row at tt, ss_hot and ff_cold in CI, and the
-       300-sample record of `make offset-histogram`. Failure note on the
-       trimmed offset at mid-rail.
+     - trimmed_offset row at tt, ss_hot and ff_cold in CI (1.139, 0.990
+       and 1.102 mV worst), and the 300-sample record of
+       `make offset-histogram` at e3b55ff: no sample above 1.5 mV, worst
+       1.445 mV, none void, residual at 1.65 V +0.037 mV mean and
+       0.389 mV sigma. Failure note on the trimmed offset at mid-rail.
    * - D2
      - The summing PMOS cascodes kept 19 to 39 mV of vds - vdsat at
        ff_hot.

@@ -351,28 +351,27 @@ by commit 437d6c7.
 4 Sweep at -40 C
 ----------------
 
-Sample 175 was not reproduced. The extracted trim bench could not be run
-for this note, because ngspice stops at the .nodeset line of the start
-guesses once a guessed net of the input core (xdut.xin.tn) is missing from
-the extraction. With the input core's guesses dropped, a scratch run of
-seed 175 on the extraction of the same layout trimmed and gave every
-figure. No sample of the schematic runs above (490 samples at tt and 30
-each at ss_hot and ff_cold) lost a sweep at both step sizes.
+Sample 175 was not reproduced on the schematic, where no sample of the runs
+above (490 samples at tt and 30 each at ss_hot and ff_cold) lost a sweep at
+both step sizes. The trim bench now splits a sweep that is lost at both
+step sizes at its middle point, and starts the second half from the
+solution that the first half reached there, down to single steps. The new
+start must land within 5 mV of that solution, a transient op still voids
+the piece in which it occurs, and every split is printed in the bench log.
+In the 300-sample record below every sample, 175 among them, gave its
+figures.
 
-The trim bench now splits a sweep that is lost at both step sizes at its
-middle point, and starts the second half from the solution that the first
-half reached there, down to single steps. The new start must land within
-5 mV of that solution, a transient op still voids the piece in which it
-occurs, and every split is printed in the bench log. This path has been
-run only by the bench's tests, since no real sample has needed it.
+5 Result on the drawn core
+--------------------------
 
-5 Status
---------
-
-On the schematic the residual at 1.65 V is centred (mean +0.08 mV) but its
-sigma (0.529 mV at 25 C) misses the 0.4 mV aim, and 10 of 300 samples
-exceed 1.5 mV against at most one. Most of what is left is the NMOS family on BP, which the
-headroom of BP and the CM margin on dn2 leave as it is, and the
-schematic's single length draw per instance. The 300-sample record on the
-extracted core was not rerun, since the drawn core does not yet hold these
-sizes.
+The drawn core was redrawn with these sizes, and `make offset-histogram` at
+commit e3b55ff (`signoff sim signoff/garnet_rail.toml trim --corner tt
+--samples 300`, extracted input core, other blocks schematic) trimmed all
+300 samples. No sample keeps more than 1.5 mV after trim anywhere over input
+CM, supply and temperature, the worst 1.445 mV (sample 187). The residual
+at 1.65 V, 25 C and 3.3 V has a mean of +0.037 mV and a sigma of 0.389 mV,
+against 0.529 mV on the schematic, because the extraction draws each finger
+apart where the schematic shares one length and width draw over all the
+fingers of an instance. The trimmed_offset row reads 1.139, 0.990 and
+1.102 mV at tt, ss_hot and ff_cold on its own 30 samples in `make check` at
+42f5fa2. The record is doc/records/untrimmed_offset.txt.
