@@ -52,7 +52,7 @@ The pins are listed in the table below, in subcircuit port order.
 
 ## 2. Results
 
-The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification, the run of `make check` at commit 42f5fa2 in the working tree. That run ended SIGNOFF OPEN for garnet_rail, whose one open row (op_from_scratch) is on the pending list, and SIGNOFF PASS for input_core. Both planted circuit faults and the layout fault failed their rows. The garnet_rail run took 4159 s on 8 cores, part of it beside the 300-sample offset record, and signoff/pending lists the CI time. Its opfind runs were stopped before they ended, so op_from_scratch has no figure here, and the bench was then changed to solve each point in a process of its own every 0.5 V; the run of that bench is named in the pending list. Later commits changed only documents, records, the script that writes the offset record, the opfind bench and the pending list. Every transistor bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. The two model rows come from the model bench at tt, which fits the Verilog-A model from block benches on the same netlists and compares it with the transistors in the hd3 fixture. Limits are the specification's, and project rows carry the project's own bounds. A corner left empty has no figure because the row names fewer corners (the trim rows, power, the model rows and the rows held at typical). The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample. The untrimmed row gives the sigma of its 30 samples at tt. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum and the curves of the same run. Outside CI, the 300-sample offset record of `make offset-histogram` is named in signoff/pending and in the datasheet.
+The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification, the run of `make check` at commit 42f5fa2 in the working tree. That run ended SIGNOFF OPEN for garnet_rail, whose one open row (op_from_scratch) is on the pending list, and SIGNOFF PASS for input_core. Both planted circuit faults and the layout fault failed their rows. The garnet_rail run took 4159 s on 8 cores, part of it beside the 300-sample offset record, and signoff/pending lists the CI time. Its opfind runs were stopped before they ended, so op_from_scratch has no figure here, and the bench was then changed to solve each point in a process of its own every 0.5 V; the run of that bench is named in the pending list. Later commits changed only documents, records, the script that writes the offset record, the opfind bench and the pending list. Every transistor bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. The two model rows come from the model bench at tt, which fits the Verilog-A model from block benches on the same netlists and compares it with the transistors in the hd3 fixture. Limits are the specification's, and project rows carry the project's own bounds. A corner left empty has no figure because the row names fewer corners (the trim rows, power, the model rows and the rows held at typical). The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample. The untrimmed row gives the sigma of its 30 samples at tt. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum and the curves of the same run. Outside CI, the 300-sample offset record of `make offset-histogram` at commit e3b55ff (extracted input core, other blocks schematic) trimmed all 300 samples and left none above 1.5 mV, the worst 1.445 mV (doc/records/untrimmed_offset.txt).
 
 <!-- results table: written by python3 -m garnet.results -->
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source | Status |
