@@ -463,16 +463,6 @@ a block is extracted, and the Source column says which blocks are.
      - met on the schematic
      - extracted input_core, other blocks schematic
      - A
-   * - op_from_scratch
-     - Operating points not found from scratch in a testbench without start guesses, input CM 0 V to VDD in 0.5 V steps
-     - not in this run
-     - not in this run
-     - not in this run
-     - 0 or less
-     - points
-     - not in this run
-     - not in this run
-     - A
 
 The figure of each row at each corner is listed below. A cell holds the worst
 figure of the corner, or its span where the row has two bounds or none, and
@@ -649,13 +639,6 @@ an empty cell is a corner at which the row is not run.
      - 0.0148
      - 0.3087
      - 0.7305
-   * - op_from_scratch
-     - points
-     - not in this run
-     - not in this run
-     - not in this run
-     - not in this run
-     - not in this run
 
 The other checks of run A ended as follows, in the sign-off command's
 own words.

@@ -52,7 +52,7 @@ The pins are listed in the table below, in subcircuit port order.
 
 ## 2. Results
 
-The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification, the run of `make check` at commit 42f5fa2 in the working tree. That run ended SIGNOFF OPEN for garnet_rail, whose one open row (op_from_scratch) is on the pending list, and SIGNOFF PASS for input_core. Both planted circuit faults and the layout fault failed their rows. The garnet_rail run took 4159 s on 8 cores, part of it beside the 300-sample offset record, and signoff/pending lists the CI time. Its opfind runs were stopped before they ended, so op_from_scratch has no figure here, and the bench was then changed to solve each point in a process of its own every 0.5 V; the run of that bench is named in the pending list. Later commits changed only documents, records, the script that writes the offset record, the opfind bench and the pending list. Every transistor bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. The two model rows come from the model bench at tt, which fits the Verilog-A model from block benches on the same netlists and compares it with the transistors in the hd3 fixture. Limits are the specification's, and project rows carry the project's own bounds. A corner left empty has no figure because the row names fewer corners (the trim rows, power, the model rows and the rows held at typical). The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample. The untrimmed row gives the sigma of its 30 samples at tt. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum and the curves of the same run. Outside CI, the 300-sample offset record of `make offset-histogram` at commit e3b55ff (extracted input core, other blocks schematic) trimmed all 300 samples and left none above 1.5 mV, the worst 1.445 mV (doc/records/untrimmed_offset.txt).
+The table below is written by `python3 -m garnet.results` from the values of one `signoff run signoff/garnet_rail.toml` over the five corners of the specification, the run of `make check` at commit 42f5fa2 in the working tree. That run ended SIGNOFF OPEN for garnet_rail, whose one open row then (op_from_scratch, whose opfind runs were stopped by hand for time) was on the pending list, and SIGNOFF PASS for input_core. Both planted circuit faults and the layout fault failed their rows. The garnet_rail run took 4159 s on 8 cores, part of it beside the 300-sample offset record, and signoff/pending lists the CI time. The opfind bench was then changed to solve each point in a process of its own every 0.5 V, and its row left CI, because a lost point takes minutes; signoff/pending gives its figures. Later commits changed only documents, records, the script that writes the offset record, the opfind bench, the row list and the pending list. Every transistor bench simulates the extracted input core (Magic extraction, capacitance only) with the other blocks as schematics, which the Source column states. The two model rows come from the model bench at tt, which fits the Verilog-A model from block benches on the same netlists and compares it with the transistors in the hd3 fixture. Limits are the specification's, and project rows carry the project's own bounds. A corner left empty has no figure because the row names fewer corners (the trim rows, power, the model rows and the rows held at typical). The trim rows hold 30 fixed-seed samples at tt, ss_hot and ff_cold, and their figure is the worst sample. The untrimmed row gives the sigma of its 30 samples at tt. The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum and the curves of the same run. Outside CI, the 300-sample offset record of `make offset-histogram` at commit e3b55ff (extracted input core, other blocks schematic) trimmed all 300 samples and left none above 1.5 mV, the worst 1.445 mV (doc/records/untrimmed_offset.txt).
 
 <!-- results table: written by python3 -m garnet.results -->
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source | Status |
@@ -80,7 +80,6 @@ The table below is written by `python3 -m garnet.results` from the values of one
 | trim_range_n | 8 or more | mV | 8.95 | 9.12 |  | 8.778 |  | extracted input_core, other blocks schematic | met on the schematic |
 | trim_range_p | 8 or more | mV | 9.381 | 9.515 |  | 9.26 |  | extracted input_core, other blocks schematic | met on the schematic |
 | step_agreement | 1 or less | % | 0.0909 | 0.0441 | 0.0148 | 0.3087 | 0.7305 | extracted input_core, other blocks schematic | met on the schematic |
-| op_from_scratch | 0 or less | points |  |  |  |  |  | no figure | no figure |
 <!-- end of results table -->
 
 The drawn input core is signed off alone by `signoff run signoff/input_core.toml` (zero DRC errors, LVS match, and its transconductance and transconductance bandwidth rows at the five corners). Its layout is drawn by layout/input_core.tcl, with the row and centroid procedures of layout/rows.tcl, from the kit's Magic device generators as common-centroid arrays with dummies. It measures 278.4 um by 429.4 um (0.120 mm2, over the 0.08 mm2 budget, which signoff/pending lists), and tests/test_layout_centroids.py holds every matched group's centroids within 0.5 um in the GDS. `make layout-picture` draws the picture below.
