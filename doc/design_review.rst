@@ -373,11 +373,13 @@ README table gives the sign-off run of the whole design.
      - A user's testbench without the project's start guesses finds no
        operating point at most input CMs.
      - high
-     - Not mended. The opfind bench solves each operating point from the
-       parsed deck at every 0.1 V of input CM and counts the lost points.
-       One fix attempt and two diagnostics moved the lost points but
-       removed none.
-     - op_from_scratch row, on the pending list. Failure note on the
+     - Not mended. The opfind bench solves each operating point from zero,
+       in an ngspice process of its own, every 0.5 V of input CM, and
+       counts the lost points. One fix attempt and two diagnostics moved the
+       lost points but removed none.
+     - The opfind bench (2 of 7 points lost at ss_hot, 4 of 8 at ff_hot).
+       Its project row is not in CI, because a lost point takes minutes,
+       and op_from_scratch is on the pending list. Failure note on the
        operating point from scratch.
    * - D12
      - The datasheet lacks what an integrator needs.

@@ -44,9 +44,14 @@ Status
 ------
 
 The lost points move with each change but none removes them, so no single
-block or device model is the cause. The project row op_from_scratch stays
-on the pending list with this one fix attempt. Nodesets inside the macro's
-subcircuit are carried into every instance by ngspice, which was tried on a
-small circuit, but the ones that the benches give after the instance line
-take precedence over them, so shipped guesses would need the benches'
-includes reordered as well.
+block or device model is the cause. The opfind bench at commit ce4418a
+(`signoff sim signoff/garnet_rail.toml opfind --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot`) lost 2 of 7 points at ss_hot and 4 of 8
+at ff_hot, and its runs at tt, ss_cold and ff_cold were stopped after 3, 2
+and 2 points with all but the first at tt lost. A lost point takes 3 to 4
+minutes, so the project row on the count is kept out of CI, and
+op_from_scratch stays on the pending list with this one fix attempt.
+Nodesets inside the macro's subcircuit are carried into every instance by
+ngspice, which was tried on a small circuit, but the ones that the benches
+give after the instance line take precedence over them, so shipped guesses
+would need the benches' includes reordered as well.
