@@ -44,7 +44,7 @@ The pins are listed in the table below, in subcircuit port order.
 | VDD        | supply         | 3.0 to 3.6 V                                       |
 | VSS        | ground         | ground and substrate                               |
 | INP, INN   | analog input   | common mode 0 V to VDD                             |
-| OUTP, OUTN | analog output  | 2 pF and 20 kOhm feedback each                     |
+| OUTP, OUTN | analog output  | 2 pF and 20 kOhm (kit rppd) each                   |
 | VOCM       | analog input   | output common-mode reference (gate only)           |
 | IBIAS      | analog input   | 10 uA into an on-chip NMOS diode                   |
 | NTRIM[4:0] | static digital | NMOS-pair trim code, offset binary, 0 V or VDD     |
@@ -81,6 +81,14 @@ The table below is written by `python3 -m garnet.results` from the values of one
 | trim_range_p | 8 or more | mV | 9.381 | 9.515 |  | 9.26 |  | extracted input_core, other blocks schematic | met on the schematic |
 | step_agreement | 1 or less | % | 0.0909 | 0.0441 | 0.0148 | 0.3087 | 0.7305 | extracted input_core, other blocks schematic | met on the schematic |
 <!-- end of results table -->
+
+The power row is taken idle at input common mode 1.65 V, where both input
+pairs conduct. Towards either end of the input common-mode range, the
+application's 0.9 V end included, one pair is off and the current switch
+steers its tail current, multiplied by the steering ratio, into the other
+pair's tail, so the supply power there is higher than the row gives. The
+phase margin is that of unity feedback with the 20 kOhm as a load, and the
+garnet-rail datasheet, section 4, says what it leaves out.
 
 The drawn input core is signed off alone by `signoff run signoff/input_core.toml` (zero DRC errors, LVS match, and its transconductance and transconductance bandwidth rows at the five corners). Its layout is drawn by layout/input_core.tcl, with the row and centroid procedures of layout/rows.tcl, from the kit's Magic device generators as common-centroid arrays with dummies. It measures 278.4 um by 429.4 um (0.120 mm2, over the 0.08 mm2 budget, which signoff/pending lists), and tests/test_layout_centroids.py holds every matched group's centroids within 0.5 um in the GDS. `make layout-picture` draws the picture below.
 
