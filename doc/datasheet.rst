@@ -178,23 +178,24 @@ the PDK, fast corners the best case.
 
 Each output carries 2 pF and a kit rppd of 20 kOhm. The open-loop rows close
 unity differential feedback through bench level-shift sources, so the input
-common mode sweeps from 0 V to VDD in 25 mV steps while VOCM stays at 1.65
-V, and each prints its worst figure over the sweep. In those rows the 20
-kOhm is a load returned to the input common mode, so the phase margin is
+common mode sweeps from 0 V to VDD in 25 mV steps while VOCM stays at
+1.65 V, and each prints its worst figure over the sweep. In those rows the
+20 kOhm is a load returned to the input common mode, so the phase margin is
 that of a feedback factor of one. It leaves out the pole that the input
 capacitance forms with the input and feedback resistors, and an inverting
 stage with 20 kOhm input and feedback resistors has much less margin and
-rings on steps. Power is taken idle in the inverting stage at input CM 1.65
-V, where both pairs conduct. Towards either end of the input common-mode
-range, the application's 0.9 V end included, one pair is off and its tail
-current is steered, multiplied by the steering ratio, into the other pair's
-tail, so the supply power there is higher than the power row gives. HD3 is
-taken in the inverting unity-gain stage at 1 MHz and 2 Vpp differential, and
-noise from .noise at 1 MHz, both at input CM 0.9, 1.65 and 2.4 V. Each
-mismatch sample is trimmed once at 25 C and 3.3 V, and its offset is then
-read at input CM 0.5, 1.65 and 2.8 V, VDD 3.0, 3.3 and 3.6 V and -40, 25 and
-85 C. The Source column says which netlist gave each figure, and a row
-marked "not in this run" has no figure in the run named.
+rings on steps. Power is taken idle in the inverting stage at input CM
+1.65 V, where both pairs conduct. Towards either end of the input
+common-mode range, the application's 0.9 V end included, one pair is off
+and its tail current is steered, multiplied by the steering ratio, into the
+other pair's tail, so the supply power there is higher than the power row
+gives. HD3 is taken in the
+inverting unity-gain stage at 1 MHz and 2 Vpp differential, and noise from
+.noise at 1 MHz, both at input CM 0.9, 1.65 and 2.4 V. Each mismatch sample
+is trimmed once at 25 C and 3.3 V, and its offset is then read at input CM
+0.5, 1.65 and 2.8 V, VDD 3.0, 3.3 and 3.6 V and -40, 25 and 85 C. The
+Source column says which netlist gave each figure, and a row marked
+"not in this run" has no figure in the run named.
 
 .. electrical characteristics: written by python3 -m garnet.datasheet
 
